@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Post script of the column bench: reads column_wave.txt (the deck's wrdata, in $SIGNOFF_DIR)
+and the row plan, and prints, by the specification's definitions:
+  lcg_range_ke  the largest LCG packet N at which INL of the CDS output over 0..N is <= 2 %
+  lag_e         the dark HCG read after the brightest LCG row, less the next dark HCG read (R5)
+  flush_e       the dark LCG read after an over-full HCG row, less the sweep's dark LCG read (R6)
+  hcg_order_e, lcg_order_e   a 5 ke- read after the other mode, less the same after its own
+  cds_v         the CDS output OUTS - OUTR of every row, in order; vcm_v (R10)
+Rows are found from the sequencer's rs edges, which must fall where the plan puts them.
+"""
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(HERE, "..", "..", "scripts"))
+import measure as m                                   # noqa: E402
+from column_stimulus import read_plan, ROW_US         # noqa: E402
+
+CYCLE = 100e-9
+ROW = ROW_US * 1e-6
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    w = m.load_wrdata(os.path.join(run, "column_wave.txt"))
+    t = w["time"]
+    t0_us, plan = read_plan()
+    t0 = t0_us * 1e-6
+    starts = t0 + ROW * np.arange(len(plan))
+    # the sequencer's rs must rise within a cycle after each planned row start
+    rs = w["v(rs_in)"]
+    thr = 0.5 * np.max(rs)
+    rise = t[1:][(rs[1:] > thr) & (rs[:-1] <= thr)]
+    for k, s in enumerate(starts):
+        if not np.any((rise >= s) & (rise <= s + CYCLE)):
+            raise m.MeasureError(f"row {k}: no rs edge within a cycle of {s * 1e6:.2f} us")
+    # held outputs valid from cycle 70 to the next row's cycle 19: read at cycle 75
+    at = starts + 75 * CYCLE
+    cds = m.row_samples(t, w["v(outs)"], at) - m.row_samples(t, w["v(outr)"], at)
+    modes = [p[0] for p in plan]
+    packets = [p[1] for p in plan]
+    for k, (mode, n, _) in enumerate(plan):
+        print(f"cds_v = {cds[k]:.6f}")                # row k: mode, packet in the plan
+        sys.stderr.write(f"row {k:2d} {mode} {n:7.0f} e-: CDS {cds[k] * 1e3:9.3f} mV\n")
+
+    def row(mode, n, after):
+        """Index of the row with this mode and packet whose previous row had mode `after`."""
+        for k in range(1, len(plan)):
+            if modes[k] == mode and packets[k] == n and modes[k - 1] == after and k not in used:
+                used.add(k)
+                return k
+        raise m.MeasureError(f"the plan has no {mode} {n:.0f} e- row after {after}")
+
+    used = {0}
+    # LCG sweep: the rows after the warm-up row, from 0 e- upward
+    sweep = [k for k in range(1, len(plan)) if modes[k] == "lcg"]
+    sweep_k = []
+    for k in sweep:
+        if sweep_k and packets[k] <= packets[sweep_k[-1]]:
+            break
+        sweep_k.append(k)
+    used.update(sweep_k)
+    n_lcg, top = m.linear_range([packets[k] for k in sweep_k], cds[sweep_k])
+    print(f"lcg_range_ke = {n_lcg / 1e3:.2f}")
+    if top:
+        sys.stderr.write("lcg_range_ke: the sweep never left 2 % INL: the range is its top packet or more\n")
+    lcg_gain = np.polyfit([packets[k] for k in sweep_k[:5]], cds[sweep_k[:5]], 1)[0]   # V/e-, 0-10 ke-
+    lag_row = row("hcg", 0, "lcg")
+    ref_hcg = row("hcg", 0, "hcg")
+    h5 = row("hcg", 5000, "hcg")
+    hcg_gain = (cds[h5] - cds[ref_hcg]) / 5000
+    l5_after_h = row("lcg", 5000, "hcg")
+    l5_after_l = row("lcg", 5000, "lcg")
+    h5_after_l = row("hcg", 5000, "lcg")
+    full = [k for k in range(len(plan)) if modes[k] == "hcg" and packets[k] > 60000]
+    if not full or full[0] + 1 >= len(plan) or modes[full[0] + 1] != "lcg" or packets[full[0] + 1] != 0:
+        raise m.MeasureError("the plan has no over-full HCG row followed by a dark LCG row")
+    flush_row = full[0] + 1
+    print(f"hcg_out_uv_per_e = {hcg_gain * 1e6:.3f}")
+    print(f"lcg_out_uv_per_e = {lcg_gain * 1e6:.3f}")
+    print(f"lag_e = {(cds[lag_row] - cds[ref_hcg]) / hcg_gain:.2f}")
+    print(f"flush_e = {(cds[flush_row] - cds[sweep_k[0]]) / lcg_gain:.2f}")
+    print(f"hcg_order_e = {(cds[h5_after_l] - cds[h5]) / hcg_gain:.2f}")
+    print(f"lcg_order_e = {(cds[l5_after_h] - cds[l5_after_l]) / lcg_gain:.2f}")
+    print(f"vcm_v = {m.value_at(t, w['v(xcol.vcm)'], starts[1] + 19 * CYCLE):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except m.MeasureError as exc:
+        sys.exit(f"column: {exc}")

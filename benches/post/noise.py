@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Post script of the noise bench: read noise in electrons, by the specification's definition (the
+column's output noise spectrum in its amplify phase, weighted by the CDS transfer 4 sin^2(pi f dt),
+dt = 3.1 us from the SHR to the SHS instant, integrated, divided by the charge-to-output gain).
+
+Reads from $SIGNOFF_DIR what the deck wrote: noise_groups_{hcg,lcg}.txt (the output spectrum at
+OUTS and its device groups, V^2/Hz), noise_gain_{hcg,lcg}.txt (|V(OUTS)| per ampere of AC current
+into fd) and noise_psd_anchor.txt (the HCG spectrum with the anchors 10x larger, V/sqrt(Hz)).
+Prints hcg_e_rms and lcg_e_rms; the HCG contributions in e- rms (ota, VCM path, pixel, column load,
+switches, the rest); the charge gains at the output in uV/e-; anchor_change_pct.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure as m                                   # noqa: E402
+
+DT = 3.1e-6             # SHR instant (cycle 39) to SHS instant (cycle 70)
+F_GAIN = 20e3           # charge gain read here: the fd anchor's shunt is 0.1 %, the amplifier flat
+FLAT = (5e3, 80e3)      # the gain must agree within FLAT_TOL at these
+FLAT_TOL = 0.02
+GROUPS = ["g_ota", "g_vcm", "g_pixel", "g_load", "g_switch"]
+
+
+def charge_gain(path):
+    """Volts at OUTS per electron on fd: |V/I| * 2 pi f * q, read at F_GAIN (log interpolation)."""
+    w = m.load_wrdata(path)
+    f, g = w["frequency"], w["gain_mag"]
+
+    def at(fx):
+        if not (f[0] <= fx <= f[-1]):
+            raise m.MeasureError(f"{path}: gain sweep does not reach {fx:g} Hz")
+        return float(np.exp(np.interp(math.log(fx), np.log(f), np.log(g)))) * 2 * math.pi * fx * m.Q_E
+
+    g0 = at(F_GAIN)
+    for fx in FLAT:
+        if abs(at(fx) / g0 - 1) > FLAT_TOL:
+            raise m.MeasureError(f"{path}: charge gain not flat: {at(fx):.4g} at {fx:g} Hz, "
+                                 f"{g0:.4g} V/e- at {F_GAIN:g} Hz")
+    return g0
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    res = {}
+    for mode in ("hcg", "lcg"):
+        w = m.load_wrdata(os.path.join(run, f"noise_groups_{mode}.txt"))
+        f = w["frequency"]
+        gain = charge_gain(os.path.join(run, f"noise_gain_{mode}.txt"))
+        total = m.cds_weighted_noise(f, w["g_total"], DT) / gain
+        parts = {}
+        for g in GROUPS:
+            psd = np.clip(w[g], 0.0, None)
+            parts[g] = math.sqrt(np.trapezoid(psd * 4 * np.sin(math.pi * f * DT) ** 2, f)) / gain
+        rest2 = total ** 2 - sum(v ** 2 for v in parts.values())
+        parts["rest"] = math.copysign(math.sqrt(abs(rest2)), rest2)
+        res[mode] = (total, gain, parts)
+    a = m.load_wrdata(os.path.join(run, "noise_psd_anchor.txt"))
+    anchored = m.cds_weighted_noise(a["frequency"], a["onoise_spectrum"] ** 2, DT) / res["hcg"][1]
+
+    hcg, g_h, p_h = res["hcg"]
+    lcg, g_l, p_l = res["lcg"]
+    print(f"hcg_e_rms = {hcg:.4f}")
+    print(f"lcg_e_rms = {lcg:.4f}")
+    print(f"hcg_out_uv_per_e = {g_h * 1e6:.3f}")
+    print(f"lcg_out_uv_per_e = {g_l * 1e6:.3f}")
+    names = {"g_ota": "ota", "g_vcm": "vcm_path", "g_pixel": "pixel", "g_load": "load",
+             "g_switch": "switch", "rest": "rest"}
+    for k, v in p_h.items():
+        print(f"hcg_{names[k]}_e_rms = {v:.4f}")
+    for k, v in p_l.items():
+        print(f"lcg_{names[k]}_e_rms = {v:.4f}")
+    print(f"anchor_change_pct = {100 * (anchored / hcg - 1):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except m.MeasureError as exc:
+        sys.stderr.write(f"noise: {exc}\n")
+        sys.exit(1)

@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+"""Post script of the settle bench: settling time of each CDS sample, by the specification's
+definition (the time from the window's start after which the held voltage stays within 0.1 % of
+the larger of the read's CDS signal, V_SHS - V_SHR at the end of the long window, and 1 V).
+
+Reads settle_wave.txt (the deck's wrdata of OUTR and OUTS, in $SIGNOFF_DIR) and prints
+settle_us ten times, SHR then SHS of each read in the deck's order, with each read's CDS signal
+as cds_v. The windows are the deck's: row r starts at 0.8 us + 16 us * r; the SHR window opens at
+az falling (c19) and is sampled at c79, the SHS window opens at tx falling (c90) and is sampled at
+c150. The final value is each output 50 ns before its switch opens.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure as m                                   # noqa: E402
+
+CYCLE = 100e-9
+T0 = 0.8e-6
+ROW = 160 * CYCLE
+READS = ["hcg 0 e-", "hcg 1 ke-", "hcg 10 ke-", "lcg 1 ke-", "lcg 40 ke-"]
+SHR_OPEN, SHR_SAMPLE = 19, 79
+SHS_OPEN, SHS_SAMPLE = 90, 150
+BEFORE_EDGE = 50e-9
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    w = m.load_wrdata(os.path.join(run, "settle_wave.txt"))
+    t, outr, outs = w["time"], w["v(outr)"], w["v(outs)"]
+    for r, name in enumerate(READS):
+        start = T0 + r * ROW
+        r0, r1 = start + SHR_OPEN * CYCLE, start + SHR_SAMPLE * CYCLE - BEFORE_EDGE
+        s0, s1 = start + SHS_OPEN * CYCLE, start + SHS_SAMPLE * CYCLE - BEFORE_EDGE
+        v_shr, v_shs = m.value_at(t, outr, r1), m.value_at(t, outs, s1)
+        tol = m.cds_tolerance(v_shr, v_shs)
+        t_shr = m.settling_time(t, outr, r0, r1, tol)
+        t_shs = m.settling_time(t, outs, s0, s1, tol)
+        print(f"settle_us = {t_shr * 1e6:.4f}")
+        print(f"settle_us = {t_shs * 1e6:.4f}")
+        print(f"cds_v = {v_shs - v_shr:.6f}")
+        sys.stderr.write(f"{name:11s}: SHR {t_shr * 1e6:6.3f} us, SHS {t_shs * 1e6:6.3f} us, "
+                         f"V_SHR {v_shr:.4f} V, V_SHS {v_shs:.4f} V, tol {tol * 1e3:.2f} mV\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except m.MeasureError as exc:
+        sys.stderr.write(f"settle: {exc}\n")
+        sys.exit(1)

@@ -1,0 +1,141 @@
+"""Row sequencer (rtl/powdcg_seq.sv) against the row timing, in Icarus Verilog.
+
+The SystemVerilog bench tests/seq/tb_powdcg_seq.sv holds the reference (the row timing as an
+event list) and the checks; each case here runs it once and needs its PASS line. A missing
+simulator fails the test, never skips it.
+"""
+import pathlib
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "powdcg_seq.sv"
+BENCH = ROOT / "tests" / "seq" / "tb_powdcg_seq.sv"
+BUILD = ROOT / "build" / "seq"
+
+# In-range starts across the row, cycle 79, all-ones, and every out-of-range value 80..127.
+START_STATES = [0, 1, 9, 40, 70, 77, 78, 79] + list(range(80, 128))
+
+
+@pytest.fixture(scope="session")
+def bench_image():
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog is not on PATH: the sequencer bench cannot run"
+    assert shutil.which("vvp"), "vvp is not on PATH: the sequencer bench cannot run"
+    BUILD.mkdir(parents=True, exist_ok=True)
+    image = BUILD / "tb_powdcg_seq.vvp"
+    done = subprocess.run(
+        [iverilog, "-g2012", "-Wall", "-o", str(image), str(RTL), str(BENCH)],
+        capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, f"iverilog failed:\n{done.stdout}\n{done.stderr}"
+    return image
+
+
+def run_case(image, *plusargs):
+    done = subprocess.run(["vvp", "-n", str(image), *plusargs],
+                          capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    return done.returncode, output
+
+
+@pytest.mark.parametrize("case", ["events_hcg", "events_lcg", "events_alternating"])
+def test_event_cycles(bench_image, case):
+    """Every output at every cycle of several rows, HCG only, LCG only and alternating."""
+    code, output = run_case(bench_image, f"+{case}")
+    assert code == 0 and f"PASS {case}" in output and "ERROR" not in output, output
+
+
+def test_mode_sampled_only_at_cycle_0(bench_image):
+    """MODE flips on every other edge and mid-cycle; dcg follows only its level at cycle 0."""
+    code, output = run_case(bench_image, "+mode_sampling")
+    assert code == 0 and "PASS mode_sampling" in output and "ERROR" not in output, output
+
+
+def test_dcg_changes_only_in_reset(bench_image):
+    """dcg changes only while rst_n is low, over rows that change mode."""
+    code, output = run_case(bench_image, "+dcg_in_reset")
+    assert code == 0 and "PASS dcg_in_reset" in output and "ERROR" not in output, output
+
+
+@pytest.mark.parametrize("start", START_STATES)
+def test_self_start(bench_image, start):
+    """From a forced counter state, a clean row starts within one row."""
+    code, output = run_case(bench_image, "+self_start", f"+start={start}")
+    assert code == 0 and f"PASS self_start {start}" in output and "ERROR" not in output, output
+
+
+def test_bench_rejects_unknown_case(bench_image):
+    """The bench fails, and prints no PASS, when asked for a case it does not have."""
+    code, output = run_case(bench_image, "+no_such_case")
+    assert code != 0 and "PASS" not in output
+
+
+# ---- co-simulation: the same sequencer inside ngspice (d_cosim, Verilator) ----
+
+COSIM_LIB = ROOT / "build" / "cosim" / "powdcg_seq_cosim.so"
+COSIM_SOURCES = [RTL, ROOT / "rtl" / "powdcg_seq_cosim.v", ROOT / "scripts" / "build_cosim.sh"]
+COSIM_DECK = ROOT / "tests" / "seq" / "cosim_check.sp"
+
+# The row timing as events (architecture, section "Row timing"): (cycle, output, level).
+EVENTS = [(0, "rs", 1), (0, "rst_n", 0), (0, "az", 1), (10, "rst_n", 1), (19, "az", 0),
+          (19, "shr", 1), (39, "shr", 0), (40, "tx", 1), (40, "shs", 1), (50, "tx", 0),
+          (70, "shs", 0), (71, "rst_n", 0), (72, "tx", 1), (76, "tx", 0), (77, "rst_n", 1),
+          (78, "rs", 0)]
+PHASES = ["rs", "rst_n", "dcg", "tx", "az", "shr", "shs"]
+
+
+def expected_levels(cycle):
+    """Each phase but dcg at the middle of a cycle, from the events of the row (levels wrap)."""
+    # the first pass leaves each output at its level at the end of a row; the second applies
+    # this row's events up to the cycle
+    level = {}
+    for when, name, value in EVENTS:
+        level[name] = value
+    for when, name, value in EVENTS:
+        if when <= cycle:
+            level[name] = value
+    return level
+
+
+@pytest.fixture(scope="session")
+def cosim_library():
+    stale = not COSIM_LIB.exists() or any(
+        source.stat().st_mtime > COSIM_LIB.stat().st_mtime for source in COSIM_SOURCES)
+    if stale:
+        done = subprocess.run(["bash", str(ROOT / "scripts" / "build_cosim.sh")],
+                              capture_output=True, text=True, timeout=600)
+        assert done.returncode == 0, f"build_cosim.sh failed:\n{done.stdout}\n{done.stderr}"
+    assert COSIM_LIB.exists()
+    return COSIM_LIB
+
+
+def test_cosim_rows_in_ngspice(cosim_library, tmp_path):
+    """Two rows through d_cosim: every event cycle's levels, MODE per row, the VDDD swing."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH: the co-simulation cannot run"
+    # fill in $ROOT as signoff does, in the deck and the file it includes
+    text = COSIM_DECK.read_text().replace("$ROOT", str(ROOT))
+    cosim = (ROOT / "benches" / "lib" / "seq_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    (tmp_path / "seq_cosim.spice").write_text(cosim)
+    text = "\n".join(f".include {tmp_path / 'seq_cosim.spice'}" if line.startswith(".include")
+                     else line for line in text.split("\n"))
+    (tmp_path / "check.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=600)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0 and "rror" not in output, output[-3000:]
+    rows = [line.split()[1:] for line in output.splitlines() if line.startswith("level ")]
+    assert len(rows) == 2 * 20, output[-3000:]
+    modes = {0: 1, 1: 0}  # MODE high at row 0's cycle-0 edge, low at row 1's
+    for row, cycle, *volts in rows:
+        row, cycle = int(row), int(cycle)
+        levels = dict(zip(PHASES, (float(v) / 1.2 for v in volts)))
+        want = expected_levels(cycle)
+        # dcg takes the row's MODE at cycle 1; at cycle 0 it still holds the last row's
+        # (the warm-up row before row 0 latched LCG)
+        want["dcg"] = modes[row] if cycle >= 1 else (modes[row - 1] if row > 0 else 0)
+        for name in PHASES:
+            assert abs(levels[name] - want[name]) < 0.02, (row, cycle, name, levels[name], want)
+    delay = [line for line in output.splitlines() if line.startswith("tx_delay_ns")]
+    assert delay and 0 < float(delay[0].split()[1]) < 5e-9, output[-2000:]

@@ -1,0 +1,79 @@
+# powdcg design notes
+
+Each design failure met while building the column: symptom, cause, fix. Figures name the run
+that showed them (`signoff sim signoff/powdcg.toml BENCH --corner C`, schematic, issue 2).
+
+## fd and PD drift after a failed operating point
+- Symptom: in the settle bench at tt, fd fell about 1 mV/us and PD about 3 mV/us after every
+  transfer; vo drifted 4 mV/us, so no sample settled within 1 mV (settle_us 4.6-5.7 us, ss_hot
+  4.5-5.6 us). The dark HCG CDS read 36 mV in the column bench.
+- Cause: the benches' operating point fails (floating switch nodes vg, vp, OUTR, OUTS with their
+  switches open at t = 0) and ngspice falls back to a transient operating point; the default gmin
+  of 1e-12 S then stands across the OSDI junctions and leaks pA into the fF nodes (the same pixel
+  in a deck whose operating point converged showed 3 uV over 10 us; with gmin = 1e-15 the PD port
+  current fell from 0.3 pA to 1.7 fA).
+- Fix: `options = "gmin=1e-15"` in signoff/powdcg.toml's [spice], for every bench. After it, settle
+  at tt reads 0.004-1.06 us and the dark HCG CDS 0.9 mV in the column bench.
+- What it uncovered: the lag and flush figures of the column bench rose from 0.6 e- and 1.1 e- to
+  about 9 e- and 23 e- at tt (the leak had been refilling the photodiode model's depletion state);
+  these are the transfer gate's sub-threshold emission below.
+
+## Photodiode model: small packets transfer about 30 e- short
+- Symptom: pd_model bench at tt: transfer_err -3.25 % at 1 ke-, -0.59 % at 5 ke-, -0.16 % at 20
+  ke-, -0.02 % at 60 ke-: about 30 e- short for every packet (limit of the plan: +-0.5 %).
+- Cause: after TX has emptied the photodiode, the MOS transfer gate keeps conducting in
+  sub-threshold from the empty photodiode into fd, at about 30 e- per decade of time with TX high;
+  a dark row continues that slow decay from earlier reads, a packet row starts it afresh.
+- Attempts: (1) the kit's default source junction on MTX: 67 e- short; without it (the photodiode
+  is its source): 43 e-; (2) MTX narrowed from 0.4 to 0.3 um: 30 e-; (3) a 0.2-20 pA current
+  holding the empty photodiode up: no effect, and settling within the TX pulse would need about
+  0.5 nA, which pushes about 3 ke- into fd each TX. Out of reach for the first cut; the figure stands
+  in signoff/pending (pd_model_transfer) with its best value.
+
+## Empty photodiode read as electrons
+- Symptom: 266 e- left after every TX in the first model.
+- Cause: with a plain near-zero capacitance above the pin, TX falling through the gate's overlap
+  pushed the empty photodiode below its pin, and the model counted that charge as electrons.
+- Fix: a 2 fF step between 0.8 V and 1.4 V in the model's empty region.
+
+## Photodiode model's state at DC
+- Symptom: a 1 ke- packet read -99 % when the model's state started at its after-transfer level.
+- Cause: about 1 fA of MTX leakage through the 1e15 ohm DC resistor on the state shifted it by 1
+  ke-, and the first flush lifted the photodiode above the TX channel.
+- Fix: zero electrons at DC, and every bench flushes (TX high with the reset on) before its first
+  read, as the row's flush does.
+
+## Charge transfer measured from the TX current
+- Symptom: the integral of MTX's current changed by 3 % with the time step.
+- Fix: reference rows in which an ideal current takes exactly N q out of fd with the same timing;
+  the pd_model bench compares the two.
+
+## Reset level differing between identical rows
+- Symptom: 7 mV between identical rows in the cg bench with a 20 ns maximum step.
+- Fix: a 2 ns maximum step in the cg bench; the conversion gain moved by less than 0.3 %.
+
+## ota_pm: the amplify-phase loop had no DC path
+- Symptom: the operating point failed, the transient fallback left vo at 0.1 V, and the margin was
+  meaningless.
+- Cause: vg and vp float in the amplify phase, and so do the held outputs with their switches open.
+- Fix: 1e12 H inductor anchors (vg-vo, vp-VCM), which hold DC and vanish at AC, reached by
+  hierarchical node names; 1 Gohm from the open outputs to a level.
+
+## noise: operating point anchors
+- Symptom: with 1e15 ohm anchors the noise operating point did not converge; above 1e12 ohm the
+  femtoampere junction leakage sets fd.
+- Fix: 1e12 ohm `noisy=0` anchors, with the fd reference corrected so that the operating point
+  matches the transient's reset-phase levels (printed: fd, COL, vo, VCM, operating point against
+  transient, R4); a 10x anchor rerun checks that the anchors add nothing (anchor_change_pct).
+
+## VCM spread over corners
+- Symptom: a fixed-current NMOS diode put VCM from 0.88 V (ff_cold) to 0.99 V (ss_cold), outside
+  0.9-1.0 V (R10).
+- Fix: an rhigh resistor from VDDA feeding the diode: the resistor's current rises with VDDA and
+  falls with its corner and temperature coefficient; VCM 0.94-0.99 V over the five corners.
+
+## ngspice habits met
+- `setplot noiseN` names shift once other analyses have run: use `setplot previous`.
+- `let` vectors of a transient plot are gone after an `op`: carry values with `set`.
+- r3_cmc noise-source names contain spaces, which a column reader splits: the noise bench writes
+  group sums instead.
