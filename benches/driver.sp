@@ -37,7 +37,7 @@ Csw_n sw_n 0 50f
 
 .control
 set num_threads=1
-save in dcg tx sw sw_n vdda_dcg vddd_dcg vrst_tx i(vdda_dcg) i(vddd_dcg) i(vdda_tx) i(vddd_tx) i(vrst_tx) i(vdda_ls) i(vddd_ls)
+save in dcg tx sw sw_n vdda_dcg vddd_dcg vdda_tx vddd_tx vrst_tx vdda_ls vddd_ls i(vdda_dcg) i(vddd_dcg) i(vdda_tx) i(vddd_tx) i(vrst_tx) i(vdda_ls) i(vddd_ls)
 tran 0.1n 2.2u
 * thresholds: half of each supply as simulated
 let in_half = v(vddd_dcg)[0] / 2
@@ -45,8 +45,8 @@ let a_half = v(vdda_dcg)[0] / 2
 let r_half = v(vrst_tx)[0] / 2
 * power drawn by each device under test (sources' currents flow into their + node)
 let p_dcg = -(v(vdda_dcg) * i(vdda_dcg) + v(vddd_dcg) * i(vddd_dcg))
-let p_tx = -(v(vdda_dcg) * i(vdda_tx) + v(vddd_dcg) * i(vddd_tx) + v(vrst_tx) * i(vrst_tx))
-let p_ls = -(v(vdda_dcg) * i(vdda_ls) + v(vddd_dcg) * i(vddd_ls))
+let p_tx = -(v(vdda_tx) * i(vdda_tx) + v(vddd_tx) * i(vddd_tx) + v(vrst_tx) * i(vrst_tx))
+let p_ls = -(v(vdda_ls) * i(vdda_ls) + v(vddd_ls) * i(vddd_ls))
 * delays
 meas tran dcg_rise_s trig v(in) val=$&in_half rise=1 targ v(dcg) val=$&a_half rise=1
 meas tran dcg_fall_s trig v(in) val=$&in_half fall=1 targ v(dcg) val=$&a_half fall=1
@@ -56,14 +56,14 @@ meas tran ls_rise_s trig v(in) val=$&in_half rise=1 targ v(sw) val=$&a_half rise
 meas tran ls_fall_s trig v(in) val=$&in_half fall=1 targ v(sw) val=$&a_half fall=1
 meas tran lsn_rise_s trig v(in) val=$&in_half fall=1 targ v(sw_n) val=$&a_half rise=1
 meas tran lsn_fall_s trig v(in) val=$&in_half rise=1 targ v(sw_n) val=$&a_half fall=1
-* energy of each edge: 1 us windows that start 10 ns before it
+* energy of each edge: 1 us windows that start 10 ns before it (the level shifter's two outputs
+* switch on one edge of IN: one energy for each IN edge)
 meas tran dcg_rise_j integ p_dcg from=190n to=1190n
 meas tran dcg_fall_j integ p_dcg from=1190n to=2190n
 meas tran tx_rise_j integ p_tx from=190n to=1190n
 meas tran tx_fall_j integ p_tx from=1190n to=2190n
 meas tran ls_rise_j integ p_ls from=190n to=1190n
 meas tran ls_fall_j integ p_ls from=1190n to=2190n
-* the level shifter's two outputs switch on one edge of IN: one energy for each IN edge
 * figures (a meas that failed leaves no vector, and the let then stops the deck with an error)
 echo "edge: DCG rise (3 pF, VHI = VDDA)"
 let delay_ns = dcg_rise_s * 1e9

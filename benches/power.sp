@@ -16,7 +16,11 @@ Column power at typical: the whole column, its sequencer as sg13g2 standard-cell
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/lib/pd_model.spice
 .include $ROOT/build/seq/powdcg_seq_cells.spice
-.option method=gear reltol=1e-4
+* gear, reltol 1e-4 and trtol 1: with the default trtol the kit's standard cells stop at a clock edge
+* with 'timestep too small' (at the clock buffer's inner node). rshunt 1 TOhm from every node gives
+* the nodes that only capacitors hold (held outputs, sampled nodes) a DC path, so the operating point
+* converges; it adds 3.3 pA a node, nothing next to the microwatts measured here.
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .param vrst=2.5
 
 VDDA vdda 0 {vdd}

@@ -2,6 +2,7 @@
 """Post script of the column bench: reads column_wave.txt (the deck's wrdata, in $SIGNOFF_DIR)
 and the row plan, and prints, by the specification's definitions:
   lcg_range_ke  the largest LCG packet N at which INL of the CDS output over 0..N is <= 2 %
+  lcg_range_at_sweep_top  1 where the sweep never left 2 % (the range is then its top or more)
   lag_e         the dark HCG read after the brightest LCG row, less the next dark HCG read (R5)
   flush_e       the dark LCG read after an over-full HCG row, less the sweep's dark LCG read (R6)
   hcg_order_e, lcg_order_e   a 5 ke- read after the other mode, less the same after its own
@@ -65,6 +66,8 @@ def main():
     used.update(sweep_k)
     n_lcg, top = m.linear_range([packets[k] for k in sweep_k], cds[sweep_k])
     print(f"lcg_range_ke = {n_lcg / 1e3:.2f}")
+    # 1: the sweep never left 2 % INL, so the range is its top packet or more (specification)
+    print(f"lcg_range_at_sweep_top = {int(top)}")
     if top:
         sys.stderr.write("lcg_range_ke: the sweep never left 2 % INL: the range is its top packet or more\n")
     lcg_gain = np.polyfit([packets[k] for k in sweep_k[:5]], cds[sweep_k[:5]], 1)[0]   # V/e-, 0-10 ke-
