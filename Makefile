@@ -40,6 +40,8 @@ sim: setup
 
 column: setup
 	signoff sim $(CONFIG) column --corner tt
+	@echo "CDS output OUTS - OUTR of each row (benches/column_rows.csv):"
+	@grep '^row' build/signoff/powdcg.sim.column/spec/column/tt/post.log
 	$(VPY) scripts/plot_column.py build/signoff/powdcg.sim.column/spec/column/tt build/column_tt.png
 
 pytest: setup

@@ -25,6 +25,7 @@ ROW = ROW_US * 1e-6
 
 
 def main():
+    figs = []
     run = os.environ.get("SIGNOFF_DIR", ".")
     w = m.load_wrdata(os.path.join(run, "column_wave.txt"))
     t = w["time"]
@@ -44,7 +45,7 @@ def main():
     modes = [p[0] for p in plan]
     packets = [p[1] for p in plan]
     for k, (mode, n, _) in enumerate(plan):
-        print(f"cds_v = {cds[k]:.6f}")                # row k: mode, packet in the plan
+        figs.append(("cds_v", cds[k], ".6f"))          # row k: mode, packet in the plan
         sys.stderr.write(f"row {k:2d} {mode} {n:7.0f} e-: CDS {cds[k] * 1e3:9.3f} mV\n")
 
     def row(mode, n, after):
@@ -65,9 +66,9 @@ def main():
         sweep_k.append(k)
     used.update(sweep_k)
     n_lcg, top = m.linear_range([packets[k] for k in sweep_k], cds[sweep_k])
-    print(f"lcg_range_ke = {n_lcg / 1e3:.2f}")
+    figs.append(("lcg_range_ke", n_lcg / 1e3, ".2f"))
     # 1: the sweep never left 2 % INL, so the range is its top packet or more (specification)
-    print(f"lcg_range_at_sweep_top = {int(top)}")
+    figs.append(("lcg_range_at_sweep_top", int(top), "d"))
     if top:
         sys.stderr.write("lcg_range_ke: the sweep never left 2 % INL: the range is its top packet or more\n")
     lcg_gain = np.polyfit([packets[k] for k in sweep_k[:5]], cds[sweep_k[:5]], 1)[0]   # V/e-, 0-10 ke-
@@ -82,17 +83,15 @@ def main():
     if not full or full[0] + 1 >= len(plan) or modes[full[0] + 1] != "lcg" or packets[full[0] + 1] != 0:
         raise m.MeasureError("the plan has no over-full HCG row followed by a dark LCG row")
     flush_row = full[0] + 1
-    print(f"hcg_out_uv_per_e = {hcg_gain * 1e6:.3f}")
-    print(f"lcg_out_uv_per_e = {lcg_gain * 1e6:.3f}")
-    print(f"lag_e = {(cds[lag_row] - cds[ref_hcg]) / hcg_gain:.2f}")
-    print(f"flush_e = {(cds[flush_row] - cds[sweep_k[0]]) / lcg_gain:.2f}")
-    print(f"hcg_order_e = {(cds[h5_after_l] - cds[h5]) / hcg_gain:.2f}")
-    print(f"lcg_order_e = {(cds[l5_after_h] - cds[l5_after_l]) / lcg_gain:.2f}")
-    print(f"vcm_v = {m.value_at(t, w['v(xcol.vcm)'], starts[1] + 19 * CYCLE):.4f}")
+    figs.append(("hcg_out_uv_per_e", hcg_gain * 1e6, ".3f"))
+    figs.append(("lcg_out_uv_per_e", lcg_gain * 1e6, ".3f"))
+    figs.append(("lag_e", (cds[lag_row] - cds[ref_hcg]) / hcg_gain, ".2f"))
+    figs.append(("flush_e", (cds[flush_row] - cds[sweep_k[0]]) / lcg_gain, ".2f"))
+    figs.append(("hcg_order_e", (cds[h5_after_l] - cds[h5]) / hcg_gain, ".2f"))
+    figs.append(("lcg_order_e", (cds[l5_after_h] - cds[l5_after_l]) / lcg_gain, ".2f"))
+    figs.append(("vcm_v", m.value_at(t, w['v(xcol.vcm)'], starts[1] + 19 * CYCLE), ".4f"))
+    return figs
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except m.MeasureError as exc:
-        sys.exit(f"column: {exc}")
+    m.run_post(main, "column")

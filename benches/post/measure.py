@@ -6,6 +6,7 @@ or empty file): it never returns a number then.
 """
 import math
 import re
+import sys
 
 import numpy as np
 
@@ -227,3 +228,18 @@ def mean_power(t, supplies, t0, t1):
         i = np.interp(grid, t, ii) if np.ndim(ii) else np.full_like(grid, float(ii))
         parts[name] = float(np.trapezoid(v * i, grid) / (t1 - t0))
     return sum(parts.values()), parts
+
+
+# ---------------------------------------------------------------- post scripts
+
+def run_post(main, bench):
+    """Run a post script's main(), which returns its figures as (name, value, fmt) tuples, and
+    print them as `name = value` only when every one was measured: a MeasureError prints none,
+    says why on stderr and exits 1."""
+    try:
+        figures = main()
+    except MeasureError as exc:
+        sys.stderr.write(f"{bench}: {exc}\n")
+        sys.exit(1)
+    for name, value, fmt in figures:
+        print(f"{name} = {value:{fmt}}")

@@ -44,6 +44,7 @@ def charge_gain(path):
 
 
 def main():
+    figs = []
     run = os.environ.get("SIGNOFF_DIR", ".")
     res = {}
     for mode in ("hcg", "lcg"):
@@ -63,22 +64,19 @@ def main():
 
     hcg, g_h, p_h = res["hcg"]
     lcg, g_l, p_l = res["lcg"]
-    print(f"hcg_e_rms = {hcg:.4f}")
-    print(f"lcg_e_rms = {lcg:.4f}")
-    print(f"hcg_out_uv_per_e = {g_h * 1e6:.3f}")
-    print(f"lcg_out_uv_per_e = {g_l * 1e6:.3f}")
+    figs.append(("hcg_e_rms", hcg, ".4f"))
+    figs.append(("lcg_e_rms", lcg, ".4f"))
+    figs.append(("hcg_out_uv_per_e", g_h * 1e6, ".3f"))
+    figs.append(("lcg_out_uv_per_e", g_l * 1e6, ".3f"))
     names = {"g_ota": "ota", "g_vcm": "vcm_path", "g_pixel": "pixel", "g_load": "load",
              "g_switch": "switch", "rest": "rest"}
     for k, v in p_h.items():
-        print(f"hcg_{names[k]}_e_rms = {v:.4f}")
+        figs.append((f"hcg_{names[k]}_e_rms", v, ".4f"))
     for k, v in p_l.items():
-        print(f"lcg_{names[k]}_e_rms = {v:.4f}")
-    print(f"anchor_change_pct = {100 * (anchored / hcg - 1):.4f}")
+        figs.append((f"lcg_{names[k]}_e_rms", v, ".4f"))
+    figs.append(("anchor_change_pct", 100 * (anchored / hcg - 1), ".4f"))
+    return figs
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except m.MeasureError as exc:
-        sys.stderr.write(f"noise: {exc}\n")
-        sys.exit(1)
+    m.run_post(main, "noise")

@@ -25,6 +25,7 @@ BEFORE_EDGE = 50e-9
 
 
 def main():
+    figs = []
     run = os.environ.get("SIGNOFF_DIR", ".")
     w = m.load_wrdata(os.path.join(run, "settle_wave.txt"))
     t, outr, outs = w["time"], w["v(outr)"], w["v(outs)"]
@@ -36,16 +37,13 @@ def main():
         tol = m.cds_tolerance(v_shr, v_shs)
         t_shr = m.settling_time(t, outr, r0, r1, tol)
         t_shs = m.settling_time(t, outs, s0, s1, tol)
-        print(f"settle_us = {t_shr * 1e6:.4f}")
-        print(f"settle_us = {t_shs * 1e6:.4f}")
-        print(f"cds_v = {v_shs - v_shr:.6f}")
+        figs.append(("settle_us", t_shr * 1e6, ".4f"))
+        figs.append(("settle_us", t_shs * 1e6, ".4f"))
+        figs.append(("cds_v", v_shs - v_shr, ".6f"))
         sys.stderr.write(f"{name:11s}: SHR {t_shr * 1e6:6.3f} us, SHS {t_shs * 1e6:6.3f} us, "
                          f"V_SHR {v_shr:.4f} V, V_SHS {v_shs:.4f} V, tol {tol * 1e3:.2f} mV\n")
+    return figs
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except m.MeasureError as exc:
-        sys.stderr.write(f"settle: {exc}\n")
-        sys.exit(1)
+    m.run_post(main, "settle")

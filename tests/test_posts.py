@@ -1,0 +1,207 @@
+"""The benches' post scripts on synthetic runs, three ways each: a ramp of known slope (the figures
+come out as built in), both mode orders, and a truncated waveform, on which the script must exit
+non-zero and print no figure."""
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from column_stimulus import read_plan, ROW_US      # noqa: E402
+
+Q = 1.602176634e-19
+
+
+def run_post(script, folder):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / script)],
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)), cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+    figures = {}
+    for ln in done.stdout.splitlines():
+        mt = re.fullmatch(r"(\w+) = (\S+)", ln.strip())
+        assert mt, f"unparsed line {ln!r}"
+        figures.setdefault(mt.group(1), []).append(float(mt.group(2)))
+    return done.returncode, figures, done.stderr
+
+
+def write_wave(path, names, cols):
+    with open(path, "w") as f:
+        f.write(" " + " ".join(names) + "\n")
+        for row in zip(*cols):
+            f.write(" " + " ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+# ---------------------------------------------------------------- column
+
+GAIN = {"hcg": 108e-6, "lcg": 27e-6}     # V/e- at the CDS output
+
+
+def column_run(folder, lag_after_lcg_e=0.0, knee_e=None, cut_rows=0, dt=20e-9):
+    """A synthetic column run on the bench's own row plan: the CDS output is a ramp of known slope
+    in the packet, each mode its own gain; a read after an LCG row gains lag_after_lcg_e."""
+    t0_us, plan = read_plan()
+    t0, row = t0_us * 1e-6, ROW_US * 1e-6
+    n_rows = len(plan) - cut_rows
+    t = np.arange(0, t0 + n_rows * row - (0.6 * row if cut_rows else 0), dt)
+    outr = np.full_like(t, 0.95)
+    outs = np.full_like(t, 0.95)
+    rs = np.zeros_like(t)
+    for k, (mode, n, _) in enumerate(plan[:n_rows]):
+        s = t0 + k * row
+        inrow = (t >= s) & (t < s + row)
+        rs[inrow & (t >= s + 5e-9) & (t < s + 7.8e-6)] = 1.2
+        eff = n
+        if knee_e is not None and mode == "lcg":
+            eff = n - max(n - knee_e, 0) ** 2 / 4e4
+        if k > 0 and plan[k - 1][0] == "lcg" and mode == "hcg":
+            eff += lag_after_lcg_e
+        held = inrow & (t >= s + 7.0e-6)
+        outs[held] = 0.95 + GAIN[mode] * eff
+    fd = np.full_like(t, 2.5)
+    write_wave(folder / "column_wave.txt",
+               ["time", "v(outr)", "v(outs)", "v(xcol.col)", "v(xcol.vcm)", "v(rs_in)",
+                "v(xcol.xpix.fd)"],
+               [t, outr, outs, np.full_like(t, 1.4), np.full_like(t, 0.95), rs, fd])
+
+
+def test_column_ramp_known_slopes(tmp_path):
+    column_run(tmp_path)
+    code, fig, err = run_post("column.py", tmp_path)
+    assert code == 0, err
+    assert fig["lcg_out_uv_per_e"][0] == pytest.approx(27.0, rel=1e-3)
+    assert fig["hcg_out_uv_per_e"][0] == pytest.approx(108.0, rel=1e-3)
+    assert fig["lcg_range_ke"] == [60.0] and fig["lcg_range_at_sweep_top"] == [1.0]
+    for name in ("lag_e", "flush_e", "hcg_order_e", "lcg_order_e"):
+        assert abs(fig[name][0]) < 0.05, name
+    assert fig["vcm_v"] == [0.95]
+
+
+def test_column_finds_the_knee(tmp_path):
+    column_run(tmp_path, knee_e=30e3)
+    code, fig, err = run_post("column.py", tmp_path)
+    assert code == 0, err
+    assert 30.0 <= fig["lcg_range_ke"][0] < 60.0 and fig["lcg_range_at_sweep_top"] == [0.0]
+
+
+def test_column_both_mode_orders(tmp_path):
+    # 40 e- more on every HCG read that follows an LCG row: the lag row and the HCG read in the
+    # other order show it, the LCG reads in either order do not
+    column_run(tmp_path, lag_after_lcg_e=40.0)
+    code, fig, err = run_post("column.py", tmp_path)
+    assert code == 0, err
+    assert fig["lag_e"][0] == pytest.approx(40.0, abs=0.1)
+    assert fig["hcg_order_e"][0] == pytest.approx(40.0, abs=0.1)
+    assert abs(fig["lcg_order_e"][0]) < 0.05
+
+
+def test_column_truncated_fails(tmp_path):
+    column_run(tmp_path, cut_rows=2)
+    code, fig, err = run_post("column.py", tmp_path)
+    assert code != 0 and not fig.get("lag_e") and not fig.get("lcg_range_ke"), (fig, err)
+
+
+# ---------------------------------------------------------------- settle
+
+CYCLE, T0, ROW16 = 100e-9, 0.8e-6, 16e-6
+
+
+def settle_run(folder, tau, steps, cut=False):
+    """OUTR and OUTS as exponentials of known tau from each window's start (SHR: cycle 19,
+    SHS: cycle 90), for the five reads the bench makes."""
+    t = np.arange(0, T0 + 5 * ROW16, 2e-9)
+    if cut:
+        t = t[t < T0 + 4 * ROW16 + 120 * CYCLE]
+    outr = np.full_like(t, 0.95)
+    outs = np.full_like(t, 0.95)
+    for r, (shr_step, shs_step) in enumerate(steps):
+        s = T0 + r * ROW16
+        a, b = s + 19 * CYCLE, s + 90 * CYCLE
+        w = (t >= a) & (t < s + 79 * CYCLE)
+        outr[w] = 0.95 + shr_step * np.exp(-(t[w] - a) / tau)
+        outr[t >= s + 79 * CYCLE] = 0.95
+        w = (t >= b) & (t < s + 150 * CYCLE)
+        outs[w] = 0.95 + shs_step * (1 - np.exp(-(t[w] - b) / tau))
+        outs[t >= s + 150 * CYCLE] = 0.95 + shs_step
+    write_wave(folder / "settle_wave.txt", ["time", "v(outr)", "v(outs)"], [t, outr, outs])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_known_exponentials(tmp_path, sign):
+    # both directions of each step: an SHS rising (HCG, vo up) or falling, an SHR kicked either way
+    tau = 0.1e-6
+    steps = [(sign * 0.05, sign * 0.5)] * 5
+    settle_run(tmp_path, tau, steps)
+    code, fig, err = run_post("settle.py", tmp_path)
+    assert code == 0, err
+    assert len(fig["settle_us"]) == 10
+    want_shr = tau * math.log(0.05 / 1e-3) * 1e6          # tolerance 1 mV: the 1 V floor
+    want_shs = tau * math.log(0.5 / 1e-3) * 1e6
+    for k, got in enumerate(fig["settle_us"]):
+        assert got == pytest.approx(want_shr if k % 2 == 0 else want_shs, rel=2e-2)
+
+
+def test_settle_truncated_fails(tmp_path):
+    settle_run(tmp_path, 0.1e-6, [(0.05, 0.5)] * 5, cut=True)
+    code, fig, err = run_post("settle.py", tmp_path)
+    assert code != 0, err
+
+
+# ---------------------------------------------------------------- noise
+
+DT = 3.1e-6
+
+
+def noise_run(folder, s0, fc, gains, f_top=1e11):
+    """White noise s0 (V^2/Hz) under a pole at fc in each mode, with a flat charge gain per mode
+    (V/e-); the groups split the total in fixed shares."""
+    f = np.logspace(0, math.log10(f_top), 4001)
+    for mode, g in gains.items():
+        psd = s0[mode] / (1 + (f / fc) ** 2)
+        shares = [0.4, 0.0, 0.3, 0.2, 0.1]
+        write_wave(folder / f"noise_groups_{mode}.txt",
+                   ["frequency", "g_total", "g_ota", "g_vcm", "g_pixel", "g_load", "g_switch"],
+                   [f, psd] + [psd * s for s in shares])
+        fa = np.logspace(3, 6, 61)
+        write_wave(folder / f"noise_gain_{mode}.txt", ["frequency", "gain_mag"],
+                   [fa, g / (2 * math.pi * fa * Q)])
+    psd = s0["hcg"] / (1 + (f / fc) ** 2)
+    write_wave(folder / "noise_psd_anchor.txt", ["frequency", "onoise_spectrum"], [f, np.sqrt(psd)])
+
+
+def electrons(s0, fc, g):
+    return math.sqrt(s0 * math.pi * fc * (1 - math.exp(-2 * math.pi * fc * DT))) / g
+
+
+def test_noise_known_answer(tmp_path):
+    s0 = {"hcg": 1e-14, "lcg": 2e-14}
+    g = {"hcg": 110e-6, "lcg": 27.5e-6}
+    noise_run(tmp_path, s0, 5e6, g)
+    code, fig, err = run_post("noise.py", tmp_path)
+    assert code == 0, err
+    assert fig["hcg_e_rms"][0] == pytest.approx(electrons(1e-14, 5e6, 110e-6), rel=5e-3)
+    assert fig["lcg_e_rms"][0] == pytest.approx(electrons(2e-14, 5e6, 27.5e-6), rel=5e-3)
+    assert fig["hcg_ota_e_rms"][0] == pytest.approx(math.sqrt(0.4) * fig["hcg_e_rms"][0], rel=5e-3)
+    assert abs(fig["anchor_change_pct"][0]) < 0.01
+
+
+def test_noise_both_mode_orders(tmp_path):
+    # the modes' files exchanged: the figures exchange with them
+    s0 = {"hcg": 2e-14, "lcg": 1e-14}
+    g = {"hcg": 27.5e-6, "lcg": 110e-6}
+    noise_run(tmp_path, s0, 5e6, g)
+    code, fig, err = run_post("noise.py", tmp_path)
+    assert code == 0, err
+    assert fig["lcg_e_rms"][0] == pytest.approx(electrons(1e-14, 5e6, 110e-6), rel=5e-3)
+    assert fig["hcg_e_rms"][0] == pytest.approx(electrons(2e-14, 5e6, 27.5e-6), rel=5e-3)
+
+
+def test_noise_truncated_spectrum_fails(tmp_path):
+    noise_run(tmp_path, {"hcg": 1e-14, "lcg": 1e-14}, 5e6, {"hcg": 1e-4, "lcg": 2.5e-5}, f_top=1e6)
+    code, fig, err = run_post("noise.py", tmp_path)
+    assert code != 0 and "hcg_e_rms" not in fig, (fig, err)

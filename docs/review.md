@@ -14,10 +14,10 @@ README.md. Nothing here is drawn or extracted yet: every figure is the schematic
 | R5 TX high at VDDA | TX's row driver runs its last stage from VRST (cells/column.spice, XDRV_TX); the cg and settle benches drive TX at VRST | column bench: lag_e after a bright LCG row then a dark HCG row, 7.1-9.6 e- over the five corners; both mode orders: hcg_order_e 20-29 e-, lcg_order_e 0.1-1.1 e- (sim column, each corner); pytest runs every measurement in both mode orders | handled; the lag left is the transfer gate's sub-threshold emission of the photodiode model (docs/design-notes.md) |
 | R6 over-full packet left in the photodiode | the sequencer's flush at cycles 71-77 (rtl/powdcg_seq.sv) | column bench: flush_e after a 90 ke- HCG row then a dark LCG row, 16-33 e- over the five corners (sim column) | handled |
 | R7 black sun past the photodiode's capacity | the photodiode model spills over past 100 ke- (pd_model bench: pd_held_ke 99.0, spill_ke 42.8 of a 142 ke- packet at tt); the eclipse clamp is planned beyond the specification | - | open: the clamp and its 150 ke- column case come later |
-| R8 level-shifter latches driving row lines | row_driver = small latch + two-stage buffer; the column's row lines carry DCG 3 pF and the others 0.5 pF (cells/column.spice) | column bench at every corner with the real drivers; driver bench prints delay and energy per edge | DRIVER_STATUS |
+| R8 level-shifter latches driving row lines | row_driver = small latch + two-stage buffer; the column's row lines carry DCG 3 pF and the others 0.5 pF (cells/column.spice) | column bench at every corner with the real drivers; driver bench prints delay and energy per edge | handled: driver bench (not a row; run by hand) DCG into 3 pF rise/fall 4.64/3.69 ns at tt, 5.40/4.39 ns at ss_cold, 3.81/3.74 ns at sf_cold, at most 6.7 ns at ss_hot and ff_cold, against the 50 ns budget; 33.4 pJ a rising DCG edge at tt (sim driver, each corner) |
 | R9 VRST before VDDA | pin rule in the plan | power-up ramp bench | open: the third issue's |
 | R10 VCM low enough to starve the OTA | VCM from an rhigh-fed NMOS diode (cells/bias.spice): 0.94-0.99 V | ota_pm bench prints vcm_v and a0_db (the OTA's gain at its reset-phase operating point) at every corner: tt 0.950 V, 79.5 dB; ss_cold 0.943 V, 80.9 dB; ss_hot 0.941 V, 77.6 dB; ff_cold 0.960 V, 80.7 dB; sf_cold 0.989 V, 81.0 dB (sim ota_pm) | handled |
 | R11 TX edge clips the OTA low | the settle bench reads HCG 0, 1, 10 ke- and LCG 1, 40 ke-, SHR and SHS each | settle bench: largest settle_us 1.06 us at tt, 1.16 us at ss_hot (sim settle) | handled |
-| R12 d_cosim draws no VDDD current | power bench with the sequencer synthesised to sg13g2 standard cells and run as the kit's transistor netlists | power bench prints column_uw and the sequencer's share | POWER_STATUS |
+| R12 d_cosim draws no VDDD current | power bench with the sequencer synthesised to sg13g2 standard cells and run as the kit's transistor netlists | power bench prints column_uw and the sequencer's share | handled: column_uw 169.46 uW at tt (limit 200), of which the sequencer's VDDD 5.62 uW (seq_uw), VDDA 158.6 uW, bias pin 4.39 uW, VRST 0.80 uW (the run named in README.md) |
 | R13 the held pair does not say which mode or row made it | valid flag and mode of the held sample | logic bench | open: the third issue's |
 | later: D1 gmin leak into the pixel nodes (found while building) | gmin = 1e-15 S for every bench (signoff/powdcg.toml [spice]) | settle and column benches before and after (docs/design-notes.md) | handled |
