@@ -8,6 +8,8 @@
 # from the Liberty); an unproved equivalence fails the script, and no SPICE netlist is kept.
 # Usage: scripts/synth_seq.sh   (from anywhere; exits non-zero on any failure)
 set -euo pipefail
+# yosys-abc hangs where TERM is unset or dumb and TMPDIR is long: keep TMPDIR short
+export TMPDIR=/tmp
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 out="$root/build/seq"
 pdk="${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell"
