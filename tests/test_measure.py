@@ -16,7 +16,7 @@ def column_waveform(reads, v_dark=2.0, dt=10e-9):
     """A synthetic column line: per row, the reset level until tx rises (cycle 40), then a ramp
     down to the signal level at a known slope, held to the row's end."""
     t = np.arange(0, ROW * len(reads), dt)
-    v = np.empty_like(t)
+    v = np.full_like(t, np.nan)          # a point no row covers would show as NaN
     for k, (mode, n) in enumerate(reads):
         tr = t - k * ROW
         inrow = (tr >= 0) & (tr < ROW)
@@ -174,13 +174,11 @@ def test_cds_noise_truncated_spectrum_raises():
 @pytest.mark.parametrize("order", [("hcg", "lcg"), ("lcg", "hcg")])
 def test_mean_power_both_orders(order):
     # a supply whose current ramps linearly within each row; HCG rows draw 10 % more
-    t = np.arange(0, 2 * ROW + 1e-12, 1e-9)
-    i = np.empty_like(t)
-    for k, mode in enumerate(order):
-        tr = t - k * ROW
-        inrow = (tr >= 0) & (tr <= ROW)
-        scale = 1.1 if mode == "hcg" else 1.0
-        i[inrow] = (scale * (40e-6 + 20e-6 * tr / ROW))[inrow]
+    t = np.linspace(0, 2 * ROW, 16001)
+    k = np.minimum((t // ROW).astype(int), 1)          # the row each point lies in
+    tr = t - k * ROW
+    scale = np.where(np.array(order)[k] == "hcg", 1.1, 1.0)
+    i = scale * (40e-6 + 20e-6 * tr / ROW)
     total, parts = m.mean_power(t, {"vdda": (3.3, i)}, 0, 2 * ROW)
     assert total == pytest.approx(3.3 * 50e-6 * 1.05, rel=1e-4)
 

@@ -77,3 +77,26 @@ that showed them (`signoff sim signoff/powdcg.toml BENCH --corner C`, schematic,
 - `let` vectors of a transient plot are gone after an `op`: carry values with `set`.
 - r3_cmc noise-source names contain spaces, which a column reader splits: the noise bench writes
   group sums instead.
+
+## Standard-cell sequencer stalling at a clock edge (power bench)
+- Symptom: the kit's standard cells stopped with "timestep too small" at the clock buffer's inner
+  node, at a different clock edge each run; with default tolerances the counter also counted wrongly.
+- Cause: ngspice's truncation-error control on the cells' fast internal edges; changing the edges,
+  the maximum step, rshunt alone, maxord or the trapezoidal method did not help.
+- Fix: `trtol=1` with gear and reltol 1e-4 in the power bench, which ran a clean 30 us.
+
+## The whole column has no DC operating point
+- Symptom: "trouble with node ibias" at the operating point of the column with its switches open;
+  signoff notes that the column and settle benches reached theirs by ngspice's transient fallback.
+- Cause: vg, vp and the held outputs are held only by capacitors while AZ, SHR and SHS are open.
+- Fix: the power bench adds rshunt = 1e12 ohm (3.3 pA a node at most, nothing against its power);
+  the column and settle benches start from the transient fallback, with gmin 1e-15 S so that it
+  leaves no leak behind (see "fd and PD drift"). A DC path inside cds_amp is not added: the
+  sampled nodes are floating by design.
+
+## Co-simulated sequencer's start state
+- Symptom: the first wrapper started the counter at 79, so its rows began one row earlier than the
+  column bench's stimulus (t_row0 = 7.95 us).
+- Fix: the d_cosim wrapper alone sets the whole state to zero at time zero (the sequencer has no
+  reset pin and is unchanged); the first whole row starts at the 80th rising edge, 7.95 us, and the
+  column post script checks every row's rs edge against the plan.
