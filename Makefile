@@ -50,7 +50,7 @@ pytest: setup
 test: pytest signoff
 
 signoff: setup
-	signoff run $(CONFIG)
+	signoff run -v $(CONFIG)
 
 tables: $(VENV)/ok
 	$(VPY) scripts/gmid_tables.py
