@@ -178,27 +178,19 @@ def electrons(s0, fc, g):
     return math.sqrt(s0 * math.pi * fc * (1 - math.exp(-2 * math.pi * fc * DT))) / g
 
 
-def test_noise_known_answer(tmp_path):
-    s0 = {"hcg": 1e-14, "lcg": 2e-14}
-    g = {"hcg": 110e-6, "lcg": 27.5e-6}
+@pytest.mark.parametrize("order", [("hcg", "lcg"), ("lcg", "hcg")])
+def test_noise_known_answer_both_mode_orders(tmp_path, order):
+    # the quieter, higher-gain spectrum in either mode's files: each figure follows its own files
+    quiet, loud = order
+    s0 = {quiet: 1e-14, loud: 2e-14}
+    g = {quiet: 110e-6, loud: 27.5e-6}
     noise_run(tmp_path, s0, 5e6, g)
     code, fig, err = run_post("noise.py", tmp_path)
     assert code == 0, err
-    assert fig["hcg_e_rms"][0] == pytest.approx(electrons(1e-14, 5e6, 110e-6), rel=5e-3)
-    assert fig["lcg_e_rms"][0] == pytest.approx(electrons(2e-14, 5e6, 27.5e-6), rel=5e-3)
+    assert fig[f"{quiet}_e_rms"][0] == pytest.approx(electrons(1e-14, 5e6, 110e-6), rel=5e-3)
+    assert fig[f"{loud}_e_rms"][0] == pytest.approx(electrons(2e-14, 5e6, 27.5e-6), rel=5e-3)
     assert fig["hcg_ota_e_rms"][0] == pytest.approx(math.sqrt(0.4) * fig["hcg_e_rms"][0], rel=5e-3)
     assert abs(fig["anchor_change_pct"][0]) < 0.01
-
-
-def test_noise_both_mode_orders(tmp_path):
-    # the modes' files exchanged: the figures exchange with them
-    s0 = {"hcg": 2e-14, "lcg": 1e-14}
-    g = {"hcg": 27.5e-6, "lcg": 110e-6}
-    noise_run(tmp_path, s0, 5e6, g)
-    code, fig, err = run_post("noise.py", tmp_path)
-    assert code == 0, err
-    assert fig["lcg_e_rms"][0] == pytest.approx(electrons(1e-14, 5e6, 110e-6), rel=5e-3)
-    assert fig["hcg_e_rms"][0] == pytest.approx(electrons(2e-14, 5e6, 27.5e-6), rel=5e-3)
 
 
 def test_noise_truncated_spectrum_fails(tmp_path):
