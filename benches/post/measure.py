@@ -200,7 +200,7 @@ def cds_weighted_noise(f, psd, dt, tail_share=0.01):
         raise MeasureError("spectrum has negative or non-finite density")
     if dt <= 0:
         raise MeasureError("dt must be positive")
-    w = s * 4.0 * np.sin(math.pi * f * dt) ** 2
+    w = s * cds_weight(f, dt)
     total = np.trapezoid(w, f)
     if total <= 0:
         raise MeasureError("no weighted noise")
@@ -208,6 +208,11 @@ def cds_weighted_noise(f, psd, dt, tail_share=0.01):
     if np.trapezoid(w[top], f[top]) > tail_share * total:
         raise MeasureError("spectrum cut off before the weighted noise has fallen (truncated?)")
     return float(math.sqrt(total))
+
+
+def cds_weight(f, dt):
+    """The CDS transfer 4 sin^2(pi f dt) of two samples dt apart."""
+    return 4.0 * np.sin(math.pi * np.asarray(f, dtype=float) * dt) ** 2
 
 
 # ---------------------------------------------------------------- power

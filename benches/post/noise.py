@@ -55,7 +55,8 @@ def main():
         parts = {}
         for g in GROUPS:
             psd = np.clip(w[g], 0.0, None)
-            parts[g] = math.sqrt(np.trapezoid(psd * 4 * np.sin(math.pi * f * DT) ** 2, f)) / gain
+            # a part of the total, whose spectrum cds_weighted_noise checked for truncation
+            parts[g] = math.sqrt(np.trapezoid(psd * m.cds_weight(f, DT), f)) / gain
         rest2 = total ** 2 - sum(v ** 2 for v in parts.values())
         parts["rest"] = math.copysign(math.sqrt(abs(rest2)), rest2)
         res[mode] = (total, gain, parts)
