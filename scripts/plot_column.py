@@ -10,23 +10,17 @@ import sys
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt    # noqa: E402
-import numpy as np                 # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "benches", "post"))
-import measure as m                                   # noqa: E402
-from column_stimulus import read_plan, ROW_US         # noqa: E402
+from column import read_run, lcg_sweep                # noqa: E402
 
 
 def main(run, out):
-    w = m.load_wrdata(os.path.join(run, "column_wave.txt"))
+    w, plan, starts, cds = read_run(run)
     t = w["time"]
-    t0_us, plan = read_plan()
-    starts = (t0_us + ROW_US * np.arange(len(plan))) * 1e-6
-    at = starts + 7.5e-6
-    cds = m.row_samples(t, w["v(outs)"], at) - m.row_samples(t, w["v(outr)"], at)
-    lcg = [k for k in range(1, 26) if plan[k][0] == "lcg"]
+    lcg = lcg_sweep(plan)
     fig, (a, b) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=90)
     a.plot([plan[k][1] / 1e3 for k in lcg], cds[lcg], "o-", ms=3)
     a.set_xlabel("LCG packet (ke-)")

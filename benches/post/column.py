@@ -24,14 +24,13 @@ CYCLE = 100e-9
 ROW = ROW_US * 1e-6
 
 
-def main():
-    figs = []
-    run = os.environ.get("SIGNOFF_DIR", ".")
+def read_run(run):
+    """The run's waveforms, the row plan, each row's start and its CDS output OUTS - OUTR.
+    MeasureError where a row's rs edge is not where the plan puts it or the run ends early."""
     w = m.load_wrdata(os.path.join(run, "column_wave.txt"))
     t = w["time"]
     t0_us, plan = read_plan()
-    t0 = t0_us * 1e-6
-    starts = t0 + ROW * np.arange(len(plan))
+    starts = t0_us * 1e-6 + ROW * np.arange(len(plan))
     # the sequencer's rs must rise within a cycle after each planned row start
     rs = w["v(rs_in)"]
     thr = 0.5 * np.max(rs)
@@ -42,6 +41,25 @@ def main():
     # held outputs valid from cycle 70 to the next row's cycle 19: read at cycle 75
     at = starts + 75 * CYCLE
     cds = m.row_samples(t, w["v(outs)"], at) - m.row_samples(t, w["v(outr)"], at)
+    return w, plan, starts, cds
+
+
+def lcg_sweep(plan):
+    """Rows of the LCG sweep: the LCG rows after the warm-up row, while the packet rises from 0."""
+    rows = []
+    for k in range(1, len(plan)):
+        if plan[k][0] != "lcg":
+            continue
+        if rows and plan[k][1] <= plan[rows[-1]][1]:
+            break
+        rows.append(k)
+    return rows
+
+
+def main():
+    figs = []
+    w, plan, starts, cds = read_run(os.environ.get("SIGNOFF_DIR", "."))
+    t = w["time"]
     modes = [p[0] for p in plan]
     packets = [p[1] for p in plan]
     for k, (mode, n, _) in enumerate(plan):
@@ -56,15 +74,8 @@ def main():
                 return k
         raise m.MeasureError(f"the plan has no {mode} {n:.0f} e- row after {after}")
 
-    used = {0}
-    # LCG sweep: the rows after the warm-up row, from 0 e- upward
-    sweep = [k for k in range(1, len(plan)) if modes[k] == "lcg"]
-    sweep_k = []
-    for k in sweep:
-        if sweep_k and packets[k] <= packets[sweep_k[-1]]:
-            break
-        sweep_k.append(k)
-    used.update(sweep_k)
+    sweep_k = lcg_sweep(plan)
+    used = {0, *sweep_k}
     n_lcg, top = m.linear_range([packets[k] for k in sweep_k], cds[sweep_k])
     figs.append(("lcg_range_ke", n_lcg / 1e3, ".2f"))
     # 1: the sweep never left 2 % INL, so the range is its top packet or more (specification)
