@@ -82,11 +82,13 @@ def main():
     figs.append(("lcg_range_at_sweep_top", int(top), "d"))
     if top:
         sys.stderr.write("lcg_range_ke: the sweep never left 2 % INL: the range is its top packet or more\n")
-    lcg_gain = np.polyfit([packets[k] for k in sweep_k[:5]], cds[sweep_k[:5]], 1)[0]   # V/e-, 0-10 ke-
+    # output gains in V/e-: least-squares slope of the CDS output against the packet
+    low = sweep_k[:5]                                  # LCG 0-10 ke-
+    lcg_gain = m.conversion_gain([packets[k] for k in low], cds[low], np.zeros(len(low))) * 1e-6
     lag_row = row("hcg", 0, "lcg")
     ref_hcg = row("hcg", 0, "hcg")
     h5 = row("hcg", 5000, "hcg")
-    hcg_gain = (cds[h5] - cds[ref_hcg]) / 5000
+    hcg_gain = m.conversion_gain([0, 5000], cds[[ref_hcg, h5]], np.zeros(2)) * 1e-6
     l5_after_h = row("lcg", 5000, "hcg")
     l5_after_l = row("lcg", 5000, "lcg")
     h5_after_l = row("hcg", 5000, "lcg")
