@@ -3,7 +3,7 @@ powdcg column: the whole column read by its own sequencer (d_cosim with Verilato
 * amplifier, with the array's row-line and column-line loads) fed by the sequencer rtl/powdcg_seq.sv
 * co-simulated through d_cosim, the bench's photodiode model on PD, the next stage's 1 pF on each
 * output. The rows are benches/column_rows.csv (stimulus generated into
-* benches/lib/column_stimulus.spice): an LCG sweep 0-60 ke- in 2.5 ke- steps, a bright LCG row then
+* benches/lib/column_stimulus.spice): an LCG sweep 0-60 ke- in 5 ke- steps, a bright LCG row then
 * a dark HCG row (lag, R5), reads in both mode orders, an over-full HCG row then a dark LCG row
 * (flush, R6).
 * What it prints (benches/post/column.py, by the specification's definitions): lcg_range_ke (the
@@ -36,8 +36,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(outr) v(outs) v(xcol.col) v(xcol.vcm) v(rs_in) v(xcol.xpix.fd)
-* 34 rows from t_row0 (benches/lib/column_stimulus.spice: t_end = 279.95 us)
-tran 10n 280.5u
+* 22 rows from t_row0 (benches/lib/column_stimulus.spice: t_end = 183.95 us)
+tran 10n 184.5u
 wrdata column_wave.txt v(outr) v(outs) v(xcol.col) v(xcol.vcm) v(rs_in) v(xcol.xpix.fd)
 .endc
 .end

@@ -83,7 +83,7 @@ def main():
     if top:
         sys.stderr.write("lcg_range_ke: the sweep never left 2 % INL: the range is its top packet or more\n")
     # output gains in V/e-: least-squares slope of the CDS output against the packet
-    low = sweep_k[:5]                                  # LCG 0-10 ke-
+    low = [k for k in sweep_k if packets[k] <= 10000]  # LCG 0-10 ke-
     lcg_gain = m.conversion_gain([packets[k] for k in low], cds[low], np.zeros(len(low))) * 1e-6
     lag_row = row("hcg", 0, "lcg")
     ref_hcg = row("hcg", 0, "hcg")
