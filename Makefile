@@ -29,7 +29,7 @@ build/cosim/ok: rtl/powdcg_seq.sv scripts/build_cosim.sh
 	touch $@
 
 synth: build/seq/ok
-build/seq/ok: rtl/powdcg_seq.sv scripts/synth_seq.sh
+build/seq/ok: rtl/powdcg_seq.sv scripts/synth_seq.sh scripts/seq_cells_spice.py
 	bash scripts/synth_seq.sh
 	touch $@
 

@@ -7,20 +7,27 @@ Column power at typical: the whole column, its sequencer as sg13g2 standard-cell
 * Stimulus: the 10 MHz row clock at the VDDD level through a kit clock buffer on the sequencer's
 * supply; MODE flips every 8 us, between clock edges, so consecutive rows latch opposite modes; a
 * constant 0.1 pA into the photodiode model gives each row a ~5 ke- packet. The sequencer has no
-* reset pin and starts itself: the first row that starts after 0.5 us is the first one measured.
+* reset pin and starts itself; the bench starts its row counter at 79, the last cycle of a row, by
+* initial conditions on the counter's flip-flops, so the first whole row starts at the first rising
+* clock edge (50 ns) and no warm-up row is simulated.
 * Definition (specification, "Column power"): the mean power drawn from VDDA, VDDD, the 2.5 V
 * reference and the bias pin (5 uA times the pin's voltage) over whole rows read in both modes.
-* Printed: column_uw (two whole rows, one in each mode; limit <= 200 uW at tt), row_hcg_uw and
-* row_lcg_uw (each row alone), vdda_uw, vddd_uw (all of VDDD: the sequencer and the level shifters'
-* input inverters), seq_uw (the sequencer's own share of it, R12), vrst_uw, ibias_uw.
+* Printed by benches/post/power.py: column_uw (two whole rows, one in each mode; limit <= 200 uW at
+* tt), row_hcg_uw and row_lcg_uw (each row alone), vdda_uw, vddd_uw (all of VDDD: the sequencer and
+* the level shifters' input inverters), seq_uw (the sequencer's own share of it, R12), vrst_uw,
+* ibias_uw. The post fails unless the two rows were read in opposite modes.
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/lib/pd_model.spice
 .include $ROOT/build/seq/powdcg_seq_cells.spice
-* gear, reltol 1e-4 and trtol 1: with the default trtol the kit's standard cells stop at a clock edge
-* with 'timestep too small' (at the clock buffer's inner node). rshunt 1 TOhm from every node gives
-* the nodes that only capacitors hold (held outputs, sampled nodes) a DC path, so the operating point
-* converges; it adds 3.3 pA a node, nothing next to the microwatts measured here.
-.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
+* gear, reltol 1e-4, trtol 1, abstol 100 pA and vntol 10 uV: with looser settings the kit's standard
+* cells stop at a clock edge with 'timestep too small' (at the clock buffer's inner node), and with
+* the default abstol and vntol they still did so in one of four runs (the clock as here, shifted by
+* 0.3 ns either way, or with 1.2 ns edges), against none of nine with these (the clock shifted by
+* -0.3 to +0.5 ns, or with 1.2 ns edges; docs/design-notes.md, "Power bench too slow for CI"; the
+* figures agreed within 0.01 uW). 100 pA and 10 uV are nothing against the microwatts measured
+* here. rshunt 1 TOhm from every node gives the nodes that only capacitors hold (held outputs,
+* sampled nodes) a DC path, so the operating point converges; it adds 3.3 pA a node.
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12 abstol=1e-10 vntol=1e-5
 .param vrst=2.5
 
 VDDA vdda 0 {vdd}
@@ -37,6 +44,9 @@ XCLKBUF clk clk_src vddd_seq 0 sg13g2_buf_1
 * MODE: high for 8 us, low for 8 us; its edges at whole microseconds never meet a clock edge
 VMODE mode 0 PULSE(0 {vddd} 8u 1n 1n 8u 16u)
 
+* the counter at 79 at the operating point (.ic on each counter flip-flop's output and slave latch,
+* written by scripts/synth_seq.sh for this XSEQ); every other flip-flop is loaded at the first edge
+.include $ROOT/build/seq/powdcg_seq_start79.spice
 XSEQ vddd_seq 0 clk mode rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in powdcg_seq_cells
 XCOL vdda vddd 0 vrst ibias pd rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in outr outs column
 XPD pd 0 qin pd_model
@@ -48,55 +58,14 @@ CNEXT_S outs 0 1p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 save rs_in dcg_in vdda vddd vddd_seq vrst ibias i(vdda) i(vddd) i(vddd_seq) i(vrst)
-* up to one row of start-up, then two whole rows
-tran 5n 26u
-* the first row that starts after 0.5 us: rs_in rises at its cycle 0
-let half = v(vddd)[0] / 2
-meas tran t_row_a when v(rs_in)=$&half rise=1 td=0.5u
-let t_row_b = t_row_a + 8u
-let t_row_end = t_row_a + 16u
-* each row's mode, from dcg_in in the middle of the row (set at cycle 1)
-let t_mid_a = t_row_a + 4u
-let t_mid_b = t_row_b + 4u
-meas tran dcg_a find v(dcg_in) at=$&t_mid_a
-meas tran dcg_b find v(dcg_in) at=$&t_mid_b
-* power drawn from each supply (a source's current flows into its + node)
-let p_vdda = -v(vdda) * i(vdda)
-let p_vddd = -v(vddd) * i(vddd) - v(vddd_seq) * i(vddd_seq)
-let p_seq = -v(vddd_seq) * i(vddd_seq)
-let p_vrst = -v(vrst) * i(vrst)
-let p_ibias = 5e-6 * v(ibias)
-let p_column = p_vdda + p_vddd + p_vrst + p_ibias
-meas tran w_column avg p_column from=$&t_row_a to=$&t_row_end
-meas tran w_row_a avg p_column from=$&t_row_a to=$&t_row_b
-meas tran w_row_b avg p_column from=$&t_row_b to=$&t_row_end
-meas tran w_vdda avg p_vdda from=$&t_row_a to=$&t_row_end
-meas tran w_vddd avg p_vddd from=$&t_row_a to=$&t_row_end
-meas tran w_seq avg p_seq from=$&t_row_a to=$&t_row_end
-meas tran w_vrst avg p_vrst from=$&t_row_a to=$&t_row_end
-meas tran w_ibias avg p_ibias from=$&t_row_a to=$&t_row_end
-* both modes must have been read: one row HCG (dcg high), the other LCG
-let hcg_a = dcg_a > half
-let hcg_b = dcg_b > half
-if hcg_a = hcg_b
-  echo "Error: the two measured rows were read in one mode (dcg_in $&dcg_a V, $&dcg_b V)"
-  quit 1
-end
-* figures: each from a vector its meas made (a failed meas leaves none, and the let stops the deck)
-let column_uw = w_column * 1e6
-let vdda_uw = w_vdda * 1e6
-let vddd_uw = w_vddd * 1e6
-let seq_uw = w_seq * 1e6
-let vrst_uw = w_vrst * 1e6
-let ibias_uw = w_ibias * 1e6
-if hcg_a
-  let row_hcg_uw = w_row_a * 1e6
-  let row_lcg_uw = w_row_b * 1e6
-else
-  let row_hcg_uw = w_row_b * 1e6
-  let row_lcg_uw = w_row_a * 1e6
-end
-print column_uw row_hcg_uw row_lcg_uw vdda_uw vddd_uw seq_uw vrst_uw ibias_uw
+* two whole rows from the first rising clock edge (50 ns), and 0.25 us beyond
+tran 5n 16.3u
+* the post script (benches/post/power.py) finds the rows and averages; it fails on a run that ends
+* before the second whole row does
+wrdata power_wave.txt v(rs_in) v(dcg_in) v(vdda) v(vddd) v(vddd_seq) v(vrst) v(ibias) i(vdda) i(vddd) i(vddd_seq) i(vrst)
 .endc
 .end

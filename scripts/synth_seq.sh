@@ -67,6 +67,7 @@ yosys -q -l "$out/equiv.log" -p "
   equiv_status -assert
 "
 
+# the power bench starts the row counter at 79, the last cycle of a row (its XSEQ instance)
 python3 "$root/scripts/seq_cells_spice.py" "$out/powdcg_seq_cells.json" "$kit_spice" \
-  "$out/powdcg_seq_cells.spice" powdcg_seq_cells
+  "$out/powdcg_seq_cells.spice" powdcg_seq_cells "$out/powdcg_seq_start79.spice" XSEQ count=79
 echo "synth_seq: $(grep -c '^X' "$out/powdcg_seq_cells.spice") cells, proved equal to the RTL -> $out/powdcg_seq_cells.spice"

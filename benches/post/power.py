@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""Post script of the power bench: the column's mean power over whole rows read in both modes
+(specification, "Column power"), from the supplies' voltages and currents the deck wrote.
+
+Reads power_wave.txt (in $SIGNOFF_DIR). The first row measured starts where RS_IN first rises
+through half of VDDD (the bench starts the sequencer's counter at the last cycle of a row); the
+second starts one row (8 us) later. Each row's mode is DCG_IN in the middle of the row (set at
+cycle 1: high for HCG); the two must differ. Prints column_uw (both rows), row_hcg_uw, row_lcg_uw,
+vdda_uw, vddd_uw (all of VDDD), seq_uw (the sequencer's own supply), vrst_uw and ibias_uw (the
+bench's 5 uA times the IBIAS pin's voltage).
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure as m                                   # noqa: E402
+
+ROW = 8e-6
+AFTER = 0.0
+I_BIAS = 5e-6
+
+
+def supplies(w):
+    """{name: (volts, current delivered)}: an ngspice source's current flows into its + node."""
+    return {
+        "vdda": (w["v(vdda)"], -w["i(vdda)"]),
+        "vddd": (w["v(vddd)"], -w["i(vddd)"]),
+        "seq": (w["v(vddd_seq)"], -w["i(vddd_seq)"]),
+        "vrst": (w["v(vrst)"], -w["i(vrst)"]),
+        "ibias": (w["v(ibias)"], I_BIAS),
+    }
+
+
+def main():
+    w = m.load_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "power_wave.txt"))
+    t = w["time"]
+    half = w["v(vddd)"][0] / 2
+    t_a = m.first_crossing(t, w["v(rs_in)"], half, "rise", AFTER)
+    t_b, t_end = t_a + ROW, t_a + 2 * ROW
+    hcg = [m.value_at(t, w["v(dcg_in)"], t0 + ROW / 2) > half for t0 in (t_a, t_b)]
+    if hcg[0] == hcg[1]:
+        raise m.MeasureError("the two measured rows were read in one mode")
+    src = supplies(w)
+    total, parts = m.mean_power(t, src, t_a, t_end)
+    rows = [m.mean_power(t, src, t0, t0 + ROW)[0] for t0 in (t_a, t_b)]
+    row_hcg, row_lcg = (rows[0], rows[1]) if hcg[0] else (rows[1], rows[0])
+    sys.stderr.write(f"rows from {t_a * 1e6:.4f} us, first row {'HCG' if hcg[0] else 'LCG'}\n")
+    uw = 1e6
+    return [("column_uw", total * uw, ".4f"),
+            ("row_hcg_uw", row_hcg * uw, ".4f"),
+            ("row_lcg_uw", row_lcg * uw, ".4f"),
+            ("vdda_uw", parts["vdda"] * uw, ".4f"),
+            ("vddd_uw", (parts["vddd"] + parts["seq"]) * uw, ".4f"),
+            ("seq_uw", parts["seq"] * uw, ".4f"),
+            ("vrst_uw", parts["vrst"] * uw, ".4f"),
+            ("ibias_uw", parts["ibias"] * uw, ".4f")]
+
+
+if __name__ == "__main__":
+    m.run_post(main, "power")
