@@ -13,6 +13,10 @@ cg: conversion gain of the pixel at the column line in each mode, and the LCG/HC
 *   c71 rst_n down, c72 tx up, c76 tx down, c77 rst_n up: flush | c78 rs down
 * The first 0.8 us is the previous row's flush, so the photodiode starts its first row empty.
 * Rows: r0 HCG 0 e-, r1 HCG 5 ke-, r2 LCG 0 e-, r3 LCG 5 ke-.
+* Figures (computed by the post script benches/post/cg.py from the deck's cg_wave.txt):
+*   hcg_uv_per_e, lcg_uv_per_e, gain_ratio; col_dark_v, the column line at the SHR instant of the
+*   dark HCG row; fd_tx_hcg_v, fd at the end of TX high in the 5 ke- HCG row (it must stay 0.2 V
+*   above the TX channel, R5). Each row's mode is read from the DCG line at its SHR instant.
 * The transfer gate's sub-threshold emission from the empty photodiode (pd_model bench) makes a
 * 5 ke- row read about 30 e- less than the dark row before it: CG here is about 0.6 % low.
 .include $ROOT/benches/lib/pd_model.spice
@@ -53,49 +57,13 @@ XCS4 col vcm cap_cmim w=12.91u l=12.91u
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(col) v(xpix.fd)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+* the column line at each SHR and SHS instant, fd at the end of TX high, and the DCG line and VDDA
+* from which the post tells each row's mode; the post fails on a run that ends early
+save v(col) v(xpix.fd) v(dcg) v(vdda)
 tran 0.5n 31.9u 0 2n
-* SHR at T + 3.9 us, SHS at T + 7.0 us, rows at T = 0.8, 8.8, 16.8, 24.8 us.
-* Each figure starts as a sentinel; a meas that fails leaves it there and voids the figures.
-let shr0 = 1e30
-let shs0 = 1e30
-let shr1 = 1e30
-let shs1 = 1e30
-let shr2 = 1e30
-let shs2 = 1e30
-let shr3 = 1e30
-let shs3 = 1e30
-let fdtx1 = 1e30
-meas tran shr0 find v(col) at=4.7u
-meas tran shs0 find v(col) at=7.8u
-meas tran shr1 find v(col) at=12.7u
-meas tran shs1 find v(col) at=15.8u
-meas tran shr2 find v(col) at=20.7u
-meas tran shs2 find v(col) at=23.8u
-meas tran shr3 find v(col) at=28.7u
-meas tran shs3 find v(col) at=31.8u
-* fd at the end of TX high with the HCG packet: it must stay 0.2 V above the TX channel (R5)
-meas tran fdtx1 find v(xpix.fd) at=13.79u
-let worst = max(abs(vecmax(shr0)), abs(vecmax(shs0)))
-let worst = max(worst, max(abs(vecmax(shr1)), abs(vecmax(shs1))))
-let worst = max(worst, max(abs(vecmax(shr2)), abs(vecmax(shs2))))
-let worst = max(worst, max(abs(vecmax(shr3)), abs(vecmax(shs3))))
-if worst > 1e29
-  echo "hcg_uv_per_e = none"
-  echo "lcg_uv_per_e = none"
-  echo "gain_ratio = none"
-else
-  let hcg_uv_per_e = ((shr1 - shs1) - (shr0 - shs0))/5000*1e6
-  let lcg_uv_per_e = ((shr3 - shs3) - (shr2 - shs2))/5000*1e6
-  let gain_ratio = hcg_uv_per_e/lcg_uv_per_e
-  let col_dark_v = shr0
-  print hcg_uv_per_e lcg_uv_per_e gain_ratio col_dark_v
-end
-if fdtx1 > 1e29
-  echo "fd_tx_hcg_v = none"
-else
-  let fd_tx_hcg_v = fdtx1
-  print fd_tx_hcg_v
-end
+wrdata cg_wave.txt v(col) v(xpix.fd) v(dcg) v(vdda)
 .endc
 .end

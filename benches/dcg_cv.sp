@@ -7,6 +7,9 @@ dcg_cv: C-V of the DCG device and the floating-diffusion capacitance in each mod
 * follower loaded by the column load, so its gate capacitance is bootstrapped as in operation),
 * fd held at 2.5 V for the operating point by 10 Tohm; the source-follower gain from fd to COL; and
 * the ratio C_FD(LCG)/C_FD(HCG), which the cg bench measures as a gain ratio.
+* Figures (computed by the post script benches/post/dcg_cv.py from the deck's dcg_cv_device.txt
+* and dcg_cv_pixel.txt): c_lcg_fdNN_ff, c_hcg_fdNN_ff at fd = N.N V, c_lcg_ff, c_hcg_ff, fd_op (fd's
+* operating point in HCG), cfd_hcg_ff, sf_gain (HCG), cfd_lcg_ff, cfd_ratio.
 * Budget (architecture, pixel): C_FD(HCG) <= 5.2 fF with wiring, ratio centred near 3.9.
 .param vrst = 2.5
 * part 1: the device alone (keep its size equal to XMDCG in cells/pixel.spice)
@@ -34,37 +37,49 @@ Vfdref fdref 0 {vrst}
 Iac 0 xpix.fd dc 0 ac 1
 .control
 set num_threads=1
-* part 1: sweep fd in each mode at 1 MHz; c_lcg_fd19_ff is the LCG capacitance at fd = 1.9 V, etc.
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+* part 1: fd swept 1.9-2.7 V in each mode at 1 MHz, one row a bias in dcg_cv_device.txt:
+* fd_bias, and the imaginary parts of the currents through the LCG and the HCG copy's source.
+* Each analysis starts from no plot, so one that fails leaves no vector behind to be written.
 foreach dv 19 21 23 25 27
   let vf = $dv/10
-  alter vfdl dc=$&vf
-  alter vfdh dc=$&vf
+  set vfs = "$&vf"
+  alter vfdl dc=$vfs
+  alter vfdh dc=$vfs
+  destroy all
   ac lin 1 1meg 1meg
-  let cl = -imag(i(vfdl))/(2*pi*1e6)*1e15
-  let ch = -imag(i(vfdh))/(2*pi*1e6)*1e15
-  echo "c_lcg_fd{$dv}_ff = $&cl"
-  echo "c_hcg_fd{$dv}_ff = $&ch"
+  let fd_bias = $vfs
+  let il_im = imag(i(vfdl))
+  let ih_im = imag(i(vfdh))
+  wrdata dcg_cv_device.txt fd_bias il_im ih_im
+  set appendwrite
+  unset wr_vecnames
 end
-* at the reset level
-alter vfdl dc=2.5
-alter vfdh dc=2.5
-ac lin 1 1meg 1meg
-let c_lcg_ff = -imag(i(vfdl))/(2*pi*1e6)*1e15
-let c_hcg_ff = -imag(i(vfdh))/(2*pi*1e6)*1e15
-print c_lcg_ff c_hcg_ff
-* part 2: C_FD of the pixel in HCG, then in LCG, and the source-follower gain
-op
-let fd_op = v(xpix.fd)
-print fd_op
-ac lin 1 1k 1k
-let cfd_hcg_ff = 1e15/(-2*pi*1e3*imag(v(xpix.fd)))
-let sf_gain = real(v(col)/v(xpix.fd))
-print cfd_hcg_ff sf_gain
-set chcg = "$&cfd_hcg_ff"
-alter vdcgp dc=0
-ac lin 1 1k 1k
-let cfd_lcg_ff = 1e15/(-2*pi*1e3*imag(v(xpix.fd)))
-let cfd_ratio = cfd_lcg_ff/$chcg
-print cfd_lcg_ff cfd_ratio
+unset appendwrite
+set wr_vecnames
+* part 2: the pixel in HCG, then in LCG, one row a mode in dcg_cv_pixel.txt: the operating point
+* (DCG gate, VDDA, fd) and V(fd), V(COL) at 1 kHz for 1 A into fd
+* (hcg 1: DCG at VDDA; 0: DCG at 0, LCG)
+foreach hcg 1 0
+  if $hcg = 0
+    alter vdcgp dc=0
+  end
+  destroy all
+  op
+  ac lin 1 1k 1k
+* the operating point from the op plot (op1: the only one after destroy all)
+  let dcg_dc = op1.v(dcgp)
+  let vdda_dc = op1.v(vdda)
+  let fd_dc = op1.v(xpix.fd)
+  let fd_re = real(v(xpix.fd))
+  let fd_im = imag(v(xpix.fd))
+  let col_re = real(v(col))
+  let col_im = imag(v(col))
+  wrdata dcg_cv_pixel.txt dcg_dc vdda_dc fd_dc fd_re fd_im col_re col_im
+  set appendwrite
+  unset wr_vecnames
+end
 .endc
 .end

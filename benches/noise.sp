@@ -11,7 +11,8 @@ noise: HCG and LCG read noise of the column in its amplify phase, CDS-weighted (
 * reset phase as a short transient (rst_n low 0-1 us, AZ on); copy "n" is the amplify phase (RST,
 * TX and AZ off, SHS on, SHR off) with three noiseless anchors (R ... noisy=0, 1e12 Ohm) that hold
 * fd at the transient's reset level, vg at vo (as the AZ switch left it) and vp at VCM. The deck
-* prints both copies' fd, COL, vo and VCM. The anchors' corners (fd: 5 fF x 1e12 Ohm, 32 Hz) lie
+* writes both copies' fd, COL, vo and VCM (noise_tran_*.txt, noise_op_*.txt) and the post prints
+* them. The anchors' corners (fd: 5 fF x 1e12 Ohm, 32 Hz) lie
 * far below the CDS weighting's pass band (4 sin^2(pi f dt) = 4e-7 at 32 Hz); a second noise run with
 * anchors 10x larger checks that they add nothing (anchor_change_pct). (Larger anchors than 1e12 Ohm
 * leave the operating point to the junctions' fA leakage, and ngspice's op no longer converges.)
@@ -85,10 +86,8 @@ end
 if m_colt < 0
   let fail = 1
 end
-echo "fd_tran_v = $&m_fdt"
-echo "col_tran_v = $&m_colt"
-echo "vo_tran_v = $&m_vot"
-echo "vcm_tran_v = $&m_vcmt"
+* the meas above only place the operating point's fd anchor; the levels printed come from the post
+wrdata noise_tran_hcg.txt v(xpixt.fd) v(colt) v(xampt.vo) v(vcmt)
 * -- the amplify phase at that point: HCG then LCG --
 set fd_tran = $&m_fdt
 alter vfdref dc = $fd_tran
@@ -103,10 +102,11 @@ let fdref_v = $fd_ref + ($fd_tran - v(xpixn.fd))
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
 op
-echo "fd_op_v = $&v(xpixn.fd)"
-echo "col_op_v = $&v(coln)"
-echo "vo_op_v = $&v(xampn.vo)"
-echo "vcm_op_v = $&v(vcmn)"
+let fd_op_v = v(xpixn.fd)
+let col_op_v = v(coln)
+let vo_op_v = v(xampn.vo)
+let vcm_op_v = v(vcmn)
+print fd_op_v col_op_v vo_op_v vcm_op_v > noise_op_hcg.txt
 ac dec 20 1e3 1e6
 let gain_mag = mag(v(outsn))
 wrdata noise_gain_hcg.txt gain_mag
@@ -135,8 +135,9 @@ op
 let fdref_v = $fd_ref + ($fd_tran - v(xpixn.fd))
 alter vfdref dc = $&fdref_v
 op
-echo "fd_anchor_op_v = $&v(xpixn.fd)"
-echo "vo_anchor_op_v = $&v(xampn.vo)"
+let fd_anchor_op_v = v(xpixn.fd)
+let vo_anchor_op_v = v(xampn.vo)
+print fd_anchor_op_v vo_anchor_op_v > noise_op_anchor.txt
 noise v(outsn) Iqfd dec 40 1 1e9
 setplot previous
 wrdata noise_psd_anchor.txt onoise_spectrum
@@ -153,6 +154,7 @@ meas tran m_fdl find v(xpixt.fd) at=1.9u
 if m_fdl < 0
   let fail = 1
 end
+wrdata noise_tran_lcg.txt v(xpixt.fd)
 set fd_tran = $&m_fdl
 alter vfdref dc = $fd_tran
 op
@@ -163,8 +165,8 @@ op
 let fdref_v = $fd_ref + ($fd_tran - v(xpixn.fd))
 alter vfdref dc = $&fdref_v
 op
-echo "fd_lcg_tran_v = $fd_tran"
-echo "fd_lcg_op_v = $&v(xpixn.fd)"
+let fd_lcg_op_v = v(xpixn.fd)
+print fd_lcg_op_v > noise_op_lcg.txt
 ac dec 20 1e3 1e6
 let gain_mag = mag(v(outsn))
 wrdata noise_gain_lcg.txt gain_mag

@@ -1,6 +1,7 @@
 ota_pm: loop gain and phase margin of the CDS amplifier in its reset and amplify phases (Tian's method)
 * Specification row ota_phase_margin: the OTA phase margin is 60 degrees or more in both phases at
-* every corner; this bench prints pm_deg once for each phase (reset first, then amplify).
+* every corner; the bench's post (benches/post/ota_pm.py) prints pm_deg once for each phase (reset
+* first, then amplify), the margin at the first frequency where |T| falls through 1.
 * The loop is broken at the cds_amp's probe point (the OTA's output pin feeding vo, inside the
 * block): one copy of the circuit gets the series voltage injection (pm_vac = 1), a second identical
 * copy the shunt current injection (pm_iac = 1); both copies keep the whole network and its
@@ -9,8 +10,10 @@ ota_pm: loop gain and phase margin of the CDS amplifier in its reset and amplify
 * Each copy has its own bias block (5 uA into IBIAS) so the two injections cannot meet.
 * Column line: its 2 pF with the pixel left out, the lightest load that vg sees through Cs (the
 * source follower only adds load): the highest loop gain, the lowest phase margin.
-* Also printed (R10): vcm_v and a0_db, the OTA's low-frequency gain at its reset-phase operating
-* point (|T| at 10 Hz with beta = 1), and ugf_mhz for each phase.
+* Also printed by the post (R10): vcm_v and a0_db, the OTA's low-frequency gain at its reset-phase
+* operating point (|T| at 10 Hz with beta = 1), and ugf_mhz for each phase.
+* Written to the run folder: ota_pm_op.txt (vcm_v at the operating point) and ota_pm_loop.txt
+* (frequency, then the real and imaginary parts of T in the reset phase and in the amplify phase).
 
 VDDA vdda 0 {vdd}
 * phase levels at the corner's rails: reset phase (AZ on, SHR and SHS open)
@@ -77,9 +80,15 @@ LPAI xaai.vp vcmai 1e12
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+* the deck only simulates and writes; benches/post/ota_pm.py measures (measure.gain_at,
+* measure.phase_margin) and prints every figure
 op
+* the OTA's common-mode reference at the reset phase's operating point, for the post to print
 let vcm_v = v(vcmrv)
-echo "vcm_v = $&vcm_v"
+print vcm_v > ota_pm_op.txt
 ac dec 40 10 1e9
 * Tv from the voltage-injection copy, Ti from the current-injection copy; T for each phase
 let tvr = -v(xarv.vota)/v(xarv.vo)
@@ -90,54 +99,11 @@ let tva = -v(xaav.vota)/v(xaav.vo)
 let ipa = i(v.xaai.vprobe)
 let tia = -ipa/(ipa + 1)
 let ta = (tva*tia - 1)/(tva + tia + 2)
-let tr_db = db(tr)
-let ta_db = db(ta)
-let tr_ph = 180/pi*cph(tr)
-let ta_ph = 180/pi*cph(ta)
-* sentinels: a meas that fails leaves them at -999, and the figure prints as none
-let a0_r = -999
-let ugf_r = -999
-let ph_r = -999
-let ugf_a = -999
-let ph_a = -999
-meas ac a0_r find tr_db at=10
-meas ac ugf_r when tr_db=0 fall=1
-meas ac ugf_a when ta_db=0 fall=1
-if ugf_r > 0
-  meas ac ph_r find tr_ph at=ugf_r
-end
-if ugf_a > 0
-  meas ac ph_a find ta_ph at=ugf_a
-end
-let ok = 1
-if a0_r > -999
-  echo "a0_db = $&a0_r"
-else
-  echo "a0_db = none"
-  let ok = 0
-end
-* reset phase
-if ph_r > -999
-  let pm_r = 180 + ph_r
-  let f_r = ugf_r/1e6
-  echo "pm_deg = $&pm_r"
-  echo "ugf_mhz = $&f_r"
-else
-  echo "pm_deg = none"
-  let ok = 0
-end
-* amplify phase
-if ph_a > -999
-  let pm_a = 180 + ph_a
-  let f_a = ugf_a/1e6
-  echo "pm_deg = $&pm_a"
-  echo "ugf_mhz = $&f_a"
-else
-  echo "pm_deg = none"
-  let ok = 0
-end
-if ok = 0
-  quit 1
-end
+* T of each phase as its real and imaginary parts, one column each, against frequency
+let tr_re = real(tr)
+let tr_im = imag(tr)
+let ta_re = real(ta)
+let ta_im = imag(ta)
+wrdata ota_pm_loop.txt tr_re tr_im ta_re ta_im
 .endc
 .end

@@ -14,6 +14,9 @@ pd_model: charge conservation of the photodiode model behind the real pixel's tr
 * holds 1 us after the packet (its capacity), spill_ke what reached fd by then, scaled from a
 * reference row that takes 50 ke- out of fd directly with the same timing (fd read at T+1.08 and
 * T+2.9 us).
+* Figures (computed by the post script benches/post/pd_model.py from the deck's pd_model_wave.txt):
+* transfer_err_1ke_pct, _5ke_, _20ke_, _60ke_pct, residual_e, pd_state_e (read at T+3.9 us of the
+* 60 ke- row), pd_held_ke (at T+2.9 us of the spill row), spill_ke.
 * Rows of 4 us, T = 1 us + 4 us * r: rst_n down at T, packet into the photodiode at T+0.2..0.7 us,
 * rst_n up at T+1.0, fd read at T+1.9, TX up T+2.0 (reference current T+2.2..2.7), TX down T+3.0,
 * fd read at T+3.9. Rows: r0 dark; r1/r2 1 ke- reference/packet; r3/r4 5 ke-; r5/r6 20 ke-;
@@ -63,63 +66,16 @@ Ccol col 0 3p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* nine digits: the transfer errors and the residual come from fd differences of 0.04-8 mV on
+* 2.5 V levels; seven digits (0.1 uV steps) moved transfer_err_1ke_pct by 0.0008 and residual_e by
+* 0.006 e- at tt
+option numdgt=9
+* fd at each row's read instants and the model's electron count; the post fails on a run that ends
+* early
 save v(xpix.fd) v(xpd.ne)
 tran 0.5n 48u 0 2n
-* dV of each row r0..r9 (fd before TX minus fd after), kept as variables dv0..dv9
-set ok = 1
-foreach r 0 1 2 3 4 5 6 7 8 9
-  let tb = 1e-6 + 4e-6*$r + 1.9e-6
-  let ta = 1e-6 + 4e-6*$r + 3.9e-6
-  let fb = 1e30
-  let fa = 1e30
-  meas tran fb find v(xpix.fd) at=$&tb
-  meas tran fa find v(xpix.fd) at=$&ta
-  if fb > 1e29
-    set ok = 0
-  end
-  if fa > 1e29
-    set ok = 0
-  end
-  let dv = fb - fa
-  set dv{$r} = "$&dv"
-end
-* spill row r10 and its reference r11: fd drop from T+1.08 (before the packet) to T+2.9 us
-let s10b = 1e30
-let s10a = 1e30
-let s11b = 1e30
-let s11a = 1e30
-let held = 1e30
-let ne60 = 1e30
-meas tran s10b find v(xpix.fd) at=42.08u
-meas tran s10a find v(xpix.fd) at=43.9u
-meas tran s11b find v(xpix.fd) at=46.08u
-meas tran s11a find v(xpix.fd) at=47.9u
-meas tran held find v(xpd.ne) at=43.9u
-meas tran ne60 find v(xpd.ne) at=36.9u
-let spill_worst = max(max(s10b, s10a), max(max(s11b, s11a), max(held, ne60)))
-if spill_worst > 1e29
-  set ok = 0
-end
-if $ok = 0
-  echo "transfer_err_1ke_pct = none"
-  echo "transfer_err_5ke_pct = none"
-  echo "transfer_err_20ke_pct = none"
-  echo "transfer_err_60ke_pct = none"
-  echo "residual_e = none"
-  echo "pd_state_e = none"
-  echo "pd_held_ke = none"
-  echo "spill_ke = none"
-else
-  let transfer_err_1ke_pct = (($dv2 - $dv0)/($dv1 - $dv0) - 1)*100
-  let transfer_err_5ke_pct = (($dv4 - $dv0)/($dv3 - $dv0) - 1)*100
-  let transfer_err_20ke_pct = (($dv6 - $dv0)/($dv5 - $dv0) - 1)*100
-  let transfer_err_60ke_pct = (($dv8 - $dv0)/($dv7 - $dv0) - 1)*100
-  let residual_e = ($dv9 - $dv0)/($dv1 - $dv0)*1000
-  let pd_state_e = ne60*1000
-  let pd_held_ke = held
-  let spill_ke = 50*(s10b - s10a)/(s11b - s11a)
-  print transfer_err_1ke_pct transfer_err_5ke_pct transfer_err_20ke_pct transfer_err_60ke_pct
-  print residual_e pd_state_e pd_held_ke spill_ke
-end
+wrdata pd_model_wave.txt v(xpix.fd) v(xpd.ne)
 .endc
 .end

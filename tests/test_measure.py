@@ -200,3 +200,45 @@ def test_load_wrdata_and_truncated_file(tmp_path):
         m.load_wrdata(cut)
     with pytest.raises(m.MeasureError):
         m.load_wrdata(tmp_path / "missing.txt")
+
+
+def test_first_crossing_ramp_known_slope():
+    # a ramp of 1.2 V/us from 0 at 2 us passes 0.6 V at 2.5 us
+    t = np.linspace(0, 5e-6, 501)
+    v = np.clip((t - 2e-6) * 1.2e6, 0, 1.2)
+    assert m.first_crossing(t, v, 0.6, "rise", 0.5e-6) == pytest.approx(2.5e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [("hcg", "lcg"), ("lcg", "hcg")])
+def test_first_crossing_both_orders(order):
+    # RS rises at each row's start whatever the row's mode; DCG (high for HCG) is set at cycle 1.
+    # The first RS edge after 0.5 us is the first row's; DCG's first edge follows the mode order.
+    t = np.arange(0, 2 * ROW + 1e-6, 1e-9)
+    rs = np.zeros_like(t)
+    dcg = np.zeros_like(t)
+    for k, mode in enumerate(order):
+        t0 = 0.3e-6 + k * ROW
+        rs = np.where((t >= t0 + 0.1e-6) & (t < t0 + 7.9e-6), 1.2, rs)
+        if mode == "hcg":
+            dcg = np.where((t >= t0 + 0.2e-6) & (t < t0 + ROW), 1.2, dcg)
+    assert m.first_crossing(t, rs, 0.6, "rise", 0.5e-6) == pytest.approx(0.3e-6 + ROW + 0.1e-6,
+                                                                           abs=2e-9)
+    # HCG first: DCG falls at the row's end; LCG first: DCG rises at the second row's cycle 1
+    edge, t_dcg = ("fall", 0.3e-6 + ROW) if order[0] == "hcg" else ("rise", 0.5e-6 + ROW)
+    assert m.first_crossing(t, dcg, 0.6, edge, 0.6e-6) == pytest.approx(t_dcg, abs=2e-9)
+
+
+def test_first_crossing_truncated_raises():
+    # cut before the ramp reaches the level: no crossing, no number
+    t = np.linspace(0, 2.4e-6, 241)
+    v = np.clip((t - 2e-6) * 1.2e6, 0, 1.2)
+    with pytest.raises(m.MeasureError):
+        m.first_crossing(t, v, 0.6, "rise", 0.5e-6)
+
+
+def test_load_wrdata_repeated_name_raises(tmp_path):
+    # a complex AC vector comes out as two columns under one name: refused, never half read
+    f = tmp_path / "ac.txt"
+    f.write_text(" frequency v(vo) v(vo)\n 10 1.0 0.1\n 100 0.9 0.2\n 1000 0.5 0.4\n")
+    with pytest.raises(m.MeasureError):
+        m.load_wrdata(f)

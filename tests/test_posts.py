@@ -157,9 +157,9 @@ def test_settle_truncated_fails(tmp_path):
 DT = 3.1e-6
 
 
-def noise_run(folder, s0, fc, gains, f_top=1e11):
+def noise_run(folder, s0, fc, gains, f_top=1e11, t_tran=1.9e-6):
     """White noise s0 (V^2/Hz) under a pole at fc in each mode, with a flat charge gain per mode
-    (V/e-); the groups split the total in fixed shares."""
+    (V/e-); the groups split the total in fixed shares; the reset-phase transient to t_tran."""
     f = np.logspace(0, math.log10(f_top), 4001)
     for mode, g in gains.items():
         psd = s0[mode] / (1 + (f / fc) ** 2)
@@ -172,6 +172,17 @@ def noise_run(folder, s0, fc, gains, f_top=1e11):
                    [fa, g / (2 * math.pi * fa * Q)])
     psd = s0["hcg"] / (1 + (f / fc) ** 2)
     write_wave(folder / "noise_psd_anchor.txt", ["frequency", "onoise_spectrum"], [f, np.sqrt(psd)])
+    # the reset-phase transient: each level a ramp of known slope, read at its end (1.9 us)
+    t = np.arange(0, t_tran + 1e-12, 1e-9)
+    ramps = {"v(xpixt.fd)": (2.4, 0.1e6), "v(colt)": (1.5, 0.05e6), "v(xampt.vo)": (0.9, 0.02e6),
+             "v(vcmt)": (0.95, 0.0)}
+    write_wave(folder / "noise_tran_hcg.txt", ["time"] + list(ramps),
+               [t] + [v0 + k * t for v0, k in ramps.values()])
+    write_wave(folder / "noise_tran_lcg.txt", ["time", "v(xpixt.fd)"], [t, 2.3 + 0.1e6 * t])
+    (folder / "noise_op_hcg.txt").write_text(
+        "fd_op_v = 2.59\ncol_op_v = 1.595\nvo_op_v = 0.938\nvcm_op_v = 0.95\n")
+    (folder / "noise_op_anchor.txt").write_text("fd_anchor_op_v = 2.589\nvo_anchor_op_v = 0.937\n")
+    (folder / "noise_op_lcg.txt").write_text("fd_lcg_op_v = 2.49\n")
 
 
 def electrons(s0, fc, g):
@@ -191,9 +202,87 @@ def test_noise_known_answer_both_mode_orders(tmp_path, order):
     assert fig[f"{loud}_e_rms"][0] == pytest.approx(electrons(2e-14, 5e6, 27.5e-6), rel=5e-3)
     assert fig["hcg_ota_e_rms"][0] == pytest.approx(math.sqrt(0.4) * fig["hcg_e_rms"][0], rel=5e-3)
     assert abs(fig["anchor_change_pct"][0]) < 0.01
+    # the reset-phase levels at 1.9 us on ramps of known slope; the operating point as written
+    assert fig["fd_tran_v"][0] == pytest.approx(2.4 + 0.19, abs=1e-6)
+    assert fig["col_tran_v"][0] == pytest.approx(1.5 + 0.095, abs=1e-6)
+    assert fig["vo_tran_v"][0] == pytest.approx(0.9 + 0.038, abs=1e-6)
+    assert fig["fd_lcg_tran_v"][0] == pytest.approx(2.3 + 0.19, abs=1e-6)
+    assert fig["fd_op_v"] == [2.59] and fig["fd_lcg_op_v"] == [2.49]
+
+
+def test_noise_truncated_transient_fails(tmp_path):
+    # the reset-phase transient cut at 1.5 us: no level at 1.9 us, so no figure at all
+    noise_run(tmp_path, {"hcg": 1e-14, "lcg": 1e-14}, 5e6, {"hcg": 1e-4, "lcg": 2.5e-5},
+              t_tran=1.5e-6)
+    code, fig, err = run_post("noise.py", tmp_path)
+    assert code != 0 and not fig, (fig, err)
 
 
 def test_noise_truncated_spectrum_fails(tmp_path):
     noise_run(tmp_path, {"hcg": 1e-14, "lcg": 1e-14}, 5e6, {"hcg": 1e-4, "lcg": 2.5e-5}, f_top=1e6)
     code, fig, err = run_post("noise.py", tmp_path)
     assert code != 0 and "hcg_e_rms" not in fig, (fig, err)
+
+
+# ---------------------------------------------------------------- power
+
+ROW8 = 8e-6
+
+
+def power_run(folder, order, t_first=0.05e-6, cut=False):
+    """Supplies whose currents ramp at a known slope within each row (VDDA from 40 to 60 uA, HCG
+    rows drawing 10 % more), a warm-up row before the first whole row; RS_IN rises at each row's
+    start and DCG_IN is high from cycle 1 in HCG rows; the first whole row starts at t_first."""
+    t_end = t_first + 2 * ROW8 + 2e-6
+    t = np.arange(0, t_end, 1e-9)
+    if cut:
+        t = t[t < t_first + 1.5 * ROW8]
+    starts = [t_first - ROW8, t_first, t_first + ROW8, t_first + 2 * ROW8]
+    modes = ["lcg", order[0], order[1], "lcg"]
+    rs = np.zeros_like(t)
+    dcg = np.zeros_like(t)
+    i_a = np.zeros_like(t)
+    for s, mode in zip(starts, modes):
+        w = (t >= s) & (t < s + ROW8)
+        # RS_IN passes half of VDDD exactly at the row's start, on a 5 ns edge
+        edge = np.clip((t - s) / 5e-9 + 0.5, 0, 1) * np.clip((s + 7.8e-6 - t) / 5e-9, 0, 1)
+        rs = np.maximum(rs, 1.2 * edge)
+        if mode == "hcg":
+            dcg[w & (t >= s + 0.1e-6)] = 1.2
+        i_a[w] = (1.1 if mode == "hcg" else 1.0) * (40e-6 + 20e-6 * (t[w] - s) / ROW8)
+    i_a[t < starts[0]] = 40e-6
+    ones = np.ones_like(t)
+    # ngspice's source currents flow into the + node: a supply delivering I reads -I
+    cols = [t, rs, dcg, 3.3 * ones, 1.2 * ones, 1.2 * ones, 2.5 * ones, 0.9 * ones,
+            -i_a, -1e-6 * ones, -4e-6 * ones, -0.2e-6 * ones]
+    write_wave(folder / "power_wave.txt",
+               ["time", "v(rs_in)", "v(dcg_in)", "v(vdda)", "v(vddd)", "v(vddd_seq)", "v(vrst)",
+                "v(ibias)", "i(vdda)", "i(vddd)", "i(vddd_seq)", "i(vrst)"], cols)
+
+
+@pytest.mark.parametrize("order", [("hcg", "lcg"), ("lcg", "hcg")])
+def test_power_known_ramp_both_orders(tmp_path, order):
+    power_run(tmp_path, order)
+    code, fig, err = run_post("power.py", tmp_path)
+    assert code == 0, err
+    fixed = 1.2 * 1e-6 + 1.2 * 4e-6 + 2.5 * 0.2e-6 + 0.9 * 5e-6      # W, every row
+    row_lcg = 3.3 * 50e-6 + fixed
+    row_hcg = 3.3 * 55e-6 + fixed
+    assert fig["row_hcg_uw"][0] == pytest.approx(row_hcg * 1e6, rel=1e-4)
+    assert fig["row_lcg_uw"][0] == pytest.approx(row_lcg * 1e6, rel=1e-4)
+    assert fig["column_uw"][0] == pytest.approx((row_hcg + row_lcg) / 2 * 1e6, rel=1e-4)
+    assert fig["seq_uw"][0] == pytest.approx(4.8, rel=1e-6)
+    assert fig["vddd_uw"][0] == pytest.approx(6.0, rel=1e-6)
+    assert fig["ibias_uw"][0] == pytest.approx(4.5, rel=1e-6)
+
+
+def test_power_one_mode_fails(tmp_path):
+    power_run(tmp_path, ("lcg", "lcg"))
+    code, fig, err = run_post("power.py", tmp_path)
+    assert code != 0 and not fig, (fig, err)
+
+
+def test_power_truncated_fails(tmp_path):
+    power_run(tmp_path, ("hcg", "lcg"), cut=True)
+    code, fig, err = run_post("power.py", tmp_path)
+    assert code != 0 and not fig, (fig, err)

@@ -33,6 +33,9 @@ def load_wrdata(path):
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two data rows")
     names = lines[0].split()
+    if len(set(names)) != len(names):
+        # ngspice writes a complex vector as two columns under one name: write real() and imag()
+        raise MeasureError(f"{path}: repeated column names {names}")
     rows = []
     for k, ln in enumerate(lines[1:], start=2):
         parts = ln.split()
@@ -226,13 +229,188 @@ def mean_power(t, supplies, t0, t1):
         raise MeasureError("averaging window must end after it starts")
     value_at(t, t, t0)
     value_at(t, t, t1)
-    grid = np.linspace(t0, t1, 20001)
+    # the simulator's own time points inside the window (every edge it resolved), plus both ends
+    inside = (t > t0) & (t < t1)
+    grid = np.concatenate(([t0], t[inside], [t1]))
     parts = {}
     for name, (vv, ii) in supplies.items():
-        v = np.interp(grid, t, vv) if np.ndim(vv) else np.full_like(grid, float(vv))
-        i = np.interp(grid, t, ii) if np.ndim(ii) else np.full_like(grid, float(ii))
-        parts[name] = float(np.trapezoid(v * i, grid) / (t1 - t0))
+        p = np.broadcast_to(np.asarray(vv, dtype=float) * np.asarray(ii, dtype=float), t.shape)
+        pw = np.concatenate(([np.interp(t0, t, p)], p[inside], [np.interp(t1, t, p)]))
+        parts[name] = float(np.trapezoid(pw, grid) / (t1 - t0))
     return sum(parts.values()), parts
+
+
+def first_crossing(t, v, level, edge, after):
+    """The first time after `after` at which v crosses level on a rising ('rise') or falling
+    ('fall') edge, linearly interpolated; MeasureError if the waveform has none (truncated?)."""
+    t = _check_time(t)
+    v = np.asarray(v, dtype=float)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    value_at(t, v, after)
+    s = (v - level) if edge == "rise" else (level - v)
+    k = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) & (t[1:] > after))[0]
+    if len(k) == 0:
+        raise MeasureError(f"no {edge} through {level:.4g} after {after:.4g} s (truncated?)")
+    j = int(k[0])
+    tc = t[j] + (t[j + 1] - t[j]) * (-s[j]) / (s[j + 1] - s[j])
+    return float(max(tc, after))
+
+
+# ---------------------------------------------------------------- modes, sweeps, small-signal C
+
+def modes_from_level(levels, rails, margin=0.1):
+    """The mode each DCG gate level sets: 'hcg' at the high rail (the DCG PMOS off), 'lcg' at 0
+    (its channel on fd). levels and rails (the high rail at each read, or one number) in volts; a
+    level more than margin x the rail from both rails is no mode (a read taken on an edge) and
+    raises MeasureError, as do a rail list of another length and non-finite values."""
+    lv = np.atleast_1d(np.asarray(levels, dtype=float))
+    rl = np.asarray(rails, dtype=float)
+    rl = np.full_like(lv, float(rl)) if rl.ndim == 0 else rl
+    if lv.ndim != 1 or rl.shape != lv.shape or len(lv) == 0:
+        raise MeasureError("one rail per DCG level")
+    if not (np.all(np.isfinite(lv)) and np.all(np.isfinite(rl))) or np.any(rl <= 0):
+        raise MeasureError("DCG levels and rails must be finite, rails positive")
+    out = []
+    for k, (v, r) in enumerate(zip(lv, rl)):
+        if abs(v - r) <= margin * r:
+            out.append("hcg")
+        elif abs(v) <= margin * r:
+            out.append("lcg")
+        else:
+            raise MeasureError(f"read {k}: DCG at {v:.4g} V is at neither rail (0, {r:.4g} V)")
+    return out
+
+
+def value_in_sweep(x, y, x_at, rel=1e-6):
+    """y at x = x_at of a record swept in x (a bias or a frequency) in either direction, linearly
+    interpolated; a record of one point must lie at x_at (within rel). MeasureError when x_at lies
+    outside the record (a sweep that stops short: truncated?), on repeated x and on non-finite
+    values."""
+    x = np.atleast_1d(np.asarray(x, dtype=float))
+    y = np.atleast_1d(np.asarray(y, dtype=float))
+    if x.ndim != 1 or x.shape != y.shape or len(x) == 0:
+        raise MeasureError("a sweep needs one value a point and at least one point")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("non-finite point in the sweep")
+    order = np.argsort(x)
+    xs, ys = x[order], y[order]
+    if np.any(np.diff(xs) <= 0):
+        raise MeasureError("the sweep repeats a point")
+    tol = rel * max(abs(x_at), abs(xs[0]), abs(xs[-1]))
+    if not (xs[0] - tol <= x_at <= xs[-1] + tol):
+        raise MeasureError(f"sweep spans {xs[0]:.6g}-{xs[-1]:.6g}, asked at {x_at:.6g} "
+                           "(truncated?)")
+    if len(xs) == 1:
+        return float(ys[0])
+    return float(np.interp(x_at, xs, ys))
+
+
+def _check_freq(f, n):
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    if f.shape != (n,) or not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise MeasureError("one positive frequency a point")
+    return f
+
+
+def capacitance_from_current(x, f, i_imag, x_at, v_ac=1.0):
+    """Capacitance in F at x = x_at of a node driven by an AC voltage source of amplitude v_ac:
+    C = -Im(I) / (2 pi f v_ac), I the current ngspice gives through the source (into its plus
+    node, so a capacitor on the node gives -j 2 pi f C v_ac). x is the record's swept variable
+    (the node's bias at one frequency, or the frequency itself), f each point's frequency;
+    MeasureError as value_in_sweep when x_at lies outside the record."""
+    i_imag = np.atleast_1d(np.asarray(i_imag, dtype=float))
+    f = _check_freq(f, len(i_imag))
+    if v_ac == 0:
+        raise MeasureError("the AC drive must not be zero")
+    return value_in_sweep(x, -i_imag / (2 * math.pi * f * v_ac), x_at)
+
+
+def capacitance_from_voltage(x, f, v_imag, x_at, i_ac=1.0):
+    """Capacitance in F at x = x_at of a node driven by an AC current i_ac into it:
+    C = -i_ac / (2 pi f Im(V)), exact while the node's conductance is small beside 2 pi f C.
+    Im(V) must be negative (a capacitive node); x and MeasureError as capacitance_from_current."""
+    v_imag = np.atleast_1d(np.asarray(v_imag, dtype=float))
+    f = _check_freq(f, len(v_imag))
+    if np.any(v_imag >= 0):
+        raise MeasureError("the node's AC voltage does not lag its current: not capacitive")
+    return value_in_sweep(x, -i_ac / (2 * math.pi * f * v_imag), x_at)
+
+
+def ac_ratio(x, num, den, x_at):
+    """The complex ratio num / den of two AC responses (e.g. a gain V(COL)/V(fd)) at x = x_at of
+    a record swept in x, its real and imaginary parts each interpolated; MeasureError on a zero
+    denominator and as value_in_sweep when x_at lies outside the record."""
+    num = np.atleast_1d(np.asarray(num, dtype=complex))
+    den = np.atleast_1d(np.asarray(den, dtype=complex))
+    if num.shape != den.shape or np.any(den == 0):
+        raise MeasureError("one non-zero denominator a numerator")
+    r = num / den
+    return complex(value_in_sweep(x, r.real, x_at), value_in_sweep(x, r.imag, x_at))
+
+
+# ---------------------------------------------------------------- loop gain, delays, energy
+
+def _check_sweep(f, h):
+    f = np.asarray(f, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if f.ndim != 1 or f.shape != h.shape or len(f) < 2:
+        raise MeasureError("a sweep needs two or more points, one response a frequency")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise MeasureError("the sweep must rise over positive frequencies")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(h))) or np.any(h == 0):
+        raise MeasureError("the response has zero or non-finite points")
+    return f, h
+
+
+def gain_at(f, T, f0):
+    """|T| at f0 in dB, interpolated linearly in dB against log f; MeasureError if f0 lies outside
+    the sweep (truncated?)."""
+    f, h = _check_sweep(f, T)
+    if not (f[0] <= f0 <= f[-1]):
+        raise MeasureError(f"sweep spans {f[0]:.4g}-{f[-1]:.4g} Hz, asked at {f0:.4g} Hz "
+                           "(truncated?)")
+    return float(np.interp(math.log(f0), np.log(f), 20 * np.log10(np.abs(h))))
+
+
+def phase_margin(f, T):
+    """Phase margin and unity-gain frequency of a complex loop gain T (negative feedback: T > 0 at
+    low frequency). The crossing is the first where |T| falls through 1, interpolated linearly in
+    dB against log f; the phase is unwrapped from the sweep's first point and interpolated there;
+    the margin is 180 degrees plus it. Returns (pm_deg, ugf_hz). MeasureError when |T| never
+    falls through 1 within the sweep (a sweep that starts below unity gain or stops before it:
+    truncated?)."""
+    f, h = _check_sweep(f, T)
+    db = 20 * np.log10(np.abs(h))
+    k = np.nonzero((db[:-1] >= 0) & (db[1:] < 0))[0]
+    if len(k) == 0:
+        raise MeasureError(f"|T| does not fall through 1 within {f[0]:.4g}-{f[-1]:.4g} Hz "
+                           "(truncated?)")
+    j = int(k[0])
+    lf = np.log(f[j:j + 2])
+    x = lf[0] + (lf[1] - lf[0]) * db[j] / (db[j] - db[j + 1])
+    phase = np.degrees(np.unwrap(np.angle(h)))
+    ph = float(np.interp(x, lf, phase[j:j + 2]))
+    return 180.0 + ph, float(math.exp(x))
+
+
+def crossing_delay(t, v_in, v_out, level_in, level_out, edge, out_edge=None, after=None):
+    """Delay from the input's first `edge` ('rise' or 'fall') through level_in after `after`
+    (default: the record's start) to the output's first `out_edge` (default: the same edge; the
+    opposite one for an inverting output) through level_out after it, each instant linearly
+    interpolated. MeasureError when either crossing is missing (truncated?)."""
+    t = _check_time(t)
+    t_in = first_crossing(t, v_in, level_in, edge, t[0] if after is None else after)
+    t_out = first_crossing(t, v_out, level_out, edge if out_edge is None else out_edge, t_in)
+    return t_out - t_in
+
+
+def energy(t, p, t0, t1):
+    """Energy in J of the power waveform p (W, on t) over [t0, t1]: the trapezoidal integral of
+    mean_power on the simulator's own points; MeasureError if the record does not span the
+    window (truncated?)."""
+    total, _ = mean_power(t, {"p": (p, 1.0)}, t0, t1)
+    return total * (t1 - t0)
 
 
 # ---------------------------------------------------------------- post scripts

@@ -5,9 +5,11 @@ dt = 3.1 us from the SHR to the SHS instant, integrated, divided by the charge-t
 
 Reads from $SIGNOFF_DIR what the deck wrote: noise_groups_{hcg,lcg}.txt (the output spectrum at
 OUTS and its device groups, V^2/Hz), noise_gain_{hcg,lcg}.txt (|V(OUTS)| per ampere of AC current
-into fd) and noise_psd_anchor.txt (the HCG spectrum with the anchors 10x larger, V/sqrt(Hz)).
-Prints hcg_e_rms and lcg_e_rms; the HCG contributions in e- rms (ota, VCM path, pixel, column load,
-switches, the rest); the charge gains at the output in uV/e-; anchor_change_pct.
+into fd), noise_psd_anchor.txt (the HCG spectrum with the anchors 10x larger, V/sqrt(Hz)),
+noise_tran_{hcg,lcg}.txt (the reset-phase transient) and noise_op_{hcg,anchor,lcg}.txt (the
+amplify-phase operating point). Prints hcg_e_rms and lcg_e_rms; the HCG contributions in e- rms
+(ota, VCM path, pixel, column load, switches, the rest); the charge gains at the output in uV/e-;
+anchor_change_pct; the reset-phase levels and the operating point's (R4).
 """
 import math
 import os
@@ -23,6 +25,7 @@ F_GAIN = 20e3           # charge gain read here: the fd anchor's shunt is 0.1 %,
 FLAT = (5e3, 80e3)      # the gain must agree within FLAT_TOL at these
 FLAT_TOL = 0.02
 GROUPS = ["g_ota", "g_vcm", "g_pixel", "g_load", "g_switch"]
+T_RESET = 1.9e-6        # the reset-phase transient's end: 0.9 us after rst_n rises (as at c19)
 
 
 def charge_gain(path):
@@ -76,6 +79,29 @@ def main():
     for k, v in p_l.items():
         figs.append((f"lcg_{names[k]}_e_rms", v, ".4f"))
     figs.append(("anchor_change_pct", 100 * (anchored / hcg - 1), ".4f"))
+    figs += operating_point(run)
+    return figs
+
+
+def operating_point(run):
+    """The levels behind the .noise operating point (R4): the reset-phase transient's fd, COL, vo
+    and VCM at T_RESET, against the amplify-phase copy's operating point (anchors as run, then 10x;
+    the LCG run's fd)."""
+    figs = []
+    t = m.load_wrdata(os.path.join(run, "noise_tran_hcg.txt"))
+    for name, vec in (("fd", "v(xpixt.fd)"), ("col", "v(colt)"), ("vo", "v(xampt.vo)"),
+                      ("vcm", "v(vcmt)")):
+        figs.append((f"{name}_tran_v", m.value_at(t["time"], t[vec], T_RESET), ".6f"))
+    t = m.load_wrdata(os.path.join(run, "noise_tran_lcg.txt"))
+    figs.append(("fd_lcg_tran_v", m.value_at(t["time"], t["v(xpixt.fd)"], T_RESET), ".6f"))
+    for part, names in (("hcg", ("fd_op_v", "col_op_v", "vo_op_v", "vcm_op_v")),
+                        ("anchor", ("fd_anchor_op_v", "vo_anchor_op_v")),
+                        ("lcg", ("fd_lcg_op_v",))):
+        op = m.read_figures(os.path.join(run, f"noise_op_{part}.txt"))
+        for name in names:
+            if name not in op:
+                raise m.MeasureError(f"noise_op_{part}.txt: no {name}")
+            figs.append((name, op[name], ".6f"))
     return figs
 
 

@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""Post script of the cg bench: conversion gain of the pixel at the column line in each mode, by
+the specification's definition (volts at the column line per electron moved onto fd, from the
+column's reset and signal levels at the SHR and SHS instants).
+
+Reads cg_wave.txt (the deck's wrdata of v(col), v(xpix.fd), v(dcg), v(vdda), in $SIGNOFF_DIR) and
+prints hcg_uv_per_e and lcg_uv_per_e (the least-squares slope of V_COL(SHR) - V_COL(SHS) against
+the packet over each mode's rows: with one dark and one 5 ke- row, the difference of the two over
+5000 e-), gain_ratio = hcg / lcg, col_dark_v (the column line at the SHR instant of the dark HCG
+row) and fd_tx_hcg_v (fd 10 ns before TX falls in the 5 ke- HCG row; design review R5).
+Rows are the deck's: row r starts at T = 0.8 us + 8 us * r, SHR instant at cycle 39, SHS at 70, TX
+high from cycle 40 to 50, packets 0, 5 ke-, 0, 5 ke-. Each row's mode is read from the DCG line at
+its SHR instant (VDDA: HCG, 0: LCG), so the figures follow the modes whatever their order.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure as m                                   # noqa: E402
+
+CYCLE = 100e-9
+T0 = 0.8e-6
+ROW = 80 * CYCLE
+PACKETS = [0, 5000, 0, 5000]          # electrons into the photodiode, row by row
+SHR, SHS = 39, 70                     # sample instants, in cycles from the row's start
+TX_END = 50 * CYCLE - 10e-9           # fd read 10 ns before TX falls
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    w = m.load_wrdata(os.path.join(run, "cg_wave.txt"))
+    t, col, fd = w["time"], w["v(col)"], w["v(xpix.fd)"]
+    starts = [T0 + r * ROW for r in range(len(PACKETS))]
+    shr_at = [s + SHR * CYCLE for s in starts]
+    rst = m.row_samples(t, col, shr_at)
+    sig = m.row_samples(t, col, [s + SHS * CYCLE for s in starts])
+    modes = m.modes_from_level(m.row_samples(t, w["v(dcg)"], shr_at),
+                               m.row_samples(t, w["v(vdda)"], shr_at))
+    rows = m.split_by_mode(modes, list(range(len(PACKETS))))
+    cg = {}
+    for mode, ks in rows.items():
+        cg[mode] = m.conversion_gain([PACKETS[k] for k in ks], rst[ks], sig[ks])
+        for k in ks:
+            sys.stderr.write(f"row {k} {mode} {PACKETS[k]:5d} e-: V_SHR {rst[k]:.6f} V, "
+                             f"V_SHS {sig[k]:.6f} V\n")
+    dark = [k for k in rows["hcg"] if PACKETS[k] == 0]
+    lit = [k for k in rows["hcg"] if PACKETS[k] == max(PACKETS)]
+    if not dark or not lit:
+        raise m.MeasureError("the run has no dark or no 5 ke- HCG row")
+    return [
+        ("hcg_uv_per_e", cg["hcg"], ".4f"),
+        ("lcg_uv_per_e", cg["lcg"], ".4f"),
+        ("gain_ratio", cg["hcg"] / cg["lcg"], ".6f"),
+        ("col_dark_v", rst[dark[0]], ".6f"),
+        ("fd_tx_hcg_v", m.value_at(t, fd, starts[lit[0]] + TX_END), ".6f"),
+    ]
+
+
+if __name__ == "__main__":
+    m.run_post(main, "cg")

@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Post script of the ota_pm bench: the CDS amplifier's loop gain in its reset and amplify phases,
+by the specification's row ota_phase_margin (the phase margin at the first frequency where the
+loop gain |T| falls through 1, 60 degrees or more in both phases).
+
+Reads from $SIGNOFF_DIR what the deck wrote: ota_pm_op.txt (vcm_v, the OTA's common-mode
+reference at the reset phase's operating point) and ota_pm_loop.txt (frequency, then the real and
+imaginary parts of T in the reset phase, tr_re and tr_im, and in the amplify phase, ta_re and
+ta_im; Middlebrook's general feedback theorem, formed in the deck). Prints vcm_v; a0_db, |T| of
+the reset phase at 10 Hz (the OTA's low-frequency gain with beta = 1); then pm_deg and ugf_mhz of
+the reset phase, then of the amplify phase.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure as m                                   # noqa: E402
+
+F_A0 = 10.0             # the sweep's first frequency: the OTA's gain before its first pole
+PHASES = [("reset", "tr"), ("amplify", "ta")]
+
+
+def main():
+    figs = []
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    op = m.read_figures(os.path.join(run, "ota_pm_op.txt"))
+    if "vcm_v" not in op:
+        raise m.MeasureError("ota_pm_op.txt: no vcm_v")
+    w = m.load_wrdata(os.path.join(run, "ota_pm_loop.txt"))
+    f = w["frequency"]
+    loops = {}
+    for phase, key in PHASES:
+        if f"{key}_re" not in w or f"{key}_im" not in w:
+            raise m.MeasureError(f"ota_pm_loop.txt: no {key}_re and {key}_im")
+        loops[phase] = w[f"{key}_re"] + 1j * w[f"{key}_im"]
+    figs.append(("vcm_v", op["vcm_v"], ".6g"))
+    figs.append(("a0_db", m.gain_at(f, loops["reset"], F_A0), ".6g"))
+    for phase, _ in PHASES:
+        pm, ugf = m.phase_margin(f, loops[phase])
+        figs.append(("pm_deg", pm, ".6g"))
+        figs.append(("ugf_mhz", ugf / 1e6, ".6g"))
+        sys.stderr.write(f"{phase:7s} phase: pm {pm:.3f} deg at {ugf / 1e6:.4f} MHz\n")
+    return figs
+
+
+if __name__ == "__main__":
+    m.run_post(main, "ota_pm")
