@@ -77,6 +77,16 @@ that showed them (`signoff sim signoff/powdcg.toml BENCH --corner C`, schematic,
 - `let` vectors of a transient plot are gone after an `op`: carry values with `set`.
 - r3_cmc noise-source names contain spaces, which a column reader splits: the noise bench writes
   group sums instead.
+- Moving the deck measurements into Python (second review, case 1) moved some figures in their
+  last digits, each traced to ngspice: `meas` values and `$&vec` are printed to 7 and 6
+  significant digits (1 uV on a 2.5 V level: pd_model's transfer_err_1ke_pct moved from -3.2508 %
+  to -3.2539 %), so the decks write with numdgt 9 where a figure is a small difference of large
+  levels; `meas ... when` on an AC sweep interpolates linearly in f, the post in log f (ugf_mhz
+  25.967 -> 25.957 at tt, a 400-point-a-decade sweep agreeing with the latter); `meas integ` uses
+  Simpson's rule on equal steps, the post the trapezoid on the simulator's points (driver energies
+  within 0.14 %, as close or closer to a 10 ps run on five of six edges).
+- `wrdata` writes a complex vector as two columns under one name; the measurement module refuses
+  repeated names, and the AC decks write real and imaginary parts as separate vectors.
 
 ## Standard-cell sequencer stalling at a clock edge (power bench)
 - Symptom: the kit's standard cells stopped with "timestep too small" at the clock buffer's inner
@@ -84,6 +94,36 @@ that showed them (`signoff sim signoff/powdcg.toml BENCH --corner C`, schematic,
 - Cause: ngspice's truncation-error control on the cells' fast internal edges; changing the edges,
   the maximum step, rshunt alone, maxord or the trapezoidal method did not help.
 - Fix: `trtol=1` with gear and reltol 1e-4 in the power bench, which ran a clean 30 us.
+
+## Power bench too slow for CI
+- Symptom: the CI run of issue 2's first submission failed: "at tt, ngspice had not finished after
+  30 minutes" in the power bench, which had taken 415 s on one core of the development machine
+  (the whole sign-off there: 8 min on 8 cores).
+- Cause: the bench simulated a warm-up row and two measured rows, 26 us, of the sequencer as about
+  1000 PSP transistors at trtol 1 and reltol 1e-4: 60 000 time points at about 7 ms each. The
+  sequencer alone took as long (430 s, the column left out). Faster settings do not hold:
+  reltol 1e-3, trtol 3 or 7, the trapezoidal method, itl4 100, cshunt 0.1-1 fF, looser vntol and
+  abstol, KLU, 5 ns or sine clock edges, no clock buffer, four or fifteen clock buffers, and the
+  tie cell replaced each stopped with "timestep too small" at a clock edge within the first few
+  microseconds; a small deck of the sequencer alone stops that way even at trtol 1 (at 4.35 us),
+  and the power bench itself stopped at 9.85 us with its clock 0.3 ns later (one of four runs:
+  the clock as in the bench, 0.3 ns later or earlier, 1.2 ns edges).
+- Fix: no warm-up row. scripts/synth_seq.sh writes .ic lines that start the row counter at 79
+  (each counter flip-flop's Q, slave latch node and its two inverted nodes), so the first whole
+  row starts at the first clock edge and the transient is 16.3 us instead of 26 us (295 s at tt,
+  `signoff sim signoff/powdcg.toml power --corner tt`). Forcing Q alone was not enough: the slave
+  latch put back its own state before the first edge, the counter started at 0, and both measured
+  rows read one mode; the power post script refused them ("the two measured rows were read in one
+  mode"). The first measured row now carries the column's start from its operating point:
+  column_uw reads 170.87 uW against 169.46 uW measured after a warm-up row (a 0.8 % overestimate
+  against a maximum limit). With abstol 100 pA and vntol 10 uV added to gear, reltol 1e-4 and
+  trtol 1, none of nine runs stopped (the clock shifted by -0.3 to +0.5 ns, or 1.2 ns edges; the
+  one that had stopped among them), and column_uw agreed within 0.01 uW; a rule that holds it in
+  every case was not found, so a stop on another machine stays possible, and would void the run.
+- Also found: the old deck's mode check (`if hcg_a = hcg_b`) never fired and its `if hcg_a` took
+  the HCG branch for an LCG row, so it printed the LCG row's 166.46 uW as row_hcg_uw. The post
+  script reads each row's mode from DCG_IN (second review of the plan, case 1: no figure is
+  measured inside a deck any more).
 
 ## The whole column has no DC operating point
 - Symptom: "trouble with node ibias" at the operating point of the column with its switches open;

@@ -22,4 +22,5 @@ schematic's.
 | R11 TX edge clips the OTA low | the settle bench reads HCG 0, 1, 10 ke- and LCG 1, 40 ke-, SHR and SHS each | settle bench: largest settle_us 1.06 us at tt, 1.00 at ss_cold, 1.16 at ss_hot, 0.97 at ff_cold, 0.99 at sf_cold (CI run) | handled |
 | R12 d_cosim draws no VDDD current | power bench with the sequencer synthesised to sg13g2 standard cells and run as the kit's transistor netlists | power bench prints column_uw and the sequencer's share | handled: column_uw 169.46 uW at tt (limit 200), of which the sequencer's VDDD 5.62 uW (seq_uw), VDDA 158.6 uW, bias pin 4.39 uW, VRST 0.80 uW (CI run) |
 | R13 the held pair does not say which mode or row made it | valid flag and mode of the held sample | logic bench | open: the third issue's |
+| second review, case 1: figures measured inside ngspice decks cannot have the three required measurement tests (a truncated settle run would report at most its last stored point and pass) | held for the plan: the cg, ota_pm, power, dcg_cv, pd_model and driver decks measured with `meas`. Every deck now only simulates and writes its waveforms (wrdata); every figure is computed by the bench's post script (benches/post/*.py) through benches/post/measure.py, whose functions refuse a record that ends before the instant, frequency or bias point they need | pytest: each measure function on a synthetic ramp or loop of known answer, in both mode orders (or phase and edge orders), and truncated, which must raise (tests/test_measure*.py); each post on synthetic run folders, truncated ones exiting 1 with no figure (tests/test_posts*.py). [[fault]] last_stored_point (tests/faults/last_stored_point.patch, signoff's faults check): value_at made to read a record's last stored point past its end; 11 of the measurement and post tests fail on the patched copy. A settle deck cut 1.5 us after TX closes in its last read (planted once, `signoff run --only faults`) made every settle run give no settle_us ("waveform spans 0-7.53e-05 s, asked at 7.975e-05 s (truncated?)"), so row cds_settling errored at all five corners; signoff's faults check counts a row that gives no value as a crash, not a catch, so that plant is not kept as a fault | fixed |
 | later: D1 gmin leak into the pixel nodes (found while building) | gmin = 1e-15 S for every bench (signoff/powdcg.toml [spice]) | settle and column benches before and after (docs/design-notes.md) | handled |
