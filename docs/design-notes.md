@@ -116,10 +116,17 @@ that showed them (`signoff sim signoff/powdcg.toml BENCH --corner C`, schematic,
   rows read one mode; the power post script refused them ("the two measured rows were read in one
   mode"). The first measured row now carries the column's start from its operating point:
   column_uw reads 170.87 uW against 169.46 uW measured after a warm-up row (a 0.8 % overestimate
-  against a maximum limit). With abstol 100 pA and vntol 10 uV added to gear, reltol 1e-4 and
-  trtol 1, none of nine runs stopped (the clock shifted by -0.3 to +0.5 ns, or 1.2 ns edges; the
-  one that had stopped among them), and column_uw agreed within 0.01 uW; a rule that holds it in
-  every case was not found, so a stop on another machine stays possible, and would void the run.
+  against a maximum limit).
+- Then the stops and the crawl: with abstol 100 pA and vntol 10 uV added to gear, reltol 1e-4 and
+  trtol 1, none of ten runs stopped (the clock shifted by -0.3 to +0.5 ns, or 1.2 ns edges, and the
+  clock as in the bench), but the one with the bench's own clock, in the clean-clone CI run of
+  d31147f on two cores, crawled for 16 minutes (the others took 4.3-4.8; the same 37 800 accepted
+  points, so the time went into rejected steps): the earlier CI time-out was most likely such a
+  crawl. The trapezoidal method with the same tolerances ran in 150 s but stopped in three of
+  eight. With gmin 1e-12 S in the power bench as well (its pA leak into fd, the reason for 1e-15
+  elsewhere, is nothing against microwatts), ten of ten ran in 200-215 s and column_uw agreed
+  within 0.01 uW (170.865-170.872 uW). No rule was found that rules a stop out in every case: one
+  on another machine stays possible, and would void the run.
 - Also found: the old deck's mode check (`if hcg_a = hcg_b`) never fired and its `if hcg_a` took
   the HCG branch for an LCG row, so it printed the LCG row's 166.46 uW as row_hcg_uw. The post
   script reads each row's mode from DCG_IN (second review of the plan, case 1: no figure is
