@@ -19,16 +19,15 @@ Column power at typical: the whole column, its sequencer as sg13g2 standard-cell
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/lib/pd_model.spice
 .include $ROOT/build/seq/powdcg_seq_cells.spice
-* gear, reltol 1e-4, trtol 1, abstol 100 pA, vntol 10 uV and gmin 1e-12 S: with looser settings the
-* kit's standard cells stop at a clock edge with 'timestep too small' (at the clock buffer's inner
-* node) or crawl through it for many minutes. Runs with the clock shifted by -0.3 to +0.5 ns or
-* given 1.2 ns edges: without abstol and vntol one of four stopped; with them, none of ten stopped
-* but one took 16 minutes instead of about 5; with gmin 1e-12 as well, ten of ten ran in 200-215 s,
-* and column_uw of all agreed within 0.01 uW (docs/design-notes.md, "Power bench too slow for CI").
-* 100 pA, 10 uV and 1 pS (the pixel's fd leak of docs/design-notes.md, "fd and PD drift", is no
-* matter here) are nothing against the microwatts measured. rshunt 1 TOhm from every node gives the
-* nodes that only capacitors hold (held outputs, sampled nodes) a DC path, so the operating point
-* converges; it adds 3.3 pA a node.
+* gear, reltol 1e-4, trtol 1, abstol 100 pA, vntol 10 uV and gmin 1e-12 S: with looser settings
+* (reltol 1e-3, trtol 3 or 7, the trapezoidal method) the kit's standard cells stop at a clock edge
+* with 'timestep too small' (at the clock buffer's inner node). In runs with the clock shifted by
+* -0.3 to +0.5 ns or given 1.2 ns edges, one of four stopped without abstol and vntol, none of
+* twenty-odd with them; gmin 1e-12 ran about 20 % faster at the same load, and column_uw agreed
+* within 0.01 uW (docs/design-notes.md, "Power bench too slow for CI"). 100 pA, 10 uV and 1 pS (the
+* pixel's fd leak of docs/design-notes.md, "fd and PD drift", is no matter here) are nothing against
+* the microwatts measured. rshunt 1 TOhm from every node gives the nodes that only capacitors hold
+* (held outputs, sampled nodes) a DC path, so the operating point converges; it adds 3.3 pA a node.
 .option method=gear reltol=1e-4 trtol=1 rshunt=1e12 abstol=1e-10 vntol=1e-5 gmin=1e-12
 .param vrst=2.5
 

@@ -27,7 +27,10 @@ def main(run, out):
     a.set_ylabel("CDS output OUTS - OUTR (V)")
     a.set_title("LCG sweep at tt")
     a.grid(True, alpha=0.3)
-    sel = (t >= starts[26]) & (t <= starts[32])
+    # the rows after the sweep up to the over-full one: dark HCG, then 5 ke- in both mode orders
+    first = lcg[-1] + 1
+    last = next(k for k in range(first, len(plan)) if plan[k][1] > 60000)
+    sel = (t >= starts[first]) & (t <= starts[last])
     for name, label in (("v(xcol.col)", "column line"), ("v(outr)", "OUTR"), ("v(outs)", "OUTS")):
         b.plot(t[sel] * 1e6, w[name][sel], label=label, lw=0.8)
     b.set_xlabel("time (us)")

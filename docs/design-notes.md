@@ -117,20 +117,18 @@ that showed them (`signoff sim signoff/powdcg.toml BENCH --corner C`, schematic,
   mode"). The first measured row now carries the column's start from its operating point:
   column_uw reads 170.87 uW against 169.46 uW measured after a warm-up row (a 0.8 % overestimate
   against a maximum limit).
-- Then the stops and the crawl: with abstol 100 pA and vntol 10 uV added to gear, reltol 1e-4 and
-  trtol 1, none of ten runs stopped (the clock shifted by -0.3 to +0.5 ns, or 1.2 ns edges, and the
-  clock as in the bench), but the one with the bench's own clock, in the clean-clone CI run of
-  d31147f on two cores, crawled for 16 minutes (the others took 4.3-4.8; the same 37 800 accepted
-  points, so the time went into rejected steps): the earlier CI time-out was most likely such a
-  crawl. The trapezoidal method with the same tolerances ran in 150 s but stopped in three of
-  eight. With gmin 1e-12 S in the power bench as well (its pA leak into fd, the reason for 1e-15
-  elsewhere, is nothing against microwatts), ten of ten ran in 200-215 s and column_uw agreed
-  within 0.01 uW (170.865-170.872 uW). No rule was found that rules a stop out in every case: one
-  on another machine stays possible, and would void the run.
-- Also found: the old deck's mode check (`if hcg_a = hcg_b`) never fired and its `if hcg_a` took
-  the HCG branch for an LCG row, so it printed the LCG row's 166.46 uW as row_hcg_uw. The post
-  script reads each row's mode from DCG_IN (second review of the plan, case 1: no figure is
-  measured inside a deck any more).
+- Then the stops: with abstol 100 pA and vntol 10 uV added to gear, reltol 1e-4 and trtol 1,
+  none of twenty-odd runs stopped (the clock shifted by -0.3 to +0.5 ns, or 1.2 ns edges, and the
+  clock as in the bench); the trapezoidal method with the same tolerances ran in 150 s but stopped
+  in three of eight. gmin 1e-12 S in the power bench ran about 20 % faster at the same load (its pA
+  leak into fd, the reason for 1e-15 elsewhere, is nothing against microwatts); column_uw agreed
+  within 0.01 uW over all of them (170.865-170.872 uW). No rule was found that rules a stop out in
+  every case: one on another machine stays possible, and would void the run.
+- Wall time is not simulation effort: two clean-clone CI runs made while up to eleven other
+  ngspice runs shared the machine took 15-17 minutes in the power bench, against 193 s for the same
+  deck alone afterwards, whose waveform was the same to the bit. The earlier CI time-out is read as
+  a slower or busier machine meeting the 415 s bench; the bench now takes about 200 s and its
+  time-out is 45 minutes.
 
 ## The whole column has no DC operating point
 - Symptom: "trouble with node ibias" at the operating point of the column with its switches open;
