@@ -26,14 +26,14 @@ VDDD (1.08-1.32 V). The specification and the plan are the specification owner's
 
 ## Results
 
-Run: `.ci/run` (`make test`: pytest, then `signoff run signoff/powdcg.toml`) on a clean clone
-of commit COMMIT, 2026-12-21, verdict **SIGNOFF OPEN**: every binding row built so far is met at
-all five corners on the schematic netlists (hcg_conversion_gain and gain_ratio over 30 mismatch
-samples a corner), and model_hcg_gain_agreement, whose model is not built yet, stands in
-signoff/pending. Not signed off. No block is drawn yet: the rows that the specification judges on
-the extracted core are met here only on the schematic. Every figure is computed by the benches'
-Python post scripts from the waveforms the decks write. The table is that run's spec/table.md
-(committed at spec/table.md):
+Run: `.ci/run` (`make test`: pytest, then `signoff run signoff/powdcg.toml`) on a clean clone of
+commit 4288802, 2026-12-21, from an empty environment (17 minutes on 8 cores), verdict **SIGNOFF
+OPEN**: every binding row built so far is met at all five corners on the schematic netlists
+(hcg_conversion_gain and gain_ratio over 30 mismatch samples a corner), and
+model_hcg_gain_agreement, whose model is not built yet, stands in signoff/pending. Not signed off.
+No block is drawn yet: the rows that the specification judges on the extracted core are met here
+only on the schematic. Every figure is computed by the benches' Python post scripts from the
+waveforms the decks write. The table is that run's spec/table.md (committed at spec/table.md):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

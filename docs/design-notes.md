@@ -98,7 +98,8 @@ that showed them (`signoff sim signoff/powdcg.toml BENCH --corner C`, schematic,
 ## Power bench too slow for CI
 - Symptom: the CI run of issue 2's first submission failed: "at tt, ngspice had not finished after
   30 minutes" in the power bench, which had taken 415 s on one core of the development machine
-  (the whole sign-off there: 8 min on 8 cores).
+  (the whole sign-off there: 8 min on 8 cores) with the sessions' faster ngspice build (see the
+  last point).
 - Cause: the bench simulated a warm-up row and two measured rows, 26 us, of the sequencer as about
   1000 PSP transistors at trtol 1 and reltol 1e-4: 60 000 time points at about 7 ms each. The
   sequencer alone took as long (430 s, the column left out). Faster settings do not hold:
@@ -124,11 +125,14 @@ that showed them (`signoff sim signoff/powdcg.toml BENCH --corner C`, schematic,
   leak into fd, the reason for 1e-15 elsewhere, is nothing against microwatts); column_uw agreed
   within 0.01 uW over all of them (170.865-170.872 uW). No rule was found that rules a stop out in
   every case: one on another machine stays possible, and would void the run.
-- Wall time is not simulation effort: two clean-clone CI runs made while up to eleven other
-  ngspice runs shared the machine took 15-17 minutes in the power bench, against 193 s for the same
-  deck alone afterwards, whose waveform was the same to the bit. The earlier CI time-out is read as
-  a slower or busier machine meeting the 415 s bench; the bench now takes about 200 s and its
-  time-out is 45 minutes.
+- Why CI and the development machine differed: the machine's `ngspice` is a wrapper that runs a
+  faster build of ngspice 45 in sessions and the stock build in CI (FARM_NGSPICE=0 selects the
+  stock one). The stock build took about 15 minutes on this power bench against about 200 s for
+  the faster one, with the same waveform to the bit (clean-clone runs of 1ac9ee4 and 4288802 with
+  an empty environment, against the same deck run by hand). The first submission's clean-clone
+  run had kept the session's build, so its 415 s bench, about 30 minutes or more with the stock
+  build, had shown nothing. The clean-clone runs now start from an empty environment, as CI does;
+  the power bench's time-out is 45 minutes, and the whole CI run took 17 minutes.
 
 ## The whole column has no DC operating point
 - Symptom: "trouble with node ibias" at the operating point of the column with its switches open;

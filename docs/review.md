@@ -1,7 +1,7 @@
 # powdcg review table
 
 Each finding of the plan's design review (R1-R13) and of later reviews, with the test or run that
-shows it handled, and its status. "CI run" is `.ci/run` on a clean clone of commit 5f1cbe5
+shows it handled, and its status. "CI run" is `.ci/run` on a clean clone of commit 4288802
 (2026-12-21, the run named in README.md; the figures are read from its bench logs); "sim" is
 `signoff sim signoff/powdcg.toml BENCH --corner C` on the same netlists, for the benches that no row
 runs (dcg_cv, pd_model, driver). Nothing here is drawn or extracted yet: every figure is the
@@ -22,5 +22,5 @@ schematic's.
 | R11 TX edge clips the OTA low | the settle bench reads HCG 0, 1, 10 ke- and LCG 1, 40 ke-, SHR and SHS each | settle bench: largest settle_us 1.06 us at tt, 1.00 at ss_cold, 1.16 at ss_hot, 0.97 at ff_cold, 0.99 at sf_cold (CI run) | handled |
 | R12 d_cosim draws no VDDD current | power bench with the sequencer synthesised to sg13g2 standard cells and run as the kit's transistor netlists | power bench prints column_uw and the sequencer's share | handled: column_uw 170.87 uW at tt (limit 200), of which the sequencer's VDDD 5.61 uW (seq_uw), VDDA 160.04 uW, bias pin 4.39 uW, VRST 0.80 uW; the HCG row 170.69 uW, the LCG row (the first, with the column's start-up) 171.04 uW (CI run). The sequencer starts at the last cycle of a row by .ic (no warm-up row); the power post reads each row's mode from DCG_IN |
 | R13 the held pair does not say which mode or row made it | valid flag and mode of the held sample | logic bench | open: the third issue's |
-| second review, case 1: figures measured inside ngspice decks cannot have the three required measurement tests (a truncated settle run would report at most its last stored point and pass) | held for the plan: the cg, ota_pm, power, dcg_cv, pd_model and driver decks measured with `meas`. Every deck now only simulates and writes its waveforms (wrdata); every figure is computed by the bench's post script (benches/post/*.py) through benches/post/measure.py, whose functions refuse a record that ends before the instant, frequency or bias point they need | pytest: each measure function on a synthetic ramp or loop of known answer, in both mode orders (or phase and edge orders), and truncated, which must raise (tests/test_measure*.py); each post on synthetic run folders, truncated ones exiting 1 with no figure (tests/test_posts*.py). [[fault]] last_stored_point (tests/faults/last_stored_point.patch, signoff's faults check): value_at made to read a record's last stored point past its end; 11 of the measurement and post tests fail on the patched copy. A settle deck cut 1.5 us after TX closes in its last read (planted once, `signoff run --only faults`) made every settle run give no settle_us ("waveform spans 0-7.53e-05 s, asked at 7.975e-05 s (truncated?)"), so row cds_settling errored at all five corners; signoff's faults check counts a row that gives no value as a crash, not a catch, so that plant is not kept as a fault | fixed |
+| second review, case 1: figures measured inside ngspice decks cannot have the three required measurement tests (a truncated settle run would report at most its last stored point and pass) | held for the plan: the cg, ota_pm, power, dcg_cv, pd_model and driver decks measured with `meas`. Every deck now only simulates and writes its waveforms (wrdata); every figure is computed by the bench's post script (benches/post/*.py) through benches/post/measure.py, whose functions refuse a record that ends before the instant, frequency or bias point they need | pytest: each measure function on a synthetic ramp or loop of known answer, in both mode orders (or phase and edge orders), and truncated, which must raise (tests/test_measure*.py); each post on synthetic run folders, truncated ones exiting 1 with no figure (tests/test_posts*.py). [[fault]] last_stored_point (tests/faults/last_stored_point.patch, signoff's faults check): value_at made to read a record's last stored point past its end; the fault's command (pytest of tests/test_measure.py and tests/test_posts.py) fails 6 cases on the patched copy (11 over all six measurement and post test files, run by hand), and signoff's faults check passed in the CI run. A settle deck cut 1.5 us after TX closes in its last read (planted once, `signoff run --only faults`) made every settle run give no settle_us ("waveform spans 0-7.53e-05 s, asked at 7.975e-05 s (truncated?)"), so row cds_settling errored at all five corners; signoff's faults check counts a row that gives no value as a crash, not a catch, so that plant is not kept as a fault | fixed |
 | later: D1 gmin leak into the pixel nodes (found while building) | gmin = 1e-15 S for every bench (signoff/powdcg.toml [spice]) | settle and column benches before and after (docs/design-notes.md) | handled |
