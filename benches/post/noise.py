@@ -34,9 +34,9 @@ def charge_gain(path):
     f, g = w["frequency"], w["gain_mag"]
 
     def at(fx):
-        if not (f[0] <= fx <= f[-1]):
-            raise m.MeasureError(f"{path}: gain sweep does not reach {fx:g} Hz")
-        return float(np.exp(np.interp(math.log(fx), np.log(f), np.log(g)))) * 2 * math.pi * fx * m.Q_E
+        # |V/I| interpolated in dB against log f by the measurement module (MeasureError where the
+        # sweep does not reach fx)
+        return 10 ** (m.gain_at(f, g, fx) / 20) * 2 * math.pi * fx * m.Q_E
 
     g0 = at(F_GAIN)
     for fx in FLAT:
