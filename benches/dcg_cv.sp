@@ -17,8 +17,8 @@ dcg_cv: C-V of the DCG device and the floating-diffusion capacitance in each mod
 Vfdl fdl 0 dc 2.5 ac 1
 Vfdh fdh 0 dc 2.5 ac 1
 Vwell well 0 dc {vdd}
-XMDCGL fdl 0 fdl well sg13_hv_pmos w=1.0u l=2.4u ng=1
-XMDCGH fdh well fdh well sg13_hv_pmos w=1.0u l=2.4u ng=1
+XMDCGL fdl 0 fdl well sg13_hv_pmos w=0.3u l=6.4u ng=1
+XMDCGH fdh well fdh well sg13_hv_pmos w=0.3u l=6.4u ng=1
 * part 2: the pixel with its load; photodiode terminal held at its 0.8 V pin, TX and reset off
 Vdda vdda 0 {vdd}
 Vrst vrst 0 {vrst}

@@ -33,8 +33,8 @@
 .param s_step = '1000*q_e/c_step'
 .param s_depl = '1000*q_e/c_depl'
 .param n_step = '-(v_step - v_pin)/s_step'
-* width of the smooth corners, in ke- (5 electrons)
-.param w_ke = 0.005
+* width of the smooth corners, in ke- (20 electrons)
+.param w_ke = 0.02
 * packet input: the bench's current flows through Vqin into VSS, and Fin adds it to the state
 Vqin QIN VSS 0
 Fin VSS ne Vqin 1

@@ -1,0 +1,153 @@
+"""Drawing primitives on IHP SG13G2: the kit's PCells, rectangles, via stacks, wires and labels."""
+import os
+import sys
+import tempfile
+
+import gdstk
+
+# layer, datatype
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+THICKGATEOX = (44, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
+
+# cut size, cut space, enclosure by the metal below and above
+CUT = {
+    0: (0.16, 0.18, 0.07, 0.05),
+    1: (0.19, 0.22, 0.05, 0.05),
+    2: (0.19, 0.22, 0.05, 0.05),
+    3: (0.19, 0.22, 0.05, 0.05),
+    4: (0.19, 0.22, 0.05, 0.05),
+    5: (0.42, 0.42, 0.1, 0.42),
+}
+# least width of each metal (6 is TopMetal1)
+MIN_WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64}
+MIN_SPACE = {1: 0.18, 2: 0.21, 3: 0.21, 4: 0.21, 5: 0.21, 6: 1.64}
+
+GRID = 0.005
+
+_devices = {}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def _pcell_layout():
+    klayout = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+    for path in (klayout + "/python", klayout + "/python/pycell4klayout-api/source/python"):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    import pya
+    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    return pya, layout
+
+
+def device(kind, name=None, **params):
+    """The kit's PCell KIND (nmosHV, pmosHV, cmim, ptap1, ntap1, ...) as a gdstk cell.
+
+    Parameters are given as the PCell takes them, as strings ("0.3u"). One cell is made for each
+    set of parameters; NAME defaults to the kind and its parameters."""
+    key = (kind, tuple(sorted(params.items())))
+    if key in _devices:
+        return _devices[key]
+    pya, layout = _pcell_layout()
+    made = layout.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
+    if made is None:
+        raise SystemExit(f"kit: no PCell {kind} with {params}")
+    if name is None:
+        name = kind + "".join(f"_{k}{v}" for k, v in sorted(params.items()))
+        name = name.replace(".", "p").replace("-", "m")
+    made.name = name
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "device.gds")
+        layout.write(path)
+        cells = {c.name: c for c in gdstk.read_gds(path).cells}
+    cell = cells[name]
+    _devices[key] = cell
+    return cell
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), *layer))
+
+
+def wire(cell, metal, points, width=None):
+    """A Manhattan path on metal METAL (1-6) through POINTS, square ends half its width past them."""
+    width = width or MIN_WIDTH[metal]
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        if xa != xb and ya != yb:
+            raise ValueError(f"wire: ({xa}, {ya}) to ({xb}, {yb}) is not Manhattan")
+        half = width / 2
+        rect(cell, METAL[metal], min(xa, xb) - half, min(ya, yb) - half,
+             max(xa, xb) + half, max(ya, yb) + half)
+
+
+def cuts(cell, level, x0, y0, x1, y1):
+    """As many cuts of LEVEL (0 contact, 1-4 via, 5 TopVia1) as fit in the box, centred."""
+    size, space, _, _ = CUT[level]
+    layer = CONT if level == 0 else VIA[level]
+    nx = max(1, int((x1 - x0 + space) // (size + space)))
+    ny = max(1, int((y1 - y0 + space) // (size + space)))
+    width = nx * size + (nx - 1) * space
+    height = ny * size + (ny - 1) * space
+    left = snap((x0 + x1 - width) / 2)
+    bottom = snap((y0 + y1 - height) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x = left + i * (size + space)
+            y = bottom + j * (size + space)
+            rect(cell, layer, x, y, x + size, y + size)
+
+
+def via(cell, x, y, bottom, top, width=0.0, height=0.0):
+    """A stack of vias from metal BOTTOM up to metal TOP, centred at (x, y), with pads on every
+    metal between. WIDTH and HEIGHT set the cut field (one cut when left at zero)."""
+    for level in range(bottom, top):
+        size, _, below, above = CUT[level]
+        w = max(width, size)
+        h = max(height, size)
+        cuts(cell, level, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+        for metal, margin in ((level, below), (level + 1, above)):
+            if metal == 0:
+                continue
+            pad_w = max(w + 2 * margin, MIN_WIDTH[metal])
+            pad_h = max(h + 2 * margin, MIN_WIDTH[metal])
+            rect(cell, METAL[metal], x - pad_w / 2, y - pad_h / 2, x + pad_w / 2, y + pad_h / 2)
+
+
+def gate_contact(cell, x, y):
+    """A poly pad with one contact and its Metal1, centred at (x, y), for a PCell's gate end."""
+    rect(cell, GATPOLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    rect(cell, METAL[1], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+def label(cell, metal, text, x, y):
+    """A port label on metal METAL's text layer, at a point on that metal."""
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[metal][0], texttype=TEXT[metal][1]))
+
+
+def place(cell, child, x=0.0, y=0.0, rotation=0.0, x_reflection=False):
+    cell.add(gdstk.Reference(child, (snap(x), snap(y)), rotation=rotation, x_reflection=x_reflection))
+
+
+def write(top, path):
+    """Writes TOP and every cell under it to the GDS file PATH."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    library.write_gds(path)
