@@ -11,6 +11,11 @@ XCS2 vg COL cap_cmim w=12.9u l=12.9u
 XCS3 vg COL cap_cmim w=12.9u l=12.9u
 XCS4 vg COL cap_cmim w=12.9u l=12.9u
 XCF1 vg VO cap_cmim w=12.9u l=12.9u
+* dummies
+XCD1 VSS VSS cap_cmim w=12.9u l=12.9u
+XCD2 VSS VSS cap_cmim w=12.9u l=12.9u
+XCD3 VSS VSS cap_cmim w=12.9u l=12.9u
+XCD4 VSS VSS cap_cmim w=12.9u l=12.9u
 
 * amplifier reset, vg to VO: Ron about 10 kOhm at VCM, least injection
 XMAZ vg AZ VO VSS sg13_hv_nmos w=0.5u l=0.45u ng=1

@@ -65,7 +65,7 @@ module powdcg_seq (
     rs    <= (count_next <= 7'd77);
     rst_n <= !((count_next <= 7'd9) || (count_next >= 7'd71 && count_next <= 7'd76));
     az    <= (count_next <= 7'd18);
-    shr   <= (count_next >= 7'd19 && count_next <= 7'd38);
+    shr   <= (count_next >= 7'd20 && count_next <= 7'd38);
     shs   <= (count_next >= 7'd40 && count_next <= 7'd69);
     tx    <= (count_next >= 7'd40 && count_next <= 7'd49) ||
              (count_next >= 7'd72 && count_next <= 7'd75);

@@ -143,6 +143,27 @@ def test_settling_truncated_raises():
         m.settling_time(t[cut], v[cut], 1e-6, 4e-6, 1e-3)
 
 
+def test_drift_ramp_known_slope():
+    # fd rising at 60 uV/us under a settled step: the fit over the tail reads the slope alone
+    t, v = settle_wave()
+    v = v + 60.0 * t
+    assert m.drift(t, v, 3e-6, 4e-6) == pytest.approx(60.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("slope", [40.0, -25.0])
+def test_drift_both_directions(slope):
+    # a leak into fd (HCG) and out of it (LCG) keep their signs
+    t = np.arange(0, 5e-6, 1e-9)
+    assert m.drift(t, 2.5 + slope * t, 1e-6, 4e-6) == pytest.approx(slope, rel=1e-6)
+
+
+def test_drift_truncated_raises():
+    t, v = settle_wave()
+    cut = t < 3e-6
+    with pytest.raises(m.MeasureError):
+        m.drift(t[cut], v[cut], 2e-6, 4e-6)
+
+
 def test_cds_noise_white_spectrum_known_answer():
     # white noise S through 4 sin^2(pi f dt), band-limited by a one-pole filter at fc:
     # integral = 4 S * int sin^2/(1+(f/fc)^2) df = S * pi * fc * (1 - exp(-2 pi fc dt))

@@ -109,6 +109,7 @@ def test_column_truncated_fails(tmp_path):
 # ---------------------------------------------------------------- settle
 
 CYCLE, T0, ROW16 = 100e-9, 0.8e-6, 16e-6
+FD_DRIFT = 60.0                 # V/s, that is uV/us
 
 
 def settle_run(folder, tau, steps, cut=False):
@@ -128,7 +129,9 @@ def settle_run(folder, tau, steps, cut=False):
         w = (t >= b) & (t < s + 150 * CYCLE)
         outs[w] = 0.95 + shs_step * (1 - np.exp(-(t[w] - b) / tau))
         outs[t >= s + 150 * CYCLE] = 0.95 + shs_step
-    write_wave(folder / "settle_wave.txt", ["time", "v(outr)", "v(outs)"], [t, outr, outs])
+    fd = 2.5 + FD_DRIFT * t
+    write_wave(folder / "settle_wave.txt", ["time", "v(outr)", "v(outs)", "v(xcol.xcore.xpix.fd)"],
+               [t, outr, outs, fd])
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -144,6 +147,7 @@ def test_settle_known_exponentials(tmp_path, sign):
     want_shs = tau * math.log(0.5 / 1e-3) * 1e6
     for k, got in enumerate(fig["settle_us"]):
         assert got == pytest.approx(want_shr if k % 2 == 0 else want_shs, rel=2e-2)
+    assert fig["fd_drift_uv_per_us"] == pytest.approx([FD_DRIFT] * 5, rel=1e-6)
 
 
 def test_settle_truncated_fails(tmp_path):

@@ -40,7 +40,7 @@ def cg_run(folder, order, cut=None, dt=2e-9):
         col[inrow] = (V_DARK[mode] - CG[mode] * n * share)[inrow]
         fd[inrow] = (2.5 - n * Q / C_FD[mode] * share)[inrow]
         dcg[inrow & (tr >= CYCLE)] = VDDA if mode == "hcg" else 0.0
-    write_wave(folder / "cg_wave.txt", ["time", "v(col)", "v(xpix.fd)", "v(dcg)", "v(vdda)"],
+    write_wave(folder / "cg_wave.txt", ["time", "v(xcol.col)", "v(xcol.xcore.xpix.fd)", "v(xcol.dcg)", "v(vdda)"],
                [t, col, fd, dcg, np.full_like(t, VDDA)])
 
 

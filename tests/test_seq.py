@@ -87,7 +87,7 @@ COSIM_DECK = ROOT / "tests" / "seq" / "cosim_check.sp"
 
 # The row timing as events (architecture, section "Row timing"): (cycle, output, level).
 EVENTS = [(0, "rs", 1), (0, "rst_n", 0), (0, "az", 1), (10, "rst_n", 1), (19, "az", 0),
-          (19, "shr", 1), (39, "shr", 0), (40, "tx", 1), (40, "shs", 1), (50, "tx", 0),
+          (20, "shr", 1), (39, "shr", 0), (40, "tx", 1), (40, "shs", 1), (50, "tx", 0),
           (70, "shs", 0), (71, "rst_n", 0), (72, "tx", 1), (76, "tx", 0), (77, "rst_n", 1),
           (78, "rs", 0)]
 PHASES = ["rs", "rst_n", "dcg", "tx", "az", "shr", "shs"]

@@ -29,12 +29,12 @@ TX_END = 50 * CYCLE - 10e-9           # fd read 10 ns before TX falls
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     w = m.load_wrdata(os.path.join(run, "cg_wave.txt"))
-    t, col, fd = w["time"], w["v(col)"], w["v(xpix.fd)"]
+    t, col, fd = w["time"], w["v(xcol.col)"], w["v(xcol.xcore.xpix.fd)"]
     starts = [T0 + r * ROW for r in range(len(PACKETS))]
     shr_at = [s + SHR * CYCLE for s in starts]
     rst = m.row_samples(t, col, shr_at)
     sig = m.row_samples(t, col, [s + SHS * CYCLE for s in starts])
-    modes = m.modes_from_level(m.row_samples(t, w["v(dcg)"], shr_at),
+    modes = m.modes_from_level(m.row_samples(t, w["v(xcol.dcg)"], shr_at),
                                m.row_samples(t, w["v(vdda)"], shr_at))
     rows = m.split_by_mode(modes, list(range(len(PACKETS))))
     cg = {}

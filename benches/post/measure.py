@@ -86,6 +86,19 @@ def value_at(t, v, t_at):
     return float(np.interp(t_at, t, v))
 
 
+def drift(t, v, t0, t1):
+    """The least-squares slope of v over [t0, t1], in units of v per second; MeasureError where
+    the record does not cover the span or holds fewer than three points in it."""
+    t = _check_time(t)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"waveform spans {t[0]:.4g}-{t[-1]:.4g} s, asked for {t0:.4g}-{t1:.4g} s "
+                           "(truncated?)")
+    inside = (t >= t0) & (t <= t1)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than three points in {t0:.4g}-{t1:.4g} s")
+    return float(np.polyfit(t[inside], np.asarray(v)[inside], 1)[0])
+
+
 def settling_time(t, v, t_start, t_end, tol):
     """Time from t_start after which v stays within tol of its value at t_end.
 

@@ -22,13 +22,14 @@ READS = ["hcg 0 e-", "hcg 1 ke-", "hcg 10 ke-", "lcg 1 ke-", "lcg 40 ke-"]
 SHR_OPEN, SHR_SAMPLE = 19, 79
 SHS_OPEN, SHS_SAMPLE = 90, 150
 BEFORE_EDGE = 50e-9
+DRIFT_FROM = 2e-6          # fd's drift is fitted from 2 us into the SHS window
 
 
 def main():
     figs = []
     run = os.environ.get("SIGNOFF_DIR", ".")
     w = m.load_wrdata(os.path.join(run, "settle_wave.txt"))
-    t, outr, outs = w["time"], w["v(outr)"], w["v(outs)"]
+    t, outr, outs, fd = w["time"], w["v(outr)"], w["v(outs)"], w["v(xcol.xcore.xpix.fd)"]
     for r, name in enumerate(READS):
         start = T0 + r * ROW
         r0, r1 = start + SHR_OPEN * CYCLE, start + SHR_SAMPLE * CYCLE - BEFORE_EDGE
@@ -40,8 +41,12 @@ def main():
         figs.append(("settle_us", t_shr * 1e6, ".4f"))
         figs.append(("settle_us", t_shs * 1e6, ".4f"))
         figs.append(("cds_v", v_shs - v_shr, ".6f"))
+        # fd's drift over the settled part of the SHS window, in uV/us
+        fd_drift = m.drift(t, fd, s0 + DRIFT_FROM, s1)          # V/s is uV/us
+        figs.append(("fd_drift_uv_per_us", fd_drift, ".4g"))
         sys.stderr.write(f"{name:11s}: SHR {t_shr * 1e6:6.3f} us, SHS {t_shs * 1e6:6.3f} us, "
-                         f"V_SHR {v_shr:.4f} V, V_SHS {v_shs:.4f} V, tol {tol * 1e3:.2f} mV\n")
+                         f"V_SHR {v_shr:.4f} V, V_SHS {v_shs:.4f} V, tol {tol * 1e3:.2f} mV, "
+                         f"fd drift {fd_drift:.2f} uV/us\n")
     return figs
 
 

@@ -37,7 +37,8 @@ module tb_powdcg_seq;
     case (cycle)
       0: begin p.rs = 1; p.rst_n = 0; p.az = 1; end
       10: p.rst_n = 1;
-      19: begin p.az = 0; p.shr = 1; end
+      19: p.az = 0;
+      20: p.shr = 1;
       39: p.shr = 0;
       40: begin p.tx = 1; p.shs = 1; end
       50: p.tx = 0;
