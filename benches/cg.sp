@@ -50,7 +50,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(xcol.col) v(xcol.xcore.xpix.fd) v(xcol.dcg) v(vdda)
-tran 0.5n 31.9u 0 2n
+tran 1n 31.9u 0 10n
 wrdata cg_wave.txt v(xcol.col) v(xcol.xcore.xpix.fd) v(xcol.dcg) v(vdda)
 .endc
 .end

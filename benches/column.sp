@@ -1,14 +1,4 @@
-powdcg column: the whole column read by its own sequencer (d_cosim with Verilator), both modes
-* What it runs: the column (cells/column.spice: row drivers, level shifters, pixel, load, bias, CDS
-* amplifier, with the array's row-line and column-line loads) fed by the sequencer rtl/powdcg_seq.sv
-* co-simulated through d_cosim, the bench's photodiode model on PD, the next stage's 1 pF on each
-* output. The rows are benches/column_rows.csv (stimulus generated into
-* benches/lib/column_stimulus.spice): an LCG sweep 0-60 ke- in 5 ke- steps, a bright LCG row then
-* a dark HCG row (lag, R5), reads in both mode orders, an over-full HCG row then a dark LCG row
-* (flush, R6).
-* What it prints (benches/post/column.py, by the specification's definitions): lcg_range_ke (the
-* largest LCG packet within 2 % INL after CDS, no calibration), lag_e, flush_e, the mode-order
-* differences, the CDS output of every row, and vcm_v (R10).
+column: the whole column read by its own sequencer in both modes
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/lib/pd_model.spice
 .include $ROOT/benches/lib/seq_cosim.spice
@@ -17,27 +7,42 @@ powdcg column: the whole column read by its own sequencer (d_cosim with Verilato
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
-VRST vrst 0 2.5
-* the bench's 5 uA bias current, into the IBIAS pin
+* reference buffer and bond wire, as in the cg bench
+VREF vref 0 2.5
+RREF vref vrst 50
 IBIAS vdda ibias 5u
-* 10 MHz row clock at the VDDD level; the first rising edge at 50 ns
 VCLK clk 0 PULSE(0 {vddd} 50n 1n 1n 49n 100n)
 
 XSEQ vddd 0 clk mode rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in seq_cosim
 XCOL vdda vddd 0 vrst ibias pd rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in outr outs column
 XPD pd 0 qin pd_model
-* the next stage's input on each held output
 CNEXT_R outr 0 1p
 CNEXT_S outs 0 1p
+
+* Replicas give the headroom figures: a DCG device whose fd is ramped over the LCG swing, and
+* an OTA with its own bias held at VCM on both inputs by a slow loop while its output is ramped.
+VREPFD repfd 0 pwl(0 1.6 {t_end + 1u} 2.8)
+XREPDCG repfd 0 repfd vdda sg13_hv_pmos w=0.3u l=6.4u ng=1
+IREP vdda repibias 5u
+XREPBIAS vdda 0 repibias repvbnl repvbn repvbnc repvbp repvbpc repvcm bias
+XREPOTA vdda 0 repvcm repinn repout repvbp repvbn repvbnc repvbpc ota
+VREPTARGET reptarget 0 pwl(0 1.2 {t_end + 1u} 3.3)
+BREPLOOP repinn 0 V = 'v(repvcm) + 0.01*(v(repout) - v(reptarget))'
+CREPOUT repout 0 1p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(outr) v(outs) v(xcol.col) v(xcol.vcm) v(rs_in) v(xcol.xpix.fd)
-* 22 rows from t_row0 (benches/lib/column_stimulus.spice: t_end = 183.95 us)
-tran 10n 184.5u
-wrdata column_wave.txt v(outr) v(outs) v(xcol.col) v(xcol.vcm) v(rs_in) v(xcol.xpix.fd)
+save v(outr) v(outs) v(xcol.col) v(xcol.vcm) v(rs_in) v(xcol.dcg)
+save v(xcol.xcore.xpix.fd) v(xcol.xcore.vo) v(repfd) @n.xrepdcg.nsg13_hv_pmos[vth] v(repout) @n.xrepota.xmtail.nsg13_hv_pmos[vds]
+save @n.xrepota.xmtail.nsg13_hv_pmos[vdss] @n.xrepota.xminp.nsg13_hv_pmos[vds] @n.xrepota.xminp.nsg13_hv_pmos[vdss] @n.xrepota.xminn.nsg13_hv_pmos[vds] @n.xrepota.xminn.nsg13_hv_pmos[vdss] @n.xrepota.xmsinkd.nsg13_hv_nmos[vds]
+save @n.xrepota.xmsinkd.nsg13_hv_nmos[vdss] @n.xrepota.xmsinko.nsg13_hv_nmos[vds] @n.xrepota.xmsinko.nsg13_hv_nmos[vdss] @n.xrepota.xmcasnd.nsg13_hv_nmos[vds] @n.xrepota.xmcasnd.nsg13_hv_nmos[vdss] @n.xrepota.xmcasno.nsg13_hv_nmos[vds]
+save @n.xrepota.xmcasno.nsg13_hv_nmos[vdss] @n.xrepota.xmcaspd.nsg13_hv_pmos[vds] @n.xrepota.xmcaspd.nsg13_hv_pmos[vdss] @n.xrepota.xmcaspo.nsg13_hv_pmos[vds] @n.xrepota.xmcaspo.nsg13_hv_pmos[vdss] @n.xrepota.xmloadd.nsg13_hv_pmos[vds]
+save @n.xrepota.xmloadd.nsg13_hv_pmos[vdss] @n.xrepota.xmloado.nsg13_hv_pmos[vds] @n.xrepota.xmloado.nsg13_hv_pmos[vdss]
+tran 10n 192.5u
+wrdata column_wave.txt v(outr) v(outs) v(xcol.col) v(xcol.vcm) v(rs_in) v(xcol.dcg) v(xcol.xcore.xpix.fd) v(xcol.xcore.vo)
+wrdata column_replica.txt v(repfd) @n.xrepdcg.nsg13_hv_pmos[vth] v(repout)  @n.xrepota.xmtail.nsg13_hv_pmos[vds] @n.xrepota.xmtail.nsg13_hv_pmos[vdss] @n.xrepota.xminp.nsg13_hv_pmos[vds] @n.xrepota.xminp.nsg13_hv_pmos[vdss] @n.xrepota.xminn.nsg13_hv_pmos[vds] @n.xrepota.xminn.nsg13_hv_pmos[vdss] @n.xrepota.xmsinkd.nsg13_hv_nmos[vds] @n.xrepota.xmsinkd.nsg13_hv_nmos[vdss] @n.xrepota.xmsinko.nsg13_hv_nmos[vds] @n.xrepota.xmsinko.nsg13_hv_nmos[vdss] @n.xrepota.xmcasnd.nsg13_hv_nmos[vds] @n.xrepota.xmcasnd.nsg13_hv_nmos[vdss] @n.xrepota.xmcasno.nsg13_hv_nmos[vds] @n.xrepota.xmcasno.nsg13_hv_nmos[vdss] @n.xrepota.xmcaspd.nsg13_hv_pmos[vds] @n.xrepota.xmcaspd.nsg13_hv_pmos[vdss] @n.xrepota.xmcaspo.nsg13_hv_pmos[vds] @n.xrepota.xmcaspo.nsg13_hv_pmos[vdss] @n.xrepota.xmloadd.nsg13_hv_pmos[vds] @n.xrepota.xmloadd.nsg13_hv_pmos[vdss] @n.xrepota.xmloado.nsg13_hv_pmos[vds] @n.xrepota.xmloado.nsg13_hv_pmos[vdss]
 .endc
 .end

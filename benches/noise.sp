@@ -34,11 +34,10 @@ Vdcgn dcgn 0 {vdd}
 * ---- copy t: the reset phase as a transient (operating point reference) ----
 Vrstnt rstnt 0 pwl(0 0 1u 0 1.005u {vdd})
 Ibiast vdda ibiast 5u
-Xpixt vdda 0 vrst pd off rstnt dcgt on colt pixel
+Xcoret vdda 0 vrst pd off rstnt dcgt on colt vbnlt vcmt vbpt vbnt vbnct vbpct on off off on off on
++ outrt outst core
 Cncolt colt 0 2p
-Xloadt colt vbnlt 0 col_load
 Xbiast vdda 0 ibiast vbnlt vbnt vbnct vbpt vbpct vcmt bias
-Xampt vdda 0 colt outrt outst vcmt vbpt vbnt vbnct vbpct on off off on off on cds_amp
 Cnrt outrt 0 1p
 Cnst outst 0 1p
 Rhrt outrt vcmt 1G
@@ -46,22 +45,21 @@ Rhst outst vcmt 1G
 
 * ---- copy n: the amplify phase, noise and charge gain ----
 Ibiasn vdda ibiasn 5u
-Xpixn vdda 0 vrst pd off on dcgn on coln pixel
+Xcoren vdda 0 vrst pd off on dcgn on coln vbnln vcmn vbpn vbnn vbncn vbpcn off on off on on off
++ outrn outsn core
 Cncoln coln 0 2p
-Xloadn coln vbnln 0 col_load
 Xbiasn vdda 0 ibiasn vbnln vbnn vbncn vbpn vbpcn vcmn bias
-Xampn vdda 0 coln outrn outsn vcmn vbpn vbnn vbncn vbpcn off on off on on off cds_amp
 Cnrn outrn 0 1p
 Cnsn outsn 0 1p
 * OUTR is held (SHR off): 1 GOhm to VCM gives it a DC level; it is not the noise output
 Rhrn outrn vcmn 1G
 * noiseless anchors (see above); Vfdref is set to the transient's fd before the operating point
 Vfdref fdref 0 {vrst}
-Rafd xpixn.fd fdref 1e12 noisy=0
-Ravg xampn.vg xampn.vo 1e12 noisy=0
-Ravp xampn.vp vcmn 1e12 noisy=0
+Rafd xcoren.xpix.fd fdref 1e12 noisy=0
+Ravg xcoren.xamp.vg xcoren.vo 1e12 noisy=0
+Ravp xcoren.xamp.vp vcmn 1e12 noisy=0
 * the charge input: AC current into fd
-Iqfd 0 xpixn.fd DC 0 AC 1
+Iqfd 0 xcoren.xpix.fd DC 0 AC 1
 
 .option method=gear reltol=1e-4
 .control
@@ -76,9 +74,9 @@ let m_fdt = -1
 let m_colt = -1
 let m_vot = -1
 let m_vcmt = -1
-meas tran m_fdt find v(xpixt.fd) at=1.9u
+meas tran m_fdt find v(xcoret.xpix.fd) at=1.9u
 meas tran m_colt find v(colt) at=1.9u
-meas tran m_vot find v(xampt.vo) at=1.9u
+meas tran m_vot find v(xcoret.vo) at=1.9u
 meas tran m_vcmt find v(vcmt) at=1.9u
 if m_fdt < 0
   let fail = 1
@@ -87,42 +85,34 @@ if m_colt < 0
   let fail = 1
 end
 * the meas above only place the operating point's fd anchor; the levels printed come from the post
-wrdata noise_tran_hcg.txt v(xpixt.fd) v(colt) v(xampt.vo) v(vcmt)
+wrdata noise_tran_hcg.txt v(xcoret.xpix.fd) v(colt) v(xcoret.vo) v(vcmt)
 * -- the amplify phase at that point: HCG then LCG --
 set fd_tran = $&m_fdt
 alter vfdref dc = $fd_tran
 op
 * the junctions' leakage through the fd anchor moves fd off the reset level (most at 85 C): move
 * the anchor's reference by the difference, twice, so the operating point is the transient's
-let fdref_v = $fd_tran + ($fd_tran - v(xpixn.fd))
+let fdref_v = $fd_tran + ($fd_tran - v(xcoren.xpix.fd))
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
 op
-let fdref_v = $fd_ref + ($fd_tran - v(xpixn.fd))
+let fdref_v = $fd_ref + ($fd_tran - v(xcoren.xpix.fd))
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
 op
-let fd_op_v = v(xpixn.fd)
+let fd_op_v = v(xcoren.xpix.fd)
 let col_op_v = v(coln)
-let vo_op_v = v(xampn.vo)
+let vo_op_v = v(xcoren.vo)
 let vcm_op_v = v(vcmn)
 print fd_op_v col_op_v vo_op_v vcm_op_v > noise_op_hcg.txt
 ac dec 20 1e3 1e6
 let gain_mag = mag(v(outsn))
 wrdata noise_gain_hcg.txt gain_mag
 * the last argument asks for each device's spectrum (onoise_<device>) besides the total
-noise v(outsn) Iqfd dec 40 1 1e9 1
+noise v(outsn) Iqfd dec 40 1 1e9
 setplot previous
-* device groups in V^2/Hz at OUTS: the OTA (R3); the VCM path (R2: VCM's resistor and diode and
-* the vp AZ switch, which reach the output only through the open switch); the pixel; the column
-* load with its reference; the CDS switches; the total
-let g_ota = onoise_n.xampn.xota.xmtail.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xminp.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xminn.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmsinkd.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmsinko.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcasnd.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcasno.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcaspd.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmcaspo.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmloadd.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmloado.nsg13_hv_pmos^2
-let g_vcm = onoise_n.xbiasn.xrcm.nr1^2 + onoise_n.xbiasn.xmncm.nsg13_hv_nmos^2 + onoise_n.xampn.xmazp.nsg13_hv_nmos^2
-let g_pixel = onoise_n.xpixn.xmtx.nsg13_hv_nmos^2 + onoise_n.xpixn.xmrst.nsg13_hv_pmos^2 + onoise_n.xpixn.xmdcg.nsg13_hv_pmos^2 + onoise_n.xpixn.xmsf.nsg13_hv_nmos^2 + onoise_n.xpixn.xmrs.nsg13_hv_nmos^2
-let g_load = onoise_n.xloadn.xmload.nsg13_hv_nmos^2 + onoise_n.xbiasn.xmref.nsg13_hv_nmos^2 + onoise_n.xbiasn.xrload.nr1^2
-let g_switch = onoise_n.xampn.xmaz.nsg13_hv_nmos^2 + onoise_n.xampn.xmshsn.nsg13_hv_nmos^2 + onoise_n.xampn.xmshsp.nsg13_hv_pmos^2 + onoise_n.xampn.xmshrn.nsg13_hv_nmos^2 + onoise_n.xampn.xmshrp.nsg13_hv_pmos^2
 let g_total = onoise_spectrum^2
-wrdata noise_groups_hcg.txt g_total g_ota g_vcm g_pixel g_load g_switch
+wrdata noise_groups_hcg.txt g_total
 * anchors 100x larger: the same spectrum shows they add nothing
 alter rafd 1e13
 alter ravg 1e13
@@ -132,11 +122,11 @@ let fdref_v = $fd_tran + 10*($fd_ref - $fd_tran)
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
 op
-let fdref_v = $fd_ref + ($fd_tran - v(xpixn.fd))
+let fdref_v = $fd_ref + ($fd_tran - v(xcoren.xpix.fd))
 alter vfdref dc = $&fdref_v
 op
-let fd_anchor_op_v = v(xpixn.fd)
-let vo_anchor_op_v = v(xampn.vo)
+let fd_anchor_op_v = v(xcoren.xpix.fd)
+let vo_anchor_op_v = v(xcoren.vo)
 print fd_anchor_op_v vo_anchor_op_v > noise_op_anchor.txt
 noise v(outsn) Iqfd dec 40 1 1e9
 setplot previous
@@ -150,38 +140,30 @@ alter vdcgt dc = 0
 alter vdcgn dc = 0
 tran 1n 1.9u 0 2n
 let m_fdl = -1
-meas tran m_fdl find v(xpixt.fd) at=1.9u
+meas tran m_fdl find v(xcoret.xpix.fd) at=1.9u
 if m_fdl < 0
   let fail = 1
 end
-wrdata noise_tran_lcg.txt v(xpixt.fd)
+wrdata noise_tran_lcg.txt v(xcoret.xpix.fd)
 set fd_tran = $&m_fdl
 alter vfdref dc = $fd_tran
 op
-let fdref_v = $fd_tran + ($fd_tran - v(xpixn.fd))
+let fdref_v = $fd_tran + ($fd_tran - v(xcoren.xpix.fd))
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
 op
-let fdref_v = $fd_ref + ($fd_tran - v(xpixn.fd))
+let fdref_v = $fd_ref + ($fd_tran - v(xcoren.xpix.fd))
 alter vfdref dc = $&fdref_v
 op
-let fd_lcg_op_v = v(xpixn.fd)
+let fd_lcg_op_v = v(xcoren.xpix.fd)
 print fd_lcg_op_v > noise_op_lcg.txt
 ac dec 20 1e3 1e6
 let gain_mag = mag(v(outsn))
 wrdata noise_gain_lcg.txt gain_mag
-noise v(outsn) Iqfd dec 40 1 1e9 1
+noise v(outsn) Iqfd dec 40 1 1e9
 setplot previous
-* device groups in V^2/Hz at OUTS: the OTA (R3); the VCM path (R2: VCM's resistor and diode and
-* the vp AZ switch, which reach the output only through the open switch); the pixel; the column
-* load with its reference; the CDS switches; the total
-let g_ota = onoise_n.xampn.xota.xmtail.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xminp.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xminn.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmsinkd.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmsinko.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcasnd.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcasno.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcaspd.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmcaspo.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmloadd.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmloado.nsg13_hv_pmos^2
-let g_vcm = onoise_n.xbiasn.xrcm.nr1^2 + onoise_n.xbiasn.xmncm.nsg13_hv_nmos^2 + onoise_n.xampn.xmazp.nsg13_hv_nmos^2
-let g_pixel = onoise_n.xpixn.xmtx.nsg13_hv_nmos^2 + onoise_n.xpixn.xmrst.nsg13_hv_pmos^2 + onoise_n.xpixn.xmdcg.nsg13_hv_pmos^2 + onoise_n.xpixn.xmsf.nsg13_hv_nmos^2 + onoise_n.xpixn.xmrs.nsg13_hv_nmos^2
-let g_load = onoise_n.xloadn.xmload.nsg13_hv_nmos^2 + onoise_n.xbiasn.xmref.nsg13_hv_nmos^2 + onoise_n.xbiasn.xrload.nr1^2
-let g_switch = onoise_n.xampn.xmaz.nsg13_hv_nmos^2 + onoise_n.xampn.xmshsn.nsg13_hv_nmos^2 + onoise_n.xampn.xmshsp.nsg13_hv_pmos^2 + onoise_n.xampn.xmshrn.nsg13_hv_nmos^2 + onoise_n.xampn.xmshrp.nsg13_hv_pmos^2
 let g_total = onoise_spectrum^2
-wrdata noise_groups_lcg.txt g_total g_ota g_vcm g_pixel g_load g_switch
+wrdata noise_groups_lcg.txt g_total
 if fail = 1
   echo "hcg_e_rms = none"
   quit 1

@@ -1,46 +1,81 @@
-* bias: the column's bias from the bench's 5 uA (IBIAS): the column-load reference, the OTA's tail,
-* sink and wide-swing cascode gates, and the CDS common-mode level VCM.
-* Ports: VDDA (3.0-3.6 V), VSS, IBIAS (5 uA pushed into the pin, ~0.9 V), VBN_LOAD (col_load gate,
-*   the reference diode's gate), VBN, VBNC (OTA NMOS sink and cascode gates), VBP, VBPC (OTA PMOS
-*   tail and cascode gates), VCM (0.9-1.0 V at every corner, R10; drives only capacitors).
-* Budget: <= 25 uW at tt with the 5 uA branch: four 1 uA branches and the 1.45 uA VCM branch
-*   (18 uW) + 5 uA at ~0.9 V on the pin (4.5 uW). Each gate line is decoupled with cap_cmim (~1.5 fF/um^2).
+* bias: column bias currents and cascode gates from IBIAS, and VCM from a scaled bandgap
 .subckt bias VDDA VSS IBIAS VBN_LOAD VBN VBNC VBP VBPC VCM
-* reference diode: 5 uA, gm/ID 6.5 at L = 4 um (tables/nmos_hv_gmid.csv: 1.0 uA/um); col_load is the
-* same device at w = 6 um (mirror 6:5)
+* reference diode: 5 uA, gm/ID 6.5 at L 4u (1.0 uA/um); col_load is the same device at 6 um
 XMREF IBIAS IBIAS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
-* strap from the diode to the VBN_LOAD line, with the line's decoupling: a ~10 kOhm / 2 pF low-pass
-* (~8 MHz) keeps column-line kicks through the load's Cgd off the reference
+* The 10 kOhm strap and the line's 2 pF (8 MHz) keep column-line kicks through the load's Cgd off
+* the reference.
 XRLOAD IBIAS VBN_LOAD VSS rppd w=0.5u l=20u
 XCLOAD VBN_LOAD VSS cap_cmim w=36u l=36u
-* 1 uA sinks mirrored from the reference (1:5 by width, same L): the PMOS reference and VBPC branches
+
+* 1 uA sinks, 1:5 to the reference
 XMN_P VBP VBN_LOAD VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 XMN_PC VBPC VBN_LOAD VSS VSS sg13_hv_nmos w=1u l=4u ng=1
-* PMOS reference diode: 1 uA, gm/ID 6 at L = 2 um (tables/pmos_hv_gmid.csv: 0.70 uA/um): W = 1.5 um;
-* the OTA tail is the same device at 28 um (18 uA)
+
+* PMOS reference: 1 uA, gm/ID 6 at L 2u (0.70 uA/um), mirrored by the OTA tail
 XMPREF VBP VBP VDDA VDDA sg13_hv_pmos w=1.5u l=2u ng=1
 XCVBP VBP VDDA cap_cmim w=18u l=18u
-* 1 uA PMOS sources from VBP (same device as the reference) into the VBN and VBNC diodes
+
+* 1 uA sources for the NMOS gate lines
 XMP_N VBN VBP VDDA VDDA sg13_hv_pmos w=1.5u l=2u ng=1
 XMP_NC VBNC VBP VDDA VDDA sg13_hv_pmos w=1.5u l=2u ng=1
-* VBN diode: 1 uA, gm/ID 5 at L = 8 um (tables/nmos_hv_gmid.csv, ~1.0 uA/um): W = 1 um; the OTA
-* sinks are the same device at 18 um (18 uA)
+
+* VBN: gm/ID 5 at L 8u (1.0 uA/um), mirrored by the OTA sinks
 XMNBN VBN VBN VSS VSS sg13_hv_nmos w=1u l=8u ng=1
 XCVBN VBN VSS cap_cmim w=18u l=18u
-* VBNC diode: a long device at 1 uA whose VGS (~1.4 V) is the sink's Vdsat + 0.1 V plus the cascode's
-* VGS with body effect: W/L = 0.5/12 (sized by the OTA's operating point: sink VDS - Vdsat >= 0.1 V)
-XMNBNC VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=12u ng=1
+
+* VBNC: sink Vdsat + 0.1 V plus the cascode's VGS with body effect
+XMNBNC VBNC VBNC VSS VSS sg13_hv_nmos w=0.4u l=10u ng=1
 XCVBNC VBNC VSS cap_cmim w=18u l=18u
-* VBPC diode: 1 uA, a long PMOS whose VSG (~1.2 V) is the load's Vdsat + 0.1 V plus the PMOS
-* cascode's VSG: W/L = 0.5/3 (sized by the OTA's operating point)
-XMPBPC VBPC VBPC VDDA VDDA sg13_hv_pmos w=0.5u l=3u ng=1
+
+* VBPC: load Vdsat plus the PMOS cascode's VSG, about 50 mV to spare
+* Deep in strong inversion (past gm/ID 4 at L 4u), the diode's VSG tracks the cascode's VSG plus
+* the load's Vdsat over process and temperature; a longer or narrower diode wastes output swing.
+XMPBPC VBPC VBPC VDDA VDDA sg13_hv_pmos w=0.9u l=4u ng=1
 XCVBPC VBPC VDDA cap_cmim w=18u l=18u
-* VCM: an rhigh resistor from VDDA into an NMOS diode (1.45 uA at tt, gm/ID ~7 at L = 4 um). A fixed
-* current would leave the NMOS threshold's whole spread on VCM (0.88 V at ff_cold to 0.99 V at
-* ss_cold): the resistor's current rises with VDDA (3.6 V at ff) and falls with rhigh's corner and
-* its negative temperature coefficient, which cancels most of it: 0.94-0.99 V over the five corners.
-* VCM drives only the CDS stage's C_P (through the AZ switch) and its own 2 pF decoupling.
-XRCM VDDA VCM VSS rhigh w=0.5u l=500u
-XMNCM VCM VCM VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+
+* VCM core: PTAT current dVEB / R1, pnpMPA 1:8
+* VCM = (RCM || RBE) * 2 dVEB / R1 + VEB * RCM / (RCM + RBE): only ratios of like rhigh resistors
+* and pnp junction voltages enter, so the passives' corner cancels. RBE / R1 sets the temperature
+* slope to zero and RCM / RBE the level.
+XMPA va pgate VDDA VDDA sg13_hv_pmos w=0.9u l=4u ng=1
+XMPB vb pgate VDDA VDDA sg13_hv_pmos w=0.9u l=4u ng=1
+XQA VSS VSS va pnpMPA a=2p p=6u
+XQB1 VSS VSS e8 pnpMPA a=2p p=6u
+XQB2 VSS VSS e8 pnpMPA a=2p p=6u
+XQB3 VSS VSS e8 pnpMPA a=2p p=6u
+XQB4 VSS VSS e8 pnpMPA a=2p p=6u
+XQB5 VSS VSS e8 pnpMPA a=2p p=6u
+XQB6 VSS VSS e8 pnpMPA a=2p p=6u
+XQB7 VSS VSS e8 pnpMPA a=2p p=6u
+XQB8 VSS VSS e8 pnpMPA a=2p p=6u
+XR1 vb e8 VSS rhigh w=0.5u l=61.6u
+
+* VCM output: two core units into RCM and RBE
+XMPCM1 VCM pgate VDDA VDDA sg13_hv_pmos w=0.9u l=4u ng=1
+XMPCM2 VCM pgate VDDA VDDA sg13_hv_pmos w=0.9u l=4u ng=1
+XRCM VCM VSS VSS rhigh w=0.5u l=1140u
+XRBE VCM ecm VSS rhigh w=0.5u l=260u
+XQCM VSS VSS ecm pnpMPA a=2p p=6u
 XCVCM VCM VSS cap_cmim w=36u l=36u
+
+* error amplifier: PMOS pair at gm/ID 14, L 4u; NMOS mirror at gm/ID 10, L 4u
+* The tail comes from VBP, so the amplifier runs whenever IBIAS does.
+XMTCM tailcm VBP VDDA VDDA sg13_hv_pmos w=0.5u l=2u ng=1
+XMINA mirror va tailcm VDDA sg13_hv_pmos w=4u l=4u ng=1
+XMINB amp vb tailcm VDDA sg13_hv_pmos w=4u l=4u ng=1
+XMMA mirror mirror VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
+XMMB amp mirror VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
+XCAMP amp VSS cap_cmim w=26u l=26u
+
+* gate line driver: half a core unit, the driver at the mirror's current density
+XMDRV pgate amp VSS VSS sg13_hv_nmos w=0.45u l=4u ng=1
+XMPG pgate pgate VDDA VDDA sg13_hv_pmos w=0.45u l=4u ng=1
+
+* start-up
+* With no core current the sink pulls sense low and XMSTART feeds va, so the amplifier drives the
+* core on. Two core units then outrun the 0.12 uA sink at every corner and XMSTART is cut off.
+XMSENSE sense pgate VDDA VDDA sg13_hv_pmos w=1.8u l=4u ng=1
+XMSINK1 sense VBN sink VSS sg13_hv_nmos w=0.3u l=10u ng=1
+XMSINK2 sink VBN VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
+XMSTART va sense VDDA VDDA sg13_hv_pmos w=0.3u l=10u ng=1
 .ends

@@ -18,8 +18,8 @@ from column_stimulus import read_plan, ROW_US      # noqa: E402
 Q = 1.602176634e-19
 
 
-def run_post(script, folder):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / script)],
+def run_post(script, folder, *args):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / script), *args],
                           env=dict(os.environ, SIGNOFF_DIR=str(folder)), cwd=ROOT,
                           capture_output=True, text=True, timeout=120)
     figures = {}
@@ -40,17 +40,26 @@ def write_wave(path, names, cols):
 # ---------------------------------------------------------------- column
 
 GAIN = {"hcg": 108e-6, "lcg": 27e-6}     # V/e- at the CDS output
+FD_PER_E = 10e-6                          # V/e- at fd in LCG
+OTA_DEVICES = ["tail", "inp", "inn", "sinkd", "sinko", "casnd", "casno", "caspd", "caspo",
+               "loadd", "loado"]
+PMOS = {"tail", "inp", "inn", "caspd", "caspo", "loadd", "loado"}
 
 
-def column_run(folder, lag_after_lcg_e=0.0, knee_e=None, cut_rows=0, dt=20e-9):
+def column_run(folder, lag_after_lcg_e=0.0, knee_e=None, cut_rows=0, vo_max=2.5, dt=20e-9):
     """A synthetic column run on the bench's own row plan: the CDS output is a ramp of known slope
-    in the packet, each mode its own gain; a read after an LCG row gains lag_after_lcg_e."""
+    in the packet, each mode its own gain; a read after an LCG row gains lag_after_lcg_e. fd falls
+    FD_PER_E a electron in LCG, and the replicas give a DCG threshold of 1 V + 0.3 (2.5 V - fd)
+    and an OTA whose output cascode leaves saturation at vo_max."""
     t0_us, plan = read_plan()
     t0, row = t0_us * 1e-6, ROW_US * 1e-6
     n_rows = len(plan) - cut_rows
     t = np.arange(0, t0 + n_rows * row - (0.6 * row if cut_rows else 0), dt)
     outr = np.full_like(t, 0.95)
     outs = np.full_like(t, 0.95)
+    vo = np.full_like(t, 0.95)
+    fd = np.full_like(t, 2.5)
+    dcg = np.full_like(t, 3.3)
     rs = np.zeros_like(t)
     for k, (mode, n, _) in enumerate(plan[:n_rows]):
         s = t0 + k * row
@@ -63,11 +72,26 @@ def column_run(folder, lag_after_lcg_e=0.0, knee_e=None, cut_rows=0, dt=20e-9):
             eff += lag_after_lcg_e
         held = inrow & (t >= s + 7.0e-6)
         outs[held] = 0.95 + GAIN[mode] * eff
-    fd = np.full_like(t, 2.5)
+        signal = inrow & (t >= s + 5.0e-6) & (t < s + 7.0e-6)
+        vo[signal] = 0.95 + GAIN[mode] * eff
+        if mode == "lcg":
+            dcg[inrow] = 0.0
+            fd[signal] = 2.5 - FD_PER_E * n
     write_wave(folder / "column_wave.txt",
-               ["time", "v(outr)", "v(outs)", "v(xcol.col)", "v(xcol.vcm)", "v(rs_in)",
-                "v(xcol.xpix.fd)"],
-               [t, outr, outs, np.full_like(t, 1.4), np.full_like(t, 0.95), rs, fd])
+               ["time", "v(outr)", "v(outs)", "v(xcol.col)", "v(xcol.vcm)", "v(rs_in)", "v(xcol.dcg)",
+                "v(xcol.xcore.xpix.fd)", "v(xcol.xcore.vo)"],
+               [t, outr, outs, np.full_like(t, 1.4), np.full_like(t, 0.95), rs, dcg, fd, vo])
+    span = t[-1] + 1e-6
+    rep_fd = 1.6 + 1.2 * t / span
+    rep_out = 1.2 + 2.1 * t / span
+    names, cols = ["time", "v(repfd)", "@n.xrepdcg.nsg13_hv_pmos[vth]", "v(repout)"], \
+        [t, rep_fd, 1.0 + 0.3 * (2.5 - rep_fd), rep_out]
+    for device in OTA_DEVICES:
+        kind = "p" if device in PMOS else "n"
+        vds = (vo_max - rep_out + 0.2) if device == "caspo" else np.full_like(t, 1.0)
+        names += [f"@n.xrepota.xm{device}.nsg13_hv_{kind}mos[{q}]" for q in ("vds", "vdss")]
+        cols += [-vds if kind == "p" else vds, np.full_like(t, 0.2)]
+    write_wave(folder / "column_replica.txt", names, cols)
 
 
 def test_column_ramp_known_slopes(tmp_path):
@@ -77,9 +101,23 @@ def test_column_ramp_known_slopes(tmp_path):
     assert fig["lcg_out_uv_per_e"][0] == pytest.approx(27.0, rel=1e-3)
     assert fig["hcg_out_uv_per_e"][0] == pytest.approx(108.0, rel=1e-3)
     assert fig["lcg_range_ke"] == [60.0] and fig["lcg_range_at_sweep_top"] == [1.0]
-    for name in ("lag_e", "flush_e", "hcg_order_e", "lcg_order_e"):
+    for name in ("lag_e", "flush_e", "history_e", "hcg_order_e", "lcg_order_e"):
         assert abs(fig[name][0]) < 0.05, name
     assert fig["vcm_v"] == [0.95]
+
+
+@pytest.mark.parametrize("vo_max, full_well_ke", [(2.5, 35.0), (1.8, 30.0)])
+def test_column_full_well_either_limit(tmp_path, vo_max, full_well_ke):
+    # the DCG overdrive falls through 1 V at fd 2.1154 V (38.5 ke-); the OTA's headroom runs out
+    # at (vo_max - 0.95 V) / 27 uV: 57.4 ke- for 2.5 V, 31.5 ke- for 1.8 V; whichever comes first
+    column_run(tmp_path, vo_max=vo_max)
+    code, fig, err = run_post("column.py", tmp_path)
+    assert code == 0, err
+    assert fig["vo_max_v"][0] == pytest.approx(vo_max, abs=2e-3)
+    assert fig["lcg_full_well_ke"] == [full_well_ke]
+    assert fig["lcg_fd_v"][:3] == pytest.approx([2.5, 2.45, 2.4], abs=1e-4)
+    assert fig["lcg_overdrive_v"][0] == pytest.approx(1.3 * 2.5 - 1.75, abs=1e-3)
+    assert fig["lcg_vo_headroom_v"][1] == pytest.approx(vo_max - 0.95 - 27e-6 * 5000, abs=2e-3)
 
 
 def test_column_finds_the_knee(tmp_path):
@@ -91,19 +129,26 @@ def test_column_finds_the_knee(tmp_path):
 
 def test_column_both_mode_orders(tmp_path):
     # 40 e- more on every HCG read that follows an LCG row: the lag row and the HCG read in the
-    # other order show it, the LCG reads in either order do not
+    # other order show it, the LCG reads in either order and the history row do not
     column_run(tmp_path, lag_after_lcg_e=40.0)
     code, fig, err = run_post("column.py", tmp_path)
     assert code == 0, err
     assert fig["lag_e"][0] == pytest.approx(40.0, abs=0.1)
     assert fig["hcg_order_e"][0] == pytest.approx(40.0, abs=0.1)
     assert abs(fig["lcg_order_e"][0]) < 0.05
+    assert abs(fig["history_e"][0]) < 0.05
 
 
 def test_column_truncated_fails(tmp_path):
     column_run(tmp_path, cut_rows=2)
     code, fig, err = run_post("column.py", tmp_path)
     assert code != 0 and not fig.get("lag_e") and not fig.get("lcg_range_ke"), (fig, err)
+
+
+def test_column_truncated_replica_fails(tmp_path):
+    column_run(tmp_path, vo_max=9.0)          # the replica OTA never leaves saturation
+    code, fig, err = run_post("column.py", tmp_path)
+    assert code != 0 and not fig.get("lcg_full_well_ke"), (fig, err)
 
 
 # ---------------------------------------------------------------- settle
@@ -161,15 +206,16 @@ def test_settle_truncated_fails(tmp_path):
 DT = 3.1e-6
 
 
-def noise_run(folder, s0, fc, gains, f_top=1e11, t_tran=1.9e-6):
+def noise_run(folder, s0, fc, gains, f_top=1e11, t_tran=1.9e-6, parts=False):
     """White noise s0 (V^2/Hz) under a pole at fc in each mode, with a flat charge gain per mode
-    (V/e-); the groups split the total in fixed shares; the reset-phase transient to t_tran."""
+    (V/e-); with parts, device groups split the total in fixed shares; the reset-phase transient
+    to t_tran, on the core's nets or the separate blocks' (parts)."""
     f = np.logspace(0, math.log10(f_top), 4001)
     for mode, g in gains.items():
         psd = s0[mode] / (1 + (f / fc) ** 2)
-        shares = [0.4, 0.0, 0.3, 0.2, 0.1]
-        write_wave(folder / f"noise_groups_{mode}.txt",
-                   ["frequency", "g_total", "g_ota", "g_vcm", "g_pixel", "g_load", "g_switch"],
+        shares = [0.4, 0.0, 0.3, 0.2, 0.1] if parts else []
+        groups = ["g_ota", "g_vcm", "g_pixel", "g_load", "g_switch"] if parts else []
+        write_wave(folder / f"noise_groups_{mode}.txt", ["frequency", "g_total"] + groups,
                    [f, psd] + [psd * s for s in shares])
         fa = np.logspace(3, 6, 61)
         write_wave(folder / f"noise_gain_{mode}.txt", ["frequency", "gain_mag"],
@@ -178,11 +224,11 @@ def noise_run(folder, s0, fc, gains, f_top=1e11, t_tran=1.9e-6):
     write_wave(folder / "noise_psd_anchor.txt", ["frequency", "onoise_spectrum"], [f, np.sqrt(psd)])
     # the reset-phase transient: each level a ramp of known slope, read at its end (1.9 us)
     t = np.arange(0, t_tran + 1e-12, 1e-9)
-    ramps = {"v(xpixt.fd)": (2.4, 0.1e6), "v(colt)": (1.5, 0.05e6), "v(xampt.vo)": (0.9, 0.02e6),
-             "v(vcmt)": (0.95, 0.0)}
+    fd, vo = ("v(xpixt.fd)", "v(vot)") if parts else ("v(xcoret.xpix.fd)", "v(xcoret.vo)")
+    ramps = {fd: (2.4, 0.1e6), "v(colt)": (1.5, 0.05e6), vo: (0.9, 0.02e6), "v(vcmt)": (0.95, 0.0)}
     write_wave(folder / "noise_tran_hcg.txt", ["time"] + list(ramps),
                [t] + [v0 + k * t for v0, k in ramps.values()])
-    write_wave(folder / "noise_tran_lcg.txt", ["time", "v(xpixt.fd)"], [t, 2.3 + 0.1e6 * t])
+    write_wave(folder / "noise_tran_lcg.txt", ["time", fd], [t, 2.3 + 0.1e6 * t])
     (folder / "noise_op_hcg.txt").write_text(
         "fd_op_v = 2.59\ncol_op_v = 1.595\nvo_op_v = 0.938\nvcm_op_v = 0.95\n")
     (folder / "noise_op_anchor.txt").write_text("fd_anchor_op_v = 2.589\nvo_anchor_op_v = 0.937\n")
@@ -193,18 +239,22 @@ def electrons(s0, fc, g):
     return math.sqrt(s0 * math.pi * fc * (1 - math.exp(-2 * math.pi * fc * DT))) / g
 
 
+@pytest.mark.parametrize("parts", [False, True])
 @pytest.mark.parametrize("order", [("hcg", "lcg"), ("lcg", "hcg")])
-def test_noise_known_answer_both_mode_orders(tmp_path, order):
+def test_noise_known_answer_both_mode_orders(tmp_path, order, parts):
     # the quieter, higher-gain spectrum in either mode's files: each figure follows its own files
     quiet, loud = order
     s0 = {quiet: 1e-14, loud: 2e-14}
     g = {quiet: 110e-6, loud: 27.5e-6}
-    noise_run(tmp_path, s0, 5e6, g)
-    code, fig, err = run_post("noise.py", tmp_path)
+    noise_run(tmp_path, s0, 5e6, g, parts=parts)
+    code, fig, err = run_post("noise.py", tmp_path, *(["parts"] if parts else []))
     assert code == 0, err
     assert fig[f"{quiet}_e_rms"][0] == pytest.approx(electrons(1e-14, 5e6, 110e-6), rel=5e-3)
     assert fig[f"{loud}_e_rms"][0] == pytest.approx(electrons(2e-14, 5e6, 27.5e-6), rel=5e-3)
-    assert fig["hcg_ota_e_rms"][0] == pytest.approx(math.sqrt(0.4) * fig["hcg_e_rms"][0], rel=5e-3)
+    if parts:
+        assert fig["hcg_ota_e_rms"][0] == pytest.approx(math.sqrt(0.4) * fig["hcg_e_rms"][0], rel=5e-3)
+    else:
+        assert "hcg_ota_e_rms" not in fig
     assert abs(fig["anchor_change_pct"][0]) < 0.01
     # the reset-phase levels at 1.9 us on ramps of known slope; the operating point as written
     assert fig["fd_tran_v"][0] == pytest.approx(2.4 + 0.19, abs=1e-6)

@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
-"""Post script of the column bench: reads column_wave.txt (the deck's wrdata, in $SIGNOFF_DIR)
-and the row plan, and prints, by the specification's definitions:
-  lcg_range_ke  the largest LCG packet N at which INL of the CDS output over 0..N is <= 2 %
-  lcg_range_at_sweep_top  1 where the sweep never left 2 % (the range is then its top or more)
-  lag_e         the dark HCG read after the brightest LCG row, less the next dark HCG read (R5)
-  flush_e       the dark LCG read after an over-full HCG row, less the sweep's dark LCG read (R6)
-  hcg_order_e, lcg_order_e   a 5 ke- read after the other mode, less the same after its own
-  cds_v         the CDS output OUTS - OUTR of every row, in order; vcm_v (R10)
-Rows are found from the sequencer's rs edges, which must fall where the plan puts them.
+"""Post script of the column bench.
+
+Reads column_wave.txt and column_replica.txt from $SIGNOFF_DIR and the row plan, and prints the
+CDS output of every row, the LCG linear range, the LCG full well with the headroom figures behind
+it, and the lag, flush, history and mode-order figures.
 """
 import os
 import sys
@@ -22,6 +18,17 @@ from column_stimulus import read_plan, ROW_US         # noqa: E402
 
 CYCLE = 100e-9
 ROW = ROW_US * 1e-6
+HELD_AT = 75             # held outputs read at cycle 75
+SHS_AT = 69.5            # the SHS sample, half a cycle before shs falls
+OVERDRIVE_MIN = 1.0      # V of DCG overdrive over the LCG swing
+OTA_DEVICES = ["tail", "inp", "inn", "sinkd", "sinko", "casnd", "casno", "caspd", "caspo",
+               "loadd", "loado"]
+PMOS = {"tail", "inp", "inn", "caspd", "caspo", "loadd", "loado"}
+
+
+def device_vector(device, quantity):
+    kind = "p" if device in PMOS else "n"
+    return f"@n.xrepota.xm{device}.nsg13_hv_{kind}mos[{quantity}]"
 
 
 def read_run(run):
@@ -31,15 +38,13 @@ def read_run(run):
     t = w["time"]
     t0_us, plan = read_plan()
     starts = t0_us * 1e-6 + ROW * np.arange(len(plan))
-    # the sequencer's rs must rise within a cycle after each planned row start
     rs = w["v(rs_in)"]
     thr = 0.5 * np.max(rs)
     rise = t[1:][(rs[1:] > thr) & (rs[:-1] <= thr)]
     for k, s in enumerate(starts):
         if not np.any((rise >= s) & (rise <= s + CYCLE)):
             raise m.MeasureError(f"row {k}: no rs edge within a cycle of {s * 1e6:.2f} us")
-    # held outputs valid from cycle 70 to the next row's cycle 19: read at cycle 75
-    at = starts + 75 * CYCLE
+    at = starts + HELD_AT * CYCLE
     cds = m.row_samples(t, w["v(outs)"], at) - m.row_samples(t, w["v(outr)"], at)
     return w, plan, starts, cds
 
@@ -56,42 +61,87 @@ def lcg_sweep(plan):
     return rows
 
 
+def vo_limit(run):
+    """The highest OTA output at which every device of the replica OTA keeps |Vds| >= |Vdsat|,
+    and the replica DCG's threshold against its fd."""
+    r = m.load_wrdata(os.path.join(run, "column_replica.txt"))
+    t = r["time"]
+    margin = np.min([np.abs(r[device_vector(d, "vds")]) - np.abs(r[device_vector(d, "vdss")])
+                     for d in OTA_DEVICES], axis=0)
+    if margin[0] <= 0:
+        raise m.MeasureError("the replica OTA is out of saturation at the ramp's start")
+    t_edge = m.first_crossing(t, margin, 0.0, "fall", t[0])
+    vo_max = m.value_at(t, r["v(repout)"], t_edge)
+
+    def threshold(fd):
+        t_fd = m.first_crossing(t, r["v(repfd)"], fd, "rise", t[0])
+        return m.value_at(t, r["@n.xrepdcg.nsg13_hv_pmos[vth]"], t_fd)
+
+    return vo_max, threshold
+
+
 def main():
     figs = []
-    w, plan, starts, cds = read_run(os.environ.get("SIGNOFF_DIR", "."))
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    w, plan, starts, cds = read_run(run)
     t = w["time"]
     modes = [p[0] for p in plan]
     packets = [p[1] for p in plan]
     for k, (mode, n, _) in enumerate(plan):
-        figs.append(("cds_v", cds[k], ".6f"))          # row k: mode, packet in the plan
+        figs.append(("cds_v", cds[k], ".6f"))
         sys.stderr.write(f"row {k:2d} {mode} {n:7.0f} e-: CDS {cds[k] * 1e3:9.3f} mV\n")
 
-    def row(mode, n, after):
-        """Index of the row with this mode and packet whose previous row had mode `after`."""
+    def row(mode, n, after_mode, after_n):
+        """The row with this mode and packet that follows a row of after_mode and after_n."""
         for k in range(1, len(plan)):
-            if modes[k] == mode and packets[k] == n and modes[k - 1] == after and k not in used:
+            if (modes[k], packets[k], modes[k - 1], packets[k - 1]) == (mode, n, after_mode, after_n) \
+                    and k not in used:
                 used.add(k)
                 return k
-        raise m.MeasureError(f"the plan has no {mode} {n:.0f} e- row after {after}")
+        raise m.MeasureError(f"the plan has no {mode} {n:.0f} e- row after {after_mode} {after_n:.0f} e-")
 
+    # linear range
     sweep_k = lcg_sweep(plan)
     used = {0, *sweep_k}
-    n_lcg, top = m.linear_range([packets[k] for k in sweep_k], cds[sweep_k])
+    sweep_n = [packets[k] for k in sweep_k]
+    n_lcg, top = m.linear_range(sweep_n, cds[sweep_k])
     figs.append(("lcg_range_ke", n_lcg / 1e3, ".2f"))
-    # 1: the sweep never left 2 % INL, so the range is its top packet or more (specification)
     figs.append(("lcg_range_at_sweep_top", int(top), "d"))
     if top:
-        sys.stderr.write("lcg_range_ke: the sweep never left 2 % INL: the range is its top packet or more\n")
-    # output gains in V/e-: least-squares slope of the CDS output against the packet
-    low = [k for k in sweep_k if packets[k] <= 10000]  # LCG 0-10 ke-
+        sys.stderr.write("lcg_range_ke: the sweep never left 2 % INL, so the range is its top packet or more\n")
+
+    # full well: DCG overdrive and OTA headroom at each LCG packet's SHS sample
+    vo_max, threshold = vo_limit(run)
+    figs.append(("vo_max_v", vo_max, ".4f"))
+    full_well = None
+    for k, n in zip(sweep_k, sweep_n):
+        at = starts[k] + SHS_AT * CYCLE
+        fd = m.value_at(t, w["v(xcol.xcore.xpix.fd)"], at)
+        overdrive = fd - m.value_at(t, w["v(xcol.dcg)"], at) - threshold(fd)
+        headroom = vo_max - m.value_at(t, w["v(xcol.xcore.vo)"], at)
+        figs.append(("lcg_fd_v", fd, ".4f"))
+        figs.append(("lcg_overdrive_v", overdrive, ".4f"))
+        figs.append(("lcg_vo_headroom_v", headroom, ".4f"))
+        sys.stderr.write(f"LCG {n:7.0f} e-: fd {fd:.4f} V, DCG overdrive {overdrive:.4f} V, "
+                         f"vo headroom {headroom * 1e3:7.1f} mV\n")
+        if overdrive < OVERDRIVE_MIN or headroom < 0:
+            break
+        full_well = n
+    if full_well is None:
+        raise m.MeasureError("the dark LCG row already misses the overdrive or the OTA headroom")
+    figs.append(("lcg_full_well_ke", full_well / 1e3, ".2f"))
+
+    # output gains in V/e-
+    low = [k for k in sweep_k if packets[k] <= 10000]
     lcg_gain = m.conversion_gain([packets[k] for k in low], cds[low], np.zeros(len(low))) * 1e-6
-    lag_row = row("hcg", 0, "lcg")
-    ref_hcg = row("hcg", 0, "hcg")
-    h5 = row("hcg", 5000, "hcg")
+    lag_row = row("hcg", 0, "lcg", max(sweep_n))
+    ref_hcg = row("hcg", 0, "hcg", 0)
+    h5_after_dark = row("hcg", 5000, "hcg", 0)
+    h5 = row("hcg", 5000, "hcg", 5000)
+    l5_after_h = row("lcg", 5000, "hcg", 5000)
+    l5_after_l = row("lcg", 5000, "lcg", 5000)
+    h5_after_l = row("hcg", 5000, "lcg", 5000)
     hcg_gain = m.conversion_gain([0, 5000], cds[[ref_hcg, h5]], np.zeros(2)) * 1e-6
-    l5_after_h = row("lcg", 5000, "hcg")
-    l5_after_l = row("lcg", 5000, "lcg")
-    h5_after_l = row("hcg", 5000, "lcg")
     full = [k for k in range(len(plan)) if modes[k] == "hcg" and packets[k] > 60000]
     if not full or full[0] + 1 >= len(plan) or modes[full[0] + 1] != "lcg" or packets[full[0] + 1] != 0:
         raise m.MeasureError("the plan has no over-full HCG row followed by a dark LCG row")
@@ -100,9 +150,10 @@ def main():
     figs.append(("lcg_out_uv_per_e", lcg_gain * 1e6, ".3f"))
     figs.append(("lag_e", (cds[lag_row] - cds[ref_hcg]) / hcg_gain, ".2f"))
     figs.append(("flush_e", (cds[flush_row] - cds[sweep_k[0]]) / lcg_gain, ".2f"))
+    figs.append(("history_e", (cds[h5_after_dark] - cds[h5]) / hcg_gain, ".2f"))
     figs.append(("hcg_order_e", (cds[h5_after_l] - cds[h5]) / hcg_gain, ".2f"))
     figs.append(("lcg_order_e", (cds[l5_after_h] - cds[l5_after_l]) / lcg_gain, ".2f"))
-    figs.append(("vcm_v", m.value_at(t, w['v(xcol.vcm)'], starts[1] + 19 * CYCLE), ".4f"))
+    figs.append(("vcm_v", m.value_at(t, w["v(xcol.vcm)"], starts[1] + 19 * CYCLE), ".4f"))
     return figs
 
 

@@ -46,7 +46,12 @@ def charge_gain(path):
     return g0
 
 
-def main():
+# reset-phase copy's nets: the core, or the blocks drawn apart (parts)
+TRAN_NETS = {False: {"fd": "v(xcoret.xpix.fd)", "col": "v(colt)", "vo": "v(xcoret.vo)", "vcm": "v(vcmt)"},
+             True: {"fd": "v(xpixt.fd)", "col": "v(colt)", "vo": "v(vot)", "vcm": "v(vcmt)"}}
+
+
+def main(parts):
     figs = []
     run = os.environ.get("SIGNOFF_DIR", ".")
     res = {}
@@ -55,14 +60,15 @@ def main():
         f = w["frequency"]
         gain = charge_gain(os.path.join(run, f"noise_gain_{mode}.txt"))
         total = m.cds_weighted_noise(f, w["g_total"], DT) / gain
-        parts = {}
-        for g in GROUPS:
-            psd = np.clip(w[g], 0.0, None)
-            # a part of the total, whose spectrum cds_weighted_noise checked for truncation
-            parts[g] = math.sqrt(np.trapezoid(psd * m.cds_weight(f, DT), f)) / gain
-        rest2 = total ** 2 - sum(v ** 2 for v in parts.values())
-        parts["rest"] = math.copysign(math.sqrt(abs(rest2)), rest2)
-        res[mode] = (total, gain, parts)
+        shares = {}
+        if parts:
+            for g in GROUPS:
+                psd = np.clip(w[g], 0.0, None)
+                # a part of the total, whose spectrum cds_weighted_noise checked for truncation
+                shares[g] = math.sqrt(np.trapezoid(psd * m.cds_weight(f, DT), f)) / gain
+            rest2 = total ** 2 - sum(v ** 2 for v in shares.values())
+            shares["rest"] = math.copysign(math.sqrt(abs(rest2)), rest2)
+        res[mode] = (total, gain, shares)
     a = m.load_wrdata(os.path.join(run, "noise_psd_anchor.txt"))
     anchored = m.cds_weighted_noise(a["frequency"], a["onoise_spectrum"] ** 2, DT) / res["hcg"][1]
 
@@ -79,21 +85,20 @@ def main():
     for k, v in p_l.items():
         figs.append((f"lcg_{names[k]}_e_rms", v, ".4f"))
     figs.append(("anchor_change_pct", 100 * (anchored / hcg - 1), ".4f"))
-    figs += operating_point(run)
+    figs += operating_point(run, TRAN_NETS[parts])
     return figs
 
 
-def operating_point(run):
+def operating_point(run, nets):
     """The levels behind the .noise operating point (R4): the reset-phase transient's fd, COL, vo
     and VCM at T_RESET, against the amplify-phase copy's operating point (anchors as run, then 10x;
     the LCG run's fd)."""
     figs = []
     t = m.load_wrdata(os.path.join(run, "noise_tran_hcg.txt"))
-    for name, vec in (("fd", "v(xpixt.fd)"), ("col", "v(colt)"), ("vo", "v(xampt.vo)"),
-                      ("vcm", "v(vcmt)")):
+    for name, vec in nets.items():
         figs.append((f"{name}_tran_v", m.value_at(t["time"], t[vec], T_RESET), ".6f"))
     t = m.load_wrdata(os.path.join(run, "noise_tran_lcg.txt"))
-    figs.append(("fd_lcg_tran_v", m.value_at(t["time"], t["v(xpixt.fd)"], T_RESET), ".6f"))
+    figs.append(("fd_lcg_tran_v", m.value_at(t["time"], t[nets["fd"]], T_RESET), ".6f"))
     for part, names in (("hcg", ("fd_op_v", "col_op_v", "vo_op_v", "vcm_op_v")),
                         ("anchor", ("fd_anchor_op_v", "vo_anchor_op_v")),
                         ("lcg", ("fd_lcg_op_v",))):
@@ -106,4 +111,5 @@ def operating_point(run):
 
 
 if __name__ == "__main__":
-    m.run_post(main, "noise")
+    with_parts = sys.argv[1:] == ["parts"]
+    m.run_post(lambda: main(with_parts), "noise_parts" if with_parts else "noise")

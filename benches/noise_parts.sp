@@ -1,0 +1,190 @@
+noise: HCG and LCG read noise of the column in its amplify phase, CDS-weighted (R2, R3, R4)
+* Specification row hcg_read_noise (<= 6 e- rms at every corner; stretch <= 3 e-). Definition: the
+* output noise spectrum of the column in its amplify phase, weighted by the CDS transfer
+* 4 sin^2(pi f dt) with dt = 3.1 us (SHR instant c39 to SHS instant c70), integrated, and divided
+* by the charge-to-output gain, in electrons. benches/post/noise.py integrates (measure's
+* cds_weighted_noise) and prints hcg_e_rms, lcg_e_rms and the contributions.
+* Circuit: pixel, column load, bias block and CDS amplifier; the column line's 2 pF; the next
+* stage's 1 pF on OUTR and OUTS. The photodiode pin is held at its empty level by a DC source
+* (TX is off in the amplify phase).
+* Operating point (R4): the amplify phase leaves fd, vg and vp without a DC path. Copy "t" runs the
+* reset phase as a short transient (rst_n low 0-1 us, AZ on); copy "n" is the amplify phase (RST,
+* TX and AZ off, SHS on, SHR off) with three noiseless anchors (R ... noisy=0, 1e12 Ohm) that hold
+* fd at the transient's reset level, vg at vo (as the AZ switch left it) and vp at VCM. The deck
+* writes both copies' fd, COL, vo and VCM (noise_tran_*.txt, noise_op_*.txt) and the post prints
+* them. The anchors' corners (fd: 5 fF x 1e12 Ohm, 32 Hz) lie
+* far below the CDS weighting's pass band (4 sin^2(pi f dt) = 4e-7 at 32 Hz); a second noise run with
+* anchors 10x larger checks that they add nothing (anchor_change_pct). (Larger anchors than 1e12 Ohm
+* leave the operating point to the junctions' fA leakage, and ngspice's op no longer converges.)
+* Charge gain: an AC current into fd at the same point (the charge Q = I / (j w)), read at 20 kHz,
+* where the fd anchor's shunt is 0.1 % and the amplifier is flat (checked against 5 kHz and 80 kHz).
+.param vrst = 2.5
+.param q_e = 1.602176634e-19
+.param v_pd = 1.28
+
+Vdda vdda 0 {vdd}
+Vrst vrst 0 {vrst}
+Von on 0 {vdd}
+Voff off 0 0
+Vpd pd 0 {v_pd}
+* mode: DCG at VDDA is HCG; the deck alters it to 0 for LCG
+Vdcgt dcgt 0 {vdd}
+Vdcgn dcgn 0 {vdd}
+
+* ---- copy t: the reset phase as a transient (operating point reference) ----
+Vrstnt rstnt 0 pwl(0 0 1u 0 1.005u {vdd})
+Ibiast vdda ibiast 5u
+Xpixt vdda 0 vrst pd off rstnt dcgt on colt pixel
+Cncolt colt 0 2p
+Xloadt colt vbnlt 0 col_load
+Xbiast vdda 0 ibiast vbnlt vbnt vbnct vbpt vbpct vcmt bias
+Xampt vdda 0 colt outrt outst vcmt vbpt vbnt vbnct vbpct on off off on off on vot vot cds_amp
+Cnrt outrt 0 1p
+Cnst outst 0 1p
+Rhrt outrt vcmt 1G
+Rhst outst vcmt 1G
+
+* ---- copy n: the amplify phase, noise and charge gain ----
+Ibiasn vdda ibiasn 5u
+Xpixn vdda 0 vrst pd off on dcgn on coln pixel
+Cncoln coln 0 2p
+Xloadn coln vbnln 0 col_load
+Xbiasn vdda 0 ibiasn vbnln vbnn vbncn vbpn vbpcn vcmn bias
+Xampn vdda 0 coln outrn outsn vcmn vbpn vbnn vbncn vbpcn off on off on on off von von cds_amp
+Cnrn outrn 0 1p
+Cnsn outsn 0 1p
+* OUTR is held (SHR off): 1 GOhm to VCM gives it a DC level; it is not the noise output
+Rhrn outrn vcmn 1G
+* noiseless anchors (see above); Vfdref is set to the transient's fd before the operating point
+Vfdref fdref 0 {vrst}
+Rafd xpixn.fd fdref 1e12 noisy=0
+Ravg xampn.vg von 1e12 noisy=0
+Ravp xampn.vp vcmn 1e12 noisy=0
+* the charge input: AC current into fd
+Iqfd 0 xpixn.fd DC 0 AC 1
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+let fail = 0
+* -- reset-phase levels from the transient, 0.9 us after rst_n rises (as at c19) --
+tran 1n 1.9u 0 2n
+let m_fdt = -1
+let m_colt = -1
+let m_vot = -1
+let m_vcmt = -1
+meas tran m_fdt find v(xpixt.fd) at=1.9u
+meas tran m_colt find v(colt) at=1.9u
+meas tran m_vot find v(vot) at=1.9u
+meas tran m_vcmt find v(vcmt) at=1.9u
+if m_fdt < 0
+  let fail = 1
+end
+if m_colt < 0
+  let fail = 1
+end
+* the meas above only place the operating point's fd anchor; the levels printed come from the post
+wrdata noise_tran_hcg.txt v(xpixt.fd) v(colt) v(vot) v(vcmt)
+* -- the amplify phase at that point: HCG then LCG --
+set fd_tran = $&m_fdt
+alter vfdref dc = $fd_tran
+op
+* the junctions' leakage through the fd anchor moves fd off the reset level (most at 85 C): move
+* the anchor's reference by the difference, twice, so the operating point is the transient's
+let fdref_v = $fd_tran + ($fd_tran - v(xpixn.fd))
+set fd_ref = $&fdref_v
+alter vfdref dc = $&fdref_v
+op
+let fdref_v = $fd_ref + ($fd_tran - v(xpixn.fd))
+set fd_ref = $&fdref_v
+alter vfdref dc = $&fdref_v
+op
+let fd_op_v = v(xpixn.fd)
+let col_op_v = v(coln)
+let vo_op_v = v(von)
+let vcm_op_v = v(vcmn)
+print fd_op_v col_op_v vo_op_v vcm_op_v > noise_op_hcg.txt
+ac dec 20 1e3 1e6
+let gain_mag = mag(v(outsn))
+wrdata noise_gain_hcg.txt gain_mag
+* the last argument asks for each device's spectrum (onoise_<device>) besides the total
+noise v(outsn) Iqfd dec 40 1 1e9 1
+setplot previous
+* device groups in V^2/Hz at OUTS: the OTA (R3); the VCM path (R2: VCM's resistor and diode and
+* the vp AZ switch, which reach the output only through the open switch); the pixel; the column
+* load with its reference; the CDS switches; the total
+let g_ota = onoise_n.xampn.xota.xmtail.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xminp.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xminn.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmsinkd.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmsinko.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcasnd.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcasno.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcaspd.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmcaspo.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmloadd.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmloado.nsg13_hv_pmos^2
+let g_vcm = onoise_n.xbiasn.xrcm.nr1^2 + onoise_n.xbiasn.xmncm.nsg13_hv_nmos^2 + onoise_n.xampn.xmazp.nsg13_hv_nmos^2
+let g_pixel = onoise_n.xpixn.xmtx.nsg13_hv_nmos^2 + onoise_n.xpixn.xmrst.nsg13_hv_pmos^2 + onoise_n.xpixn.xmdcg.nsg13_hv_pmos^2 + onoise_n.xpixn.xmsf.nsg13_hv_nmos^2 + onoise_n.xpixn.xmrs.nsg13_hv_nmos^2
+let g_load = onoise_n.xloadn.xmload.nsg13_hv_nmos^2 + onoise_n.xbiasn.xmref.nsg13_hv_nmos^2 + onoise_n.xbiasn.xrload.nr1^2
+let g_switch = onoise_n.xampn.xmaz.nsg13_hv_nmos^2 + onoise_n.xampn.xmshsn.nsg13_hv_nmos^2 + onoise_n.xampn.xmshsp.nsg13_hv_pmos^2 + onoise_n.xampn.xmshrn.nsg13_hv_nmos^2 + onoise_n.xampn.xmshrp.nsg13_hv_pmos^2
+let g_total = onoise_spectrum^2
+wrdata noise_groups_hcg.txt g_total g_ota g_vcm g_pixel g_load g_switch
+* anchors 100x larger: the same spectrum shows they add nothing
+alter rafd 1e13
+alter ravg 1e13
+alter ravp 1e13
+* fd back at the transient's level with the larger anchor: ten times the leakage's offset
+let fdref_v = $fd_tran + 10*($fd_ref - $fd_tran)
+set fd_ref = $&fdref_v
+alter vfdref dc = $&fdref_v
+op
+let fdref_v = $fd_ref + ($fd_tran - v(xpixn.fd))
+alter vfdref dc = $&fdref_v
+op
+let fd_anchor_op_v = v(xpixn.fd)
+let vo_anchor_op_v = v(von)
+print fd_anchor_op_v vo_anchor_op_v > noise_op_anchor.txt
+noise v(outsn) Iqfd dec 40 1 1e9
+setplot previous
+wrdata noise_psd_anchor.txt onoise_spectrum
+
+alter rafd 1e12
+alter ravg 1e12
+alter ravp 1e12
+* LCG: DCG at 0 in both copies; fd's reset level again from the transient
+alter vdcgt dc = 0
+alter vdcgn dc = 0
+tran 1n 1.9u 0 2n
+let m_fdl = -1
+meas tran m_fdl find v(xpixt.fd) at=1.9u
+if m_fdl < 0
+  let fail = 1
+end
+wrdata noise_tran_lcg.txt v(xpixt.fd)
+set fd_tran = $&m_fdl
+alter vfdref dc = $fd_tran
+op
+let fdref_v = $fd_tran + ($fd_tran - v(xpixn.fd))
+set fd_ref = $&fdref_v
+alter vfdref dc = $&fdref_v
+op
+let fdref_v = $fd_ref + ($fd_tran - v(xpixn.fd))
+alter vfdref dc = $&fdref_v
+op
+let fd_lcg_op_v = v(xpixn.fd)
+print fd_lcg_op_v > noise_op_lcg.txt
+ac dec 20 1e3 1e6
+let gain_mag = mag(v(outsn))
+wrdata noise_gain_lcg.txt gain_mag
+noise v(outsn) Iqfd dec 40 1 1e9 1
+setplot previous
+* device groups in V^2/Hz at OUTS: the OTA (R3); the VCM path (R2: VCM's resistor and diode and
+* the vp AZ switch, which reach the output only through the open switch); the pixel; the column
+* load with its reference; the CDS switches; the total
+let g_ota = onoise_n.xampn.xota.xmtail.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xminp.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xminn.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmsinkd.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmsinko.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcasnd.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcasno.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcaspd.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmcaspo.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmloadd.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmloado.nsg13_hv_pmos^2
+let g_vcm = onoise_n.xbiasn.xrcm.nr1^2 + onoise_n.xbiasn.xmncm.nsg13_hv_nmos^2 + onoise_n.xampn.xmazp.nsg13_hv_nmos^2
+let g_pixel = onoise_n.xpixn.xmtx.nsg13_hv_nmos^2 + onoise_n.xpixn.xmrst.nsg13_hv_pmos^2 + onoise_n.xpixn.xmdcg.nsg13_hv_pmos^2 + onoise_n.xpixn.xmsf.nsg13_hv_nmos^2 + onoise_n.xpixn.xmrs.nsg13_hv_nmos^2
+let g_load = onoise_n.xloadn.xmload.nsg13_hv_nmos^2 + onoise_n.xbiasn.xmref.nsg13_hv_nmos^2 + onoise_n.xbiasn.xrload.nr1^2
+let g_switch = onoise_n.xampn.xmaz.nsg13_hv_nmos^2 + onoise_n.xampn.xmshsn.nsg13_hv_nmos^2 + onoise_n.xampn.xmshsp.nsg13_hv_pmos^2 + onoise_n.xampn.xmshrn.nsg13_hv_nmos^2 + onoise_n.xampn.xmshrp.nsg13_hv_pmos^2
+let g_total = onoise_spectrum^2
+wrdata noise_groups_lcg.txt g_total g_ota g_vcm g_pixel g_load g_switch
+if fail = 1
+  echo "hcg_e_rms = none"
+  quit 1
+end
+.endc
+.end
