@@ -1,65 +1,49 @@
-noise: HCG and LCG read noise of the column in its amplify phase, CDS-weighted (R2, R3, R4)
-* Specification row hcg_read_noise (<= 6 e- rms at every corner; stretch <= 3 e-). Definition: the
-* output noise spectrum of the column in its amplify phase, weighted by the CDS transfer
-* 4 sin^2(pi f dt) with dt = 3.1 us (SHR instant c39 to SHS instant c70), integrated, and divided
-* by the charge-to-output gain, in electrons. benches/post/noise.py integrates (measure's
-* cds_weighted_noise) and prints hcg_e_rms, lcg_e_rms and the contributions.
-* Circuit: pixel, column load, bias block and CDS amplifier; the column line's 2 pF; the next
-* stage's 1 pF on OUTR and OUTS. The photodiode pin is held at its empty level by a DC source
-* (TX is off in the amplify phase).
-* Operating point (R4): the amplify phase leaves fd, vg and vp without a DC path. Copy "t" runs the
-* reset phase as a short transient (rst_n low 0-1 us, AZ on); copy "n" is the amplify phase (RST,
-* TX and AZ off, SHS on, SHR off) with three noiseless anchors (R ... noisy=0, 1e12 Ohm) that hold
-* fd at the transient's reset level, vg at vo (as the AZ switch left it) and vp at VCM. The deck
-* writes both copies' fd, COL, vo and VCM (noise_tran_*.txt, noise_op_*.txt) and the post prints
-* them. The anchors' corners (fd: 5 fF x 1e12 Ohm, 32 Hz) lie
-* far below the CDS weighting's pass band (4 sin^2(pi f dt) = 4e-7 at 32 Hz); a second noise run with
-* anchors 10x larger checks that they add nothing (anchor_change_pct). (Larger anchors than 1e12 Ohm
-* leave the operating point to the junctions' fA leakage, and ngspice's op no longer converges.)
-* Charge gain: an AC current into fd at the same point (the charge Q = I / (j w)), read at 20 kHz,
-* where the fd anchor's shunt is 0.1 % and the amplifier is flat (checked against 5 kHz and 80 kHz).
-.param vrst = 2.5
+noise: HCG and LCG read noise of the column in its amplify phase, CDS-weighted
+* The amplify phase leaves fd, vg and vp without a DC path. Copy t runs the reset phase as a short
+* transient; copy n, the amplify phase, holds fd at the transient's reset level, vg at vo and vp at
+* VCM through noiseless 1e12 Ohm anchors, whose corners (32 Hz on fd) lie far below the CDS
+* weighting's pass band. A rerun with anchors ten times larger shows that they add nothing. Larger
+* anchors leave the operating point to the junctions' fA leakage, and the op fails to converge.
+* The charge gain comes from an AC current into fd at the same operating point.
+.include $ROOT/cells/column.spice
 .param q_e = 1.602176634e-19
 .param v_pd = 1.28
 
-Vdda vdda 0 {vdd}
-Vrst vrst 0 {vrst}
-Von on 0 {vdd}
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+VREF vref 0 2.5
+RREF vref vrst 50
+Von on 0 {vddd}
 Voff off 0 0
+* photodiode held at its empty level, TX off
 Vpd pd 0 {v_pd}
-* mode: DCG at VDDA is HCG; the deck alters it to 0 for LCG
-Vdcgt dcgt 0 {vdd}
-Vdcgn dcgn 0 {vdd}
+* mode at the VDDD level, 1 = HCG; the deck alters both to 0 for LCG
+Vdcgt dcgt 0 {vddd}
+Vdcgn dcgn 0 {vddd}
 
-* ---- copy t: the reset phase as a transient (operating point reference) ----
-Vrstnt rstnt 0 pwl(0 0 1u 0 1.005u {vdd})
+* copy t: the reset phase
+Vrstnt rstnt 0 pwl(0 0 1u 0 1.001u {vddd})
 Ibiast vdda ibiast 5u
-Xcoret vdda 0 vrst pd off rstnt dcgt on colt vbnlt vcmt vbpt vbnt vbnct vbpct on off off on off on
-+ outrt outst core
-Cncolt colt 0 2p
-Xbiast vdda 0 ibiast vbnlt vbnt vbnct vbpt vbpct vcmt bias
+XCOLT vdda vddd 0 vrst ibiast pd on rstnt dcgt off on off off outrt outst column
 Cnrt outrt 0 1p
 Cnst outst 0 1p
-Rhrt outrt vcmt 1G
-Rhst outst vcmt 1G
+Rhrt outrt xcolt.vcm 1G
+Rhst outst xcolt.vcm 1G
 
-* ---- copy n: the amplify phase, noise and charge gain ----
+* copy n: the amplify phase, SHS closed
 Ibiasn vdda ibiasn 5u
-Xcoren vdda 0 vrst pd off on dcgn on coln vbnln vcmn vbpn vbnn vbncn vbpcn off on off on on off
-+ outrn outsn core
-Cncoln coln 0 2p
-Xbiasn vdda 0 ibiasn vbnln vbnn vbncn vbpn vbpcn vcmn bias
+XCOLN vdda vddd 0 vrst ibiasn pd on on dcgn off off off on outrn outsn column
 Cnrn outrn 0 1p
 Cnsn outsn 0 1p
-* OUTR is held (SHR off): 1 GOhm to VCM gives it a DC level; it is not the noise output
-Rhrn outrn vcmn 1G
-* noiseless anchors (see above); Vfdref is set to the transient's fd before the operating point
-Vfdref fdref 0 {vrst}
-Rafd xcoren.xpix.fd fdref 1e12 noisy=0
-Ravg xcoren.xamp.vg xcoren.vo 1e12 noisy=0
-Ravp xcoren.xamp.vp vcmn 1e12 noisy=0
-* the charge input: AC current into fd
-Iqfd 0 xcoren.xpix.fd DC 0 AC 1
+* OUTR is held; 1 GOhm to VCM gives it a DC level
+Rhrn outrn xcoln.vcm 1G
+* anchors; Vfdref is set to the transient's fd before the operating point
+Vfdref fdref 0 2.5
+Rafd xcoln.xcore.xpix.fd fdref 1e12 noisy=0
+Ravg xcoln.xcore.xamp.vg xcoln.xcore.vo 1e12 noisy=0
+Ravp xcoln.xcore.xamp.vp xcoln.vcm 1e12 noisy=0
+* the charge input
+Iqfd 0 xcoln.xcore.xpix.fd DC 0 AC 1
 
 .option method=gear reltol=1e-4
 .control
@@ -74,10 +58,10 @@ let m_fdt = -1
 let m_colt = -1
 let m_vot = -1
 let m_vcmt = -1
-meas tran m_fdt find v(xcoret.xpix.fd) at=1.9u
-meas tran m_colt find v(colt) at=1.9u
-meas tran m_vot find v(xcoret.vo) at=1.9u
-meas tran m_vcmt find v(vcmt) at=1.9u
+meas tran m_fdt find v(xcolt.xcore.xpix.fd) at=1.9u
+meas tran m_colt find v(xcolt.col) at=1.9u
+meas tran m_vot find v(xcolt.xcore.vo) at=1.9u
+meas tran m_vcmt find v(xcolt.vcm) at=1.9u
 if m_fdt < 0
   let fail = 1
 end
@@ -85,25 +69,25 @@ if m_colt < 0
   let fail = 1
 end
 * the meas above only place the operating point's fd anchor; the levels printed come from the post
-wrdata noise_tran_hcg.txt v(xcoret.xpix.fd) v(colt) v(xcoret.vo) v(vcmt)
+wrdata noise_tran_hcg.txt v(xcolt.xcore.xpix.fd) v(xcolt.col) v(xcolt.xcore.vo) v(xcolt.vcm)
 * -- the amplify phase at that point: HCG then LCG --
 set fd_tran = $&m_fdt
 alter vfdref dc = $fd_tran
 op
 * the junctions' leakage through the fd anchor moves fd off the reset level (most at 85 C): move
 * the anchor's reference by the difference, twice, so the operating point is the transient's
-let fdref_v = $fd_tran + ($fd_tran - v(xcoren.xpix.fd))
+let fdref_v = $fd_tran + ($fd_tran - v(xcoln.xcore.xpix.fd))
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
 op
-let fdref_v = $fd_ref + ($fd_tran - v(xcoren.xpix.fd))
+let fdref_v = $fd_ref + ($fd_tran - v(xcoln.xcore.xpix.fd))
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
 op
-let fd_op_v = v(xcoren.xpix.fd)
-let col_op_v = v(coln)
-let vo_op_v = v(xcoren.vo)
-let vcm_op_v = v(vcmn)
+let fd_op_v = v(xcoln.xcore.xpix.fd)
+let col_op_v = v(xcoln.col)
+let vo_op_v = v(xcoln.xcore.vo)
+let vcm_op_v = v(xcoln.vcm)
 print fd_op_v col_op_v vo_op_v vcm_op_v > noise_op_hcg.txt
 ac dec 20 1e3 1e6
 let gain_mag = mag(v(outsn))
@@ -122,11 +106,11 @@ let fdref_v = $fd_tran + 10*($fd_ref - $fd_tran)
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
 op
-let fdref_v = $fd_ref + ($fd_tran - v(xcoren.xpix.fd))
+let fdref_v = $fd_ref + ($fd_tran - v(xcoln.xcore.xpix.fd))
 alter vfdref dc = $&fdref_v
 op
-let fd_anchor_op_v = v(xcoren.xpix.fd)
-let vo_anchor_op_v = v(xcoren.vo)
+let fd_anchor_op_v = v(xcoln.xcore.xpix.fd)
+let vo_anchor_op_v = v(xcoln.xcore.vo)
 print fd_anchor_op_v vo_anchor_op_v > noise_op_anchor.txt
 noise v(outsn) Iqfd dec 40 1 1e9
 setplot previous
@@ -140,22 +124,22 @@ alter vdcgt dc = 0
 alter vdcgn dc = 0
 tran 1n 1.9u 0 2n
 let m_fdl = -1
-meas tran m_fdl find v(xcoret.xpix.fd) at=1.9u
+meas tran m_fdl find v(xcolt.xcore.xpix.fd) at=1.9u
 if m_fdl < 0
   let fail = 1
 end
-wrdata noise_tran_lcg.txt v(xcoret.xpix.fd)
+wrdata noise_tran_lcg.txt v(xcolt.xcore.xpix.fd)
 set fd_tran = $&m_fdl
 alter vfdref dc = $fd_tran
 op
-let fdref_v = $fd_tran + ($fd_tran - v(xcoren.xpix.fd))
+let fdref_v = $fd_tran + ($fd_tran - v(xcoln.xcore.xpix.fd))
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
 op
-let fdref_v = $fd_ref + ($fd_tran - v(xcoren.xpix.fd))
+let fdref_v = $fd_ref + ($fd_tran - v(xcoln.xcore.xpix.fd))
 alter vfdref dc = $&fdref_v
 op
-let fd_lcg_op_v = v(xcoren.xpix.fd)
+let fd_lcg_op_v = v(xcoln.xcore.xpix.fd)
 print fd_lcg_op_v > noise_op_lcg.txt
 ac dec 20 1e3 1e6
 let gain_mag = mag(v(outsn))

@@ -224,8 +224,9 @@ def noise_run(folder, s0, fc, gains, f_top=1e11, t_tran=1.9e-6, parts=False):
     write_wave(folder / "noise_psd_anchor.txt", ["frequency", "onoise_spectrum"], [f, np.sqrt(psd)])
     # the reset-phase transient: each level a ramp of known slope, read at its end (1.9 us)
     t = np.arange(0, t_tran + 1e-12, 1e-9)
-    fd, vo = ("v(xpixt.fd)", "v(vot)") if parts else ("v(xcoret.xpix.fd)", "v(xcoret.vo)")
-    ramps = {fd: (2.4, 0.1e6), "v(colt)": (1.5, 0.05e6), vo: (0.9, 0.02e6), "v(vcmt)": (0.95, 0.0)}
+    fd, col, vo, vcm = (("v(xpixt.fd)", "v(colt)", "v(vot)", "v(vcmt)") if parts else
+                        ("v(xcolt.xcore.xpix.fd)", "v(xcolt.col)", "v(xcolt.xcore.vo)", "v(xcolt.vcm)"))
+    ramps = {fd: (2.4, 0.1e6), col: (1.5, 0.05e6), vo: (0.9, 0.02e6), vcm: (0.95, 0.0)}
     write_wave(folder / "noise_tran_hcg.txt", ["time"] + list(ramps),
                [t] + [v0 + k * t for v0, k in ramps.values()])
     write_wave(folder / "noise_tran_lcg.txt", ["time", fd], [t, 2.3 + 0.1e6 * t])

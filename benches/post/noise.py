@@ -46,8 +46,9 @@ def charge_gain(path):
     return g0
 
 
-# reset-phase copy's nets: the core, or the blocks drawn apart (parts)
-TRAN_NETS = {False: {"fd": "v(xcoret.xpix.fd)", "col": "v(colt)", "vo": "v(xcoret.vo)", "vcm": "v(vcmt)"},
+# reset-phase nets: the column, or its blocks one by one (parts)
+TRAN_NETS = {False: {"fd": "v(xcolt.xcore.xpix.fd)", "col": "v(xcolt.col)", "vo": "v(xcolt.xcore.vo)",
+                    "vcm": "v(xcolt.vcm)"},
              True: {"fd": "v(xpixt.fd)", "col": "v(colt)", "vo": "v(vot)", "vcm": "v(vcmt)"}}
 
 

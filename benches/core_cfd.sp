@@ -1,0 +1,47 @@
+core_cfd: floating-diffusion capacitance of the drawn core in HCG
+* The pixel sits at its operating point with RS on and its load from the bias block's 5 uA
+* reference diode; fd is held at the reset level by 10 TOhm and driven by 1 A of AC current.
+.include $ROOT/cells/bias.spice
+.param vrst = 2.5
+
+* supplies and the bias block
+Vdda vdda 0 {vdd}
+Vrst vrst 0 {vrst}
+Ibias vdda ibias 5u
+Xbias vdda 0 ibias vbn_load vbn vbnc vbp vbpc vcm bias
+
+* pixel in HCG: row selected, reset and transfer gate off, photodiode at its 0.8 V pin
+Vrs rs 0 {vdd}
+Vrstn rst_n 0 {vdd}
+Vtx tx 0 0
+Vdcg dcg 0 {vdd}
+Vpd pd 0 0.8
+
+* CDS amplifier held in its reset phase with both hold gates on
+Vaz az 0 {vdd}
+Vazn az_n 0 0
+Vshr shr 0 {vdd}
+Vshrn shr_n 0 0
+Vshs shs 0 {vdd}
+Vshsn shs_n 0 0
+
+Xcore vdda 0 vrst pd tx rst_n dcg rs col vbn_load vcm vbp vbn vbnc vbpc az az_n shr shr_n shs shs_n
++ outr outs core
+
+* fd anchor and AC drive
+Ranchor xcore.xpix.fd fdref 1e13
+Vfdref fdref 0 {vrst}
+Iac 0 xcore.xpix.fd dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+op
+ac dec 1 1k 10k
+let fd_re = real(v(xcore.xpix.fd))
+let fd_im = imag(v(xcore.xpix.fd))
+wrdata core_cfd.txt fd_re fd_im
+.endc
+.end
