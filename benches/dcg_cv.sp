@@ -1,16 +1,7 @@
-dcg_cv: C-V of the DCG device and the floating-diffusion capacitance in each mode (design review R1)
-* Part 1, the DCG device alone, as drawn in the pixel (sg13_hv PMOS w=1.0u l=2.4u, source and drain
-* on fd, n-well at VDDA): the small-signal capacitance seen at fd, -Im(I)/(2 pi f V) at 1 MHz, with
-* fd swept over 1.9-2.7 V (the LCG range; reset at 2.5 V), DCG = 0 (LCG: channel inverted) and
-* DCG = VDDA (HCG: channel empty). c_lcg_ff and c_hcg_ff are at the reset level, 2.5 V.
-* Part 2, the whole pixel: C_FD in each mode from an AC current into fd at 1 kHz (RS on, the source
-* follower loaded by the column load, so its gate capacitance is bootstrapped as in operation),
-* fd held at 2.5 V for the operating point by 10 Tohm; the source-follower gain from fd to COL; and
-* the ratio C_FD(LCG)/C_FD(HCG), which the cg bench measures as a gain ratio.
-* Figures (computed by the post script benches/post/dcg_cv.py from the deck's dcg_cv_device.txt
-* and dcg_cv_pixel.txt): c_lcg_fdNN_ff, c_hcg_fdNN_ff at fd = N.N V, c_lcg_ff, c_hcg_ff, fd_op (fd's
-* operating point in HCG), cfd_hcg_ff, sf_gain (HCG), cfd_lcg_ff, cfd_ratio.
-* Budget (architecture, pixel): C_FD(HCG) <= 5.2 fF with wiring, ratio centred near 3.9.
+dcg_cv: C-V of the DCG device and the floating-diffusion capacitance in each mode
+* Part 1 sweeps fd over 1.9-2.7 V at 1 MHz for the device alone, gate at 0 and at VDDA. Part 2
+* reads C_FD of the whole pixel from an AC current into fd at 1 kHz with RS on, so the follower
+* bootstraps its gate as in operation; 10 TOhm holds fd at 2.5 V for the operating point.
 .param vrst = 2.5
 * part 1: the device alone (keep its size equal to XMDCG in cells/pixel.spice)
 * one copy with its gate at 0 (LCG), one at VDDA (HCG); each on its own fd source

@@ -1,16 +1,6 @@
-Row drivers and switch level shifter: delay and energy of each edge into the row-line and switch loads (R8)
-* The architecture's row lines (R8): DCG carries 3 pF (160 DCG gates), TX 0.5 pF with the driver's last
-* stage on VRST = 2.5 V (R5); the level shifter drives 50 fF on each of OUT and OUT_N (the AZ, SHR, SHS
-* switch gates with wiring). Each device under test has supplies of its own, so each edge's energy is
-* its own. IN is a sequencer phase at the VDDD level with 1 ns edges (as benches/lib/seq_cosim.spice).
-* Printed by the bench's post (benches/post/driver.py) from driver_wave.txt, which the deck writes
-* into the run folder (IN, the four outputs, each supply's voltage and current), for each edge in
-* the order DCG rise, DCG fall, TX rise, TX fall, then the level shifter's IN rise (OUT rise,
-* OUT_N fall) and IN fall (OUT fall, OUT_N rise), two delays and one energy each:
-*   delay_ns  from IN crossing VDDD/2 to the output crossing half its swing (VHI/2; VDDA/2 for the LS)
-*   energy_pj drawn from that device's VDDA, VDDD and VHI over the edge's 1 us window (the row line's
-*             C V VHI, its crowbar and latch contention, leakage)
-* Limit (architecture, row_driver): delay <= 50 ns into the row line at ss_cold and sf_cold.
+driver: delay and energy of each edge of the row drivers and the switch level shifter
+* DCG driver into 3 pF, TX driver into 0.5 pF on VRST, level shifter into 50 fF a side, each on
+* supplies of its own so that each edge has its own energy.
 .param vrst=2.5
 .option method=gear reltol=1e-4
 

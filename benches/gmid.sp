@@ -1,7 +1,6 @@
-gm/ID sweep of the sg13_hv NMOS and PMOS (design bench: scripts/gmid_tables.py runs it and writes tables/)
-* Each device is W = 10 um, one finger, at |VDS| = 1.0 V and VSB = 0, gate swept over 0-2.0 V.
-* Lengths cover the choices the blocks make: minimum (0.45 um) to long-channel loads (8 um).
-* The corner and temperature are set by the generator (.lib section, .temp).
+gmid: gm/ID sweep of the sg13_hv NMOS and PMOS for the tables
+* W = 10 um, one finger, |VDS| = 1.0 V, VSB = 0, gate 0-2.0 V. scripts/gmid_tables.py sets the
+* corner and temperature.
 .param vds=1.0 vsup=3.3
 Vgn gn 0 0
 Vdn dn 0 {vds}

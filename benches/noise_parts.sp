@@ -1,23 +1,6 @@
-noise: HCG and LCG read noise of the column in its amplify phase, CDS-weighted (R2, R3, R4)
-* Specification row hcg_read_noise (<= 6 e- rms at every corner; stretch <= 3 e-). Definition: the
-* output noise spectrum of the column in its amplify phase, weighted by the CDS transfer
-* 4 sin^2(pi f dt) with dt = 3.1 us (SHR instant c39 to SHS instant c70), integrated, and divided
-* by the charge-to-output gain, in electrons. benches/post/noise.py integrates (measure's
-* cds_weighted_noise) and prints hcg_e_rms, lcg_e_rms and the contributions.
-* Circuit: pixel, column load, bias block and CDS amplifier; the column line's 2 pF; the next
-* stage's 1 pF on OUTR and OUTS. The photodiode pin is held at its empty level by a DC source
-* (TX is off in the amplify phase).
-* Operating point (R4): the amplify phase leaves fd, vg and vp without a DC path. Copy "t" runs the
-* reset phase as a short transient (rst_n low 0-1 us, AZ on); copy "n" is the amplify phase (RST,
-* TX and AZ off, SHS on, SHR off) with three noiseless anchors (R ... noisy=0, 1e12 Ohm) that hold
-* fd at the transient's reset level, vg at vo (as the AZ switch left it) and vp at VCM. The deck
-* writes both copies' fd, COL, vo and VCM (noise_tran_*.txt, noise_op_*.txt) and the post prints
-* them. The anchors' corners (fd: 5 fF x 1e12 Ohm, 32 Hz) lie
-* far below the CDS weighting's pass band (4 sin^2(pi f dt) = 4e-7 at 32 Hz); a second noise run with
-* anchors 10x larger checks that they add nothing (anchor_change_pct). (Larger anchors than 1e12 Ohm
-* leave the operating point to the junctions' fA leakage, and ngspice's op no longer converges.)
-* Charge gain: an AC current into fd at the same point (the charge Q = I / (j w)), read at 20 kHz,
-* where the fd anchor's shunt is 0.1 % and the amplifier is flat (checked against 5 kHz and 80 kHz).
+noise_parts: contributions to the read noise, the column's blocks one by one
+* The noise bench on the pixel, load, bias and amplifier as separate schematic blocks, so that
+* each device keeps its name and the groups below can be summed. Same operating point method.
 .param vrst = 2.5
 .param q_e = 1.602176634e-19
 .param v_pd = 1.28

@@ -1,26 +1,9 @@
-pd_model: charge conservation of the photodiode model behind the real pixel's transfer gate
-* What is measured (architecture, "pd model"; design review R7): that TX at 2.5 V moves a packet of
-* N electrons, put on the photodiode by a charge-exact current into QIN, onto fd as N q +-0.5 %;
-* that nothing stays behind; and that past 100 ke- the charge spills over the TX barrier into fd.
-* Method: the pixel in LCG (fd swing 0.5 V at 60 ke-), reset at 2.5 V, read at fd itself. Each
-* packet row (the photodiode's N electrons through TX) has a reference row with the same timing,
-* in which the photodiode is empty and an ideal current takes exactly N q out of fd while TX is
-* high. Both rows see the same fd capacitance over the same swing, so
-*   transfer_err_pct = ((dV_packet - dV_dark) / (dV_reference - dV_dark) - 1) * 100,
-* dV = V_fd before TX - V_fd after TX. residual_e: the extra signal of a dark row read right after
-* the 60 ke- row (what TX left in the photodiode), in electrons of the 1 ke- reference;
-* pd_state_e: the model's own electron count after that transfer (0 or below is empty).
-* Spill: 150 ke- into the photodiode with the reset open and TX low; pd_held_ke is what the model
-* holds 1 us after the packet (its capacity), spill_ke what reached fd by then, scaled from a
-* reference row that takes 50 ke- out of fd directly with the same timing (fd read at T+1.08 and
-* T+2.9 us).
-* Figures (computed by the post script benches/post/pd_model.py from the deck's pd_model_wave.txt):
-* transfer_err_1ke_pct, _5ke_, _20ke_, _60ke_pct, residual_e, pd_state_e (read at T+3.9 us of the
-* 60 ke- row), pd_held_ke (at T+2.9 us of the spill row), spill_ke.
-* Rows of 4 us, T = 1 us + 4 us * r: rst_n down at T, packet into the photodiode at T+0.2..0.7 us,
-* rst_n up at T+1.0, fd read at T+1.9, TX up T+2.0 (reference current T+2.2..2.7), TX down T+3.0,
-* fd read at T+3.9. Rows: r0 dark; r1/r2 1 ke- reference/packet; r3/r4 5 ke-; r5/r6 20 ke-;
-* r7/r8 60 ke-; r9 dark; r10 spill (150 ke-, injected T+1.1..1.9, TX held low); r11 its reference.
+pd_model: charge transfer of the photodiode model through the real transfer gate
+* Each packet row has a reference row with the same timing in which the photodiode is empty and an
+* ideal current takes exactly N q out of fd while TX is high; both see the same fd capacitance.
+* Rows of 4 us from 1 us: reset low to T+1.0, packet T+0.2-0.7, TX T+2.0-3.0, fd read at T+1.9
+* and T+3.9. Rows: dark; 1, 5, 20, 60 ke- each after its reference; dark; 150 ke- spill with TX
+* held low and its 50 ke- reference.
 .include $ROOT/benches/lib/pd_model.spice
 .param vrst = 2.5
 .param q_e = 1.602176634e-19

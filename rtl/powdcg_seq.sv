@@ -1,29 +1,7 @@
-// powdcg_seq: the row sequencer of the powdcg column readout.
-//
-// One row is 80 cycles of the 10 MHz row clock (8.0 us). Cycle n is the clock period that
-// starts at the rising edge on which the row counter enters n; every output is a flip-flop
-// loaded on that same edge from a decode of the counter's next value, so the outputs change
-// together, one clock-to-Q after the edge, and carry no decoding glitch.
-//
-//   cycle  event (architecture, section "Row timing")
-//   0      rs up, rst_n down (fd hard reset to VRST), az up; MODE latched
-//   1      dcg <- latched MODE (DCG changes only while the reset holds fd)
-//   10     rst_n up
-//   19     az down, shr up (SHR window opens)
-//   39     shr down (SHR sample)
-//   40     tx up, shs up
-//   50     tx down (SHS window opens)
-//   70     shs down (SHS sample)
-//   71-77  flush: rst_n down 71, tx up 72, tx down 76, rst_n up 77
-//   78     rs down
-//
-// Ports (all at the VDDD level, 1.2 V): clk, the row clock; mode, 1 = HCG (dcg high turns the
-// PMOS DCG off), 0 = LCG, sampled only at the edge that starts cycle 0. Outputs are active high
-// except rst_n (low = the PMOS reset on).
-//
-// Self-starting, no reset pin: the 7-bit counter counts 0..79 and its next value is 0 from 79
-// and from every out-of-range value (80..127), so any start state enters cycle 0 within one
-// row, and every row from then on is clean.
+// Row sequencer of the powdcg column. A counter runs through the 80 cycles of a row and every
+// phase is a flip-flop loaded from a decode of the counter's next value, so the phases change
+// together one clock-to-Q after their edge, without glitches. MODE is sampled at the edge that
+// starts cycle 0 and reaches dcg at cycle 1, while the reset holds fd.
 module powdcg_seq (
     input  logic clk,
     input  logic mode,

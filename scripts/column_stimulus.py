@@ -3,7 +3,7 @@
 
 Writes the column bench's MODE line (set half a row before the row's cycle 0, where the sequencer
 latches it) and the photodiode's packet current (N*q spread evenly over cycles 2-22 of the row,
-while TX is low, after the previous row's flush). Run it after editing the plan:
+while TX is low, after the previous row's flush). Run it after editing the row list:
     python3 scripts/column_stimulus.py
 """
 import csv
@@ -17,7 +17,7 @@ OUT = os.path.join(HERE, "..", "benches", "lib", "column_stimulus.spice")
 
 
 def read_plan(path=PLAN):
-    """(t_row0_us, [(mode, packet_e, purpose), ...]) from the plan file."""
+    """(t_row0_us, [(mode, packet_e, purpose), ...]) from the row list."""
     t0 = None
     with open(path) as f:
         lines = f.read().splitlines()

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the cg bench: conversion gain of the pixel at the column line in each mode, by
-the specification's definition (volts at the column line per electron moved onto fd, from the
-column's reset and signal levels at the SHR and SHS instants).
-
-Reads cg_wave.txt (the deck's wrdata of v(col), v(xpix.fd), v(dcg), v(vdda), in $SIGNOFF_DIR) and
-prints hcg_uv_per_e and lcg_uv_per_e (the least-squares slope of V_COL(SHR) - V_COL(SHS) against
-the packet over each mode's rows: with one dark and one 5 ke- row, the difference of the two over
-5000 e-), gain_ratio = hcg / lcg, col_dark_v (the column line at the SHR instant of the dark HCG
-row) and fd_tx_hcg_v (fd 10 ns before TX falls in the 5 ke- HCG row; design review R5).
-Rows are the deck's: row r starts at T = 0.8 us + 8 us * r, SHR instant at cycle 39, SHS at 70, TX
-high from cycle 40 to 50, packets 0, 5 ke-, 0, 5 ke-. Each row's mode is read from the DCG line at
-its SHR instant (VDDA: HCG, 0: LCG), so the figures follow the modes whatever their order.
-"""
+"""Post script of the cg bench: conversion gain at the column line in each mode, and their ratio."""
 import os
 import sys
 

@@ -33,7 +33,7 @@ def device_vector(device, quantity):
 
 def read_run(run):
     """The run's waveforms, the row plan, each row's start and its CDS output OUTS - OUTR.
-    MeasureError where a row's rs edge is not where the plan puts it or the run ends early."""
+    MeasureError where a row's rs edge is not where the row list puts it or the run ends early."""
     w = m.load_wrdata(os.path.join(run, "column_wave.txt"))
     t = w["time"]
     t0_us, plan = read_plan()
@@ -98,7 +98,7 @@ def main():
                     and k not in used:
                 used.add(k)
                 return k
-        raise m.MeasureError(f"the plan has no {mode} {n:.0f} e- row after {after_mode} {after_n:.0f} e-")
+        raise m.MeasureError(f"the row list has no {mode} {n:.0f} e- row after {after_mode} {after_n:.0f} e-")
 
     # linear range
     sweep_k = lcg_sweep(plan)
@@ -144,7 +144,7 @@ def main():
     hcg_gain = m.conversion_gain([0, 5000], cds[[ref_hcg, h5]], np.zeros(2)) * 1e-6
     full = [k for k in range(len(plan)) if modes[k] == "hcg" and packets[k] > 60000]
     if not full or full[0] + 1 >= len(plan) or modes[full[0] + 1] != "lcg" or packets[full[0] + 1] != 0:
-        raise m.MeasureError("the plan has no over-full HCG row followed by a dark LCG row")
+        raise m.MeasureError("the row list has no over-full HCG row followed by a dark LCG row")
     flush_row = full[0] + 1
     figs.append(("hcg_out_uv_per_e", hcg_gain * 1e6, ".3f"))
     figs.append(("lcg_out_uv_per_e", lcg_gain * 1e6, ".3f"))

@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the dcg_cv bench: C-V of the DCG device and the floating-diffusion capacitance in
-each mode (design review R1).
-
-Reads from $SIGNOFF_DIR what the deck wrote:
-  dcg_cv_device.txt  part 1, one row a bias of fd: frequency (1 MHz), fd_bias, and the imaginary
-                     parts il_im, ih_im of the currents through the sources on the LCG and the HCG
-                     copy of the DCG device (1 V AC);
-  dcg_cv_pixel.txt   part 2, one row a mode: frequency (1 kHz), the operating point (dcg_dc, the
-                     DCG gate; vdda_dc; fd_dc) and fd_re, fd_im, col_re, col_im for 1 A into fd.
-Prints c_lcg_fdNN_ff and c_hcg_fdNN_ff at fd = N.N V (C = -Im(I) / (2 pi f V)); c_lcg_ff and
-c_hcg_ff at the reset level, 2.5 V; fd_op, fd's operating point in HCG; cfd_hcg_ff, cfd_lcg_ff
-(C_FD = -1 / (2 pi f Im(V_fd)) for 1 A); sf_gain = Re(V_COL / V_fd) in HCG; cfd_ratio =
-C_FD(LCG) / C_FD(HCG). Each pixel row's mode is read from its DCG gate level, whatever the order.
-"""
+"""Post script of the dcg_cv bench: the DCG device's C-V and C_FD of the pixel in each mode."""
 import os
 import sys
 

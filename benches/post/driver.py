@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the driver bench: delay and energy of each edge of the DCG and TX row drivers and
-of the switch level shifter (design review R8; architecture, row_driver: delay <= 50 ns into the
-row line at ss_cold and sf_cold).
-
-Reads driver_wave.txt (the deck's wrdata, in $SIGNOFF_DIR: IN, DCG, TX, the level shifter's OUT
-and OUT_N, each device's supply voltages and the currents of their sources). Prints, for each edge
-in the deck's order (DCG rise, DCG fall, TX rise, TX fall, then the level shifter's IN rise and IN
-fall):
-  delay_ns   from IN crossing VDDD/2 to the output crossing half its swing (VHI/2; VDDA/2 for the
-             level shifter, whose OUT follows IN and OUT_N opposes it), each edge's first crossings
-  energy_pj  drawn from that device's supplies over the edge's 1 us window, from 10 ns before IN
-             moves (one energy for each IN edge of the level shifter, which switches both outputs)
-Each half level is half the supply as simulated, at the record's first point. A source's current
-flows into its + node, so the power a device draws is -sum(v i) over its supplies.
-"""
+"""Post script of the driver bench: delay and energy of each driver and level-shifter edge."""
 import os
 import sys
 

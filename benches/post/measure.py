@@ -1,9 +1,4 @@
-"""powdcg measurements that a deck cannot make, per the specification's definitions.
-
-Every function here raises MeasureError on input it cannot measure (a waveform that ends before
-the instant asked for, a spectrum cut off before its weighted integrand has fallen, an unparsed
-or empty file): it never returns a number then.
-"""
+"""Measurements of the powdcg benches; each refuses data it cannot measure."""
 import math
 import re
 import sys
@@ -128,7 +123,7 @@ def settling_time(t, v, t_start, t_end, tol):
 
 
 def cds_tolerance(v_shr, v_shs, span=1.0, share=1e-3):
-    """The specification's settling band: 0.1 % of the larger of |V_SHS - V_SHR| and 1 V."""
+    """The settling band: 0.1 % of the larger of |V_SHS - V_SHR| and 1 V."""
     return share * max(abs(v_shs - v_shr), span)
 
 

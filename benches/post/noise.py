@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the noise bench: read noise in electrons, by the specification's definition (the
-column's output noise spectrum in its amplify phase, weighted by the CDS transfer 4 sin^2(pi f dt),
-dt = 3.1 us from the SHR to the SHS instant, integrated, divided by the charge-to-output gain).
-
-Reads from $SIGNOFF_DIR what the deck wrote: noise_groups_{hcg,lcg}.txt (the output spectrum at
-OUTS and its device groups, V^2/Hz), noise_gain_{hcg,lcg}.txt (|V(OUTS)| per ampere of AC current
-into fd), noise_psd_anchor.txt (the HCG spectrum with the anchors 10x larger, V/sqrt(Hz)),
-noise_tran_{hcg,lcg}.txt (the reset-phase transient) and noise_op_{hcg,anchor,lcg}.txt (the
-amplify-phase operating point). Prints hcg_e_rms and lcg_e_rms; the HCG contributions in e- rms
-(ota, VCM path, pixel, column load, switches, the rest); the charge gains at the output in uV/e-;
-anchor_change_pct; the reset-phase levels and the operating point's (R4).
-"""
+"""Post script of the noise benches: CDS-weighted read noise in electrons, and its parts."""
 import math
 import os
 import sys
@@ -91,7 +80,7 @@ def main(parts):
 
 
 def operating_point(run, nets):
-    """The levels behind the .noise operating point (R4): the reset-phase transient's fd, COL, vo
+    """The levels behind the .noise operating point: the reset-phase transient's fd, COL, vo
     and VCM at T_RESET, against the amplify-phase copy's operating point (anchors as run, then 10x;
     the LCG run's fd)."""
     figs = []

@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the ota_pm bench: the CDS amplifier's loop gain in its reset and amplify phases,
-by the specification's row ota_phase_margin (the phase margin at the first frequency where the
-loop gain |T| falls through 1, 60 degrees or more in both phases).
-
-Reads from $SIGNOFF_DIR what the deck wrote: ota_pm_op.txt (vcm_v, the OTA's common-mode
-reference at the reset phase's operating point) and ota_pm_loop.txt (frequency, then the real and
-imaginary parts of T in the reset phase, tr_re and tr_im, and in the amplify phase, ta_re and
-ta_im; Middlebrook's general feedback theorem, formed in the deck). Prints vcm_v; a0_db, |T| of
-the reset phase at 10 Hz (the OTA's low-frequency gain with beta = 1); then pm_deg and ugf_mhz of
-the reset phase, then of the amplify phase.
-"""
+"""Post script of the ota_pm bench: loop gain and phase margin in each phase."""
 import os
 import sys
 

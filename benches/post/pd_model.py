@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the pd_model bench: charge conservation of the photodiode model behind the real
-pixel's transfer gate (architecture, "pd model"; design review R7).
-
-Reads pd_model_wave.txt (the deck's wrdata of v(xpix.fd) and v(xpd.ne), in $SIGNOFF_DIR). Rows are
-the deck's: row r starts at T = 1 us + 4 us * r; dV_r = V_fd(T+1.9 us) - V_fd(T+3.9 us), fd before
-TX rises minus fd after it falls. Prints
-  transfer_err_{1,5,20,60}ke_pct = ((dV_packet - dV_dark) / (dV_reference - dV_dark) - 1) * 100,
-      the packet rows 2, 4, 6, 8 against their reference rows 1, 3, 5, 7 and the dark row 0;
-  residual_e   (dV_9 - dV_0) / (dV_1 - dV_0) * 1000: the dark row 9 after the 60 ke- row, in
-      electrons of the 1 ke- reference (what TX left in the photodiode);
-  pd_state_e   the model's electron count at T+3.9 us of the 60 ke- row (0 or below is empty);
-  pd_held_ke   the model's count at T+2.9 us of the spill row 10 (its capacity);
-  spill_ke     50 ke- x the spill row's fd drop over its reference row 11's, each from T+1.08 us
-      (before the packet) to T+2.9 us.
-"""
+"""Post script of the pd_model bench: charge transfer, residue and spill of the photodiode model."""
 import os
 import sys
 

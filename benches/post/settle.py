@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the settle bench: settling time of each CDS sample, by the specification's
-definition (the time from the window's start after which the held voltage stays within 0.1 % of
-the larger of the read's CDS signal, V_SHS - V_SHR at the end of the long window, and 1 V).
-
-Reads settle_wave.txt (the deck's wrdata of OUTR and OUTS, in $SIGNOFF_DIR) and prints
-settle_us ten times, SHR then SHS of each read in the deck's order, with each read's CDS signal
-as cds_v. The windows are the deck's: row r starts at 0.8 us + 16 us * r; the SHR window opens at
-az falling (c19) and is sampled at c79, the SHS window opens at tx falling (c90) and is sampled at
-c150. The final value is each output 50 ns before its switch opens.
-"""
+"""Post script of the settle bench: settling time of each CDS sample and fd's drift."""
 import os
 import sys
 
