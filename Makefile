@@ -4,6 +4,7 @@
 #   make test                     pytest, then the whole sign-off (signoff run)
 #   make signoff                  the whole sign-off alone
 #   make tables                   the gm/ID tables from benches/gmid.sp
+#   make layout                   the drawn core, build/layout/core.gds and its picture core.png
 # Every target sets up what it needs first: a Python venv (numpy, scipy, pytest, matplotlib),
 # the sequencer's co-simulation library and its standard-cell netlist, under build/.
 
@@ -16,7 +17,7 @@ CORNER  ?= tt
 CONFIG  := signoff/powdcg.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup sim column test pytest signoff tables cosim synth clean
+.PHONY: setup sim column test pytest signoff tables layout cosim synth clean
 
 $(VENV)/ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -54,6 +55,9 @@ signoff: setup
 
 tables: $(VENV)/ok
 	$(VPY) scripts/gmid_tables.py
+
+layout: $(VENV)/ok
+	$(VPY) layout/core.py build/layout
 
 clean:
 	rm -rf build

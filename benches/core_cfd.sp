@@ -1,10 +1,8 @@
 core_cfd: floating-diffusion capacitance of the drawn core in HCG
-* The pixel sits at its operating point with RS on and its load from the bias block's 5 uA
-* reference diode; fd is held at the reset level by 10 TOhm and driven by 1 A of AC current.
 .include $ROOT/cells/bias.spice
 .param vrst = 2.5
 
-* supplies and the bias block
+* supplies; the bias block's 5 uA reference diode also biases the column load
 Vdda vdda 0 {vdd}
 Vrst vrst 0 {vrst}
 Ibias vdda ibias 5u
@@ -28,7 +26,7 @@ Vshsn shs_n 0 0
 Xcore vdda 0 vrst pd tx rst_n dcg rs col vbn_load vcm vbp vbn vbnc vbpc az az_n shr shr_n shs shs_n
 + outr outs core
 
-* fd anchor and AC drive
+* fd held at the reset level through 10 TOhm, some 250 times its reactance at 1 kHz; 1 A into it
 Ranchor xcore.xpix.fd fdref 1e13
 Vfdref fdref 0 {vrst}
 Iac 0 xcore.xpix.fd dc 0 ac 1
@@ -40,8 +38,7 @@ set wr_vecnames
 option numdgt=7
 op
 ac dec 1 1k 10k
-let fd_re = real(v(xcore.xpix.fd))
 let fd_im = imag(v(xcore.xpix.fd))
-wrdata core_cfd.txt fd_re fd_im
+wrdata core_cfd.txt fd_im
 .endc
 .end

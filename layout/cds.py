@@ -22,7 +22,6 @@ AY = 31.2
 AXIS = AY + PITCH + FOOT / 2 - 4.5
 
 HOLD_GAP = 1.9  # C_R and C_S from the axis, room for a shield between their plates
-STACK = 0.3  # via stack cut field; its 0.4 um pads meet the Metal2-4 area rule
 
 
 def plate(child):
@@ -51,33 +50,16 @@ def gate(cell, x, y, width, above):
     """Contact for the gate of the one-finger device at (x, y), past its poly end above or below.
 
     Returns the contact's centre."""
-    xc = x + 0.565
-    if above:
-        kit.rect(cell, kit.GATPOLY, x + 0.34, y + width, x + 0.79, y + width + 0.55)
-        yc = y + width + 0.40
-    else:
-        kit.rect(cell, kit.GATPOLY, x + 0.34, y, x + 0.79, y - 0.55)
-        yc = y - 0.40
-    kit.gate_contact(cell, xc, yc)
+    xc = kit.finger(x, 0.45, 0)
+    edge = y + width if above else y
+    yc = edge + 0.4 if above else edge - 0.4
+    kit.gate_pad(cell, xc, yc, edge, 0.45)
     return xc, yc
-
-
-def gate_up(cell, x, y, metal):
-    """Via1 (and Via2 for METAL 3) on a gate contact, with a Metal2 pad long enough for its area."""
-    kit.cuts(cell, 1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    kit.rect(cell, kit.METAL[2], x - 0.15, y - 0.3, x + 0.15, y + 0.3)
-    if metal == 3:
-        kit.cuts(cell, 2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def via_up(cell, x, y, metal):
-    """Vias from Metal1 up to METAL at (x, y)."""
-    kit.via(cell, x, y, 1, metal, STACK, STACK)
 
 
 def ptap(cell, x0, y0, x1, y1):
     """Substrate tie over the box, Metal1 over its whole width."""
-    kit.place(cell, kit.device("ptap1", w=f"{round(x1 - x0, 3)}u", l=f"{round(y1 - y0, 3)}u"), x0, y0)
+    kit.tap(cell, x0, y0, x1, y1, p_type=True)
     kit.rect(cell, kit.METAL[1], x0, y0, x1, y1)
 
 
@@ -136,7 +118,7 @@ def cds_network():
     kit.rect(cell, kit.METAL[3], AX + outer, AY + outer, AX + inner, top_edge - outer)
     kit.rect(cell, kit.METAL[3], right_edge - inner, AY + outer, right_edge - outer, top_edge - outer)
     for x, y in ((middle, AY + 0.3), (middle, top_edge - 0.3), (AX + 0.3, centre), (right_edge - 0.3, centre)):
-        kit.via(cell, x, y, 3, 5, STACK, STACK)
+        kit.stack(cell, x, y, 3, 5)
 
     # dummy plates to VSS through tabs on the array's outer side
     for column, row in ((0, 0), (2, 0), (0, 2), (2, 2)):
@@ -145,11 +127,11 @@ def cds_network():
         if row == 2:
             kit.rect(cell, kit.METAL[5], xm - 0.82, top_edge - 0.1, xm + 0.82, top_edge + 1.5)
             kit.rect(cell, kit.METAL[6], xm - 0.82, top[3] - 0.1, xm + 0.82, top_edge + 1.5)
-            kit.via(cell, xm, top_edge + 0.85, 1, 6, STACK, STACK)
+            kit.stack(cell, xm, top_edge + 0.85, 1, 6)
         else:
             kit.rect(cell, kit.METAL[5], xm - 0.82, AY + 0.1, xm + 0.82, AY - 1.5)
             kit.rect(cell, kit.METAL[6], xm - 0.82, top[1] + 0.1, xm + 0.82, AY - 1.5)
-            kit.via(cell, xm, AY - 0.85, 1, 6, STACK, STACK)
+            kit.stack(cell, xm, AY - 0.85, 1, 6)
 
     # C_P below the array, hold capacitors to the right of the hold gates
     cp_top = AY - 2.5
@@ -160,11 +142,11 @@ def cds_network():
     cs = capacitor(cell, 31.6, caps_x, AXIS - HOLD_GAP - 32.8)
 
     # bottom plates of C_P, C_R and C_S to VSS
-    kit.via(cell, AX + 13.6, cp_top - 0.3, 1, 5, STACK, STACK)
+    kit.stack(cell, AX + 13.6, cp_top - 0.3, 1, 5)
     kit.wire(cell, 1, [(AX + 13.6, cp_top - 0.3), (AX + 13.6, AY - 0.85)], 0.4)
     for sign in (1, -1):
         for x in (caps_x + 0.3, caps_x + 32.5):
-            kit.via(cell, x, AXIS + sign * 10.5, 1, 5, STACK, STACK)
+            kit.stack(cell, x, AXIS + sign * 10.5, 1, 5)
 
     # frame of substrate ties (VSS)
     left, bottom = 0.3, cp_top - 27.2 - 1.2
@@ -190,49 +172,49 @@ def cds_network():
     transistor(cell, "nmosHV", 0.5, switch_x, vg_y - 1.55)
     kit.rect(cell, kit.THICKGATEOX, switch_x - 0.27, vg_y - 2.3, switch_x + 1.4, vg_y - 0.53)
     xc, yc = gate(cell, switch_x, vg_y - 1.55, 0.5, above=False)
-    gate_up(cell, xc, yc, 3)
+    kit.stack(cell, xc, yc, 1, 3)
 
     # vg from the west plate down to XMAZ and the port
     west = units[0, 1][2]
     stack_x = AX - 1.0
     kit.rect(cell, kit.METAL[6], stack_x - 0.82, vg_y - 0.82, west[0] + 0.1, vg_y + 0.82)
-    kit.via(cell, stack_x, vg_y, 1, 6, STACK, STACK)
+    kit.stack(cell, stack_x, vg_y, 1, 6)
     kit.wire(cell, 1, [(switch_x + 0.98, vg_y - 1.3), (switch_x + 0.98, vg_y), (stack_x, vg_y)], 0.2)
     kit.wire(cell, 2, [(0.15, vg_y), (stack_x, vg_y)], 0.3)
 
     # VO line from the port past XMAZ and Cf to both hold gates
     kit.wire(cell, 1, [(switch_x + 0.15, vg_y - 1.05), (switch_x + 0.15, AXIS)], 0.16)
-    via_up(cell, switch_x + 0.15, AXIS, 2)
+    kit.stack(cell, switch_x + 0.15, AXIS, 1, 2)
     kit.wire(cell, 2, [(0.15, AXIS), (gates_x + 0.15, AXIS)], 0.3)
-    kit.via(cell, AX + PITCH + 0.3, AXIS, 2, 5, STACK, STACK)
-    via_up(cell, gates_x + 0.15, AXIS, 2)
+    kit.stack(cell, AX + PITCH + 0.3, AXIS, 2, 5)
+    kit.stack(cell, gates_x + 0.15, AXIS, 1, 2)
 
     # second AZ switch XMAZP, vp to VCM, beside the vp exit of C_P
     vp_y = cp[3] - 0.82
     transistor(cell, "nmosHV", 0.5, switch_x, vp_y + 0.52)
     kit.rect(cell, kit.THICKGATEOX, switch_x - 0.27, vp_y, switch_x + 1.4, vp_y + 1.92)
     xc, yc = gate(cell, switch_x, vp_y + 0.52, 0.5, above=True)
-    gate_up(cell, xc, yc, 3)
+    kit.stack(cell, xc, yc, 1, 3)
 
     # AZ up the left strip to both switch gates
     kit.wire(cell, 3, [(az_x, bottom + 0.15), (az_x, vg_y - 1.95)], 0.3)
 
     # vp from the C_P plate down to XMAZP and the port
     kit.rect(cell, kit.METAL[6], stack_x - 0.82, vp_y - 0.82, cp[0] + 0.1, vp_y + 0.82)
-    kit.via(cell, stack_x, vp_y, 2, 6, STACK, STACK)
+    kit.stack(cell, stack_x, vp_y, 2, 6)
     kit.wire(cell, 1, [(switch_x + 0.98, vp_y + 0.52), (switch_x + 0.98, vp_y)], 0.16)
-    via_up(cell, switch_x + 0.98, vp_y, 2)
+    kit.stack(cell, switch_x + 0.98, vp_y, 1, 2)
     kit.wire(cell, 2, [(0.15, vp_y), (stack_x, vp_y)], 0.3)
 
     # VCM to the port below vp
     vcm_y = vp_y - 1.0
     kit.wire(cell, 1, [(switch_x + 0.15, vp_y + 0.52), (switch_x + 0.15, vcm_y)], 0.16)
-    via_up(cell, switch_x + 0.15, vcm_y, 2)
+    kit.stack(cell, switch_x + 0.15, vcm_y, 1, 2)
     kit.wire(cell, 2, [(0.15, vcm_y), (switch_x + 0.15, vcm_y)], 0.3)
 
     # hold gates, mirrored about the VO line; one n-well with its tie between them
     tie_x = gates_x - 1.9
-    kit.place(cell, kit.device("ntap1", w="1u", l="9.8u"), tie_x, AXIS - 4.9)
+    kit.tap(cell, tie_x, AXIS - 4.9, tie_x + 1.0, AXIS + 4.9, p_type=False)
     kit.rect(cell, kit.NWELL, tie_x - 0.62, AXIS - 5.52, gates_x + 1.75, AXIS + 5.52)
     kit.rect(cell, kit.THICKGATEOX, tie_x - 0.62, AXIS - 9.8, gates_x + 1.75, AXIS + 9.8)
     lines = {1: ("SHR", "SHR_N", "OUTR", top), -1: ("SHS", "SHS_N", "OUTS", bottom)}
@@ -246,19 +228,19 @@ def cds_network():
 
         # gate lines to the edge on Metal3
         for (xc, yc), line_x, name in ((p_gate, p_line_x, p_name), (n_gate, n_line_x, n_name)):
-            gate_up(cell, xc, yc, 2)
+            kit.stack(cell, xc, yc, 1, 2)
             kit.wire(cell, 2, [(xc, yc), (line_x, yc)], 0.3)
             kit.cuts(cell, 2, line_x - 0.095, yc - 0.095, line_x + 0.095, yc + 0.095)
             kit.wire(cell, 3, [(line_x, yc), (line_x, edge - sign * 0.15)], 0.3)
             kit.label(cell, 3, name, line_x, edge - sign * 0.2)
 
         # VDDA from the well tie to the edge
-        kit.via(cell, supply_x, AXIS + sign * 4.4, 1, 3, STACK, STACK)
+        kit.stack(cell, supply_x, AXIS + sign * 4.4, 1, 3)
         kit.wire(cell, 3, [(supply_x, AXIS + sign * 4.4), (supply_x, edge - sign * 0.2)], 0.4)
         kit.label(cell, 3, "VDDA", supply_x, edge - sign * 0.2)
 
         # output to its hold capacitor and the right edge, under the capacitor's VSS plate
-        via_up(cell, gates_x + 0.98, out_y, 2)
+        kit.stack(cell, gates_x + 0.98, out_y, 1, 2)
         kit.wire(cell, 2, [(gates_x + 0.98, out_y), (right - 0.15, out_y)], 0.3)
         kit.label(cell, 2, out_name, right - 0.2, out_y)
 
@@ -270,7 +252,7 @@ def cds_network():
     # hold capacitor plates out on TopMetal1 to stacks beside them
     for box, out_y in ((cr, outputs["OUTR"]), (cs, outputs["OUTS"])):
         kit.rect(cell, kit.METAL[6], caps_x - 1.82, out_y - 0.82, box[0] + 0.1, out_y + 0.82)
-        kit.via(cell, caps_x - 1.0, out_y, 2, 6, STACK, STACK)
+        kit.stack(cell, caps_x - 1.0, out_y, 2, 6)
 
     # VSS shield on TopMetal1 between the two held plates, on Metal5 that joins their bottom plates
     kit.rect(cell, kit.METAL[5], caps_x, AXIS - HOLD_GAP, caps_x + 32.8, AXIS + HOLD_GAP)
@@ -292,20 +274,7 @@ def cds_network():
     kit.label(cell, 3, "AZ", az_x, bottom + 0.2)
     kit.label(cell, 3, "AZ_N", az_x - 0.9, bottom + 0.2)
     kit.label(cell, 1, "VSS", left + 0.25, bottom + 0.25)
-    return origin_to_corner(cell)
-
-
-def origin_to_corner(cell):
-    """Moves every shape of CELL so that its bounding box starts at (0, 0)."""
-    (x0, y0), _ = cell.bounding_box()
-    dx, dy = -kit.snap(x0), -kit.snap(y0)
-    for polygon in cell.polygons:
-        polygon.translate(dx, dy)
-    for reference in cell.references:
-        reference.origin = (reference.origin[0] + dx, reference.origin[1] + dy)
-    for label in cell.labels:
-        label.origin = (label.origin[0] + dx, label.origin[1] + dy)
-    return cell
+    return kit.at_origin(cell)
 
 
 if __name__ == "__main__":

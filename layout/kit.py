@@ -136,13 +136,70 @@ def gate_contact(cell, x, y):
     rect(cell, METAL[1], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
 
+def gate_pad(cell, x, y, poly_end, length=0.3):
+    """A gate contact at (x, y) on a gate of LENGTH whose poly ends at POLY_END, the poly drawn out
+    to it."""
+    reach = y - 0.15 if y > poly_end else y + 0.15
+    rect(cell, GATPOLY, x - length / 2, poly_end, x + length / 2, reach)
+    gate_contact(cell, x, y)
+
+
+def strip(x, length, k):
+    """Centre of source/drain strip K of an hv PCell placed at X with gate length LENGTH."""
+    return x + 0.15 + (length + 0.38) * k
+
+
+def finger(x, length, k):
+    """Centre of gate finger K of an hv PCell placed at X with gate length LENGTH."""
+    return x + 0.34 + length / 2 + (length + 0.38) * k
+
+
+def stack(cell, x, y, bottom, top):
+    """One cut on each level from metal BOTTOM up to metal TOP at (x, y), with pads of each metal's
+    least area, narrow enough to sit on a PCell's source/drain strip."""
+    below_top = min(top, 5)
+    for level in range(bottom, below_top):
+        cuts(cell, level, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for metal in range(bottom, below_top + 1):
+        half = 0.18 if metal == 1 else 0.26
+        rect(cell, METAL[metal], x - 0.145, y - half, x + 0.145, y + half)
+    if top == 6:
+        via(cell, x, y, 5, 6)
+
+
+def tap(cell, x0, y0, x1, y1, p_type):
+    """A substrate (P_TYPE) or n-well tie over the box: Activ, contacts and Metal1.
+
+    Drawn rather than placed as the kit's ptap1 or ntap1: the kit's LVS deck reads those PCells'
+    text as a device to a separate body net, which the schematics do not carry. An n-well tie
+    needs its well drawn around it."""
+    rect(cell, ACTIV, x0, y0, x1, y1)
+    if p_type:
+        rect(cell, PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+    cuts(cell, 0, x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07)
+    rect(cell, METAL[1], x0 + 0.02, y0 + 0.02, x1 - 0.02, y1 - 0.02)
+
+
 def label(cell, metal, text, x, y):
     """A port label on metal METAL's text layer, at a point on that metal."""
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[metal][0], texttype=TEXT[metal][1]))
 
 
 def place(cell, child, x=0.0, y=0.0, rotation=0.0, x_reflection=False):
-    cell.add(gdstk.Reference(child, (snap(x), snap(y)), rotation=rotation, x_reflection=x_reflection))
+    reference = gdstk.Reference(child, (snap(x), snap(y)), rotation=rotation, x_reflection=x_reflection)
+    cell.add(reference)
+    return reference
+
+
+def at_origin(cell):
+    """Moves every shape of CELL so that its bounding box starts at (0, 0); returns CELL."""
+    (x0, y0), _ = cell.bounding_box()
+    dx, dy = -snap(x0), -snap(y0)
+    for polygon in cell.polygons:
+        polygon.translate(dx, dy)
+    for item in cell.references + cell.labels:
+        item.origin = (item.origin[0] + dx, item.origin[1] + dy)
+    return cell
 
 
 def write(top, path):

@@ -6,47 +6,12 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
-from kit import GATPOLY, METAL, NWELL, PSD, THICKGATEOX, gate_contact, label, place, rect, wire  # noqa: E402
+from kit import (GATPOLY, METAL, NWELL, PSD, THICKGATEOX, finger, gate_contact, gate_pad, label,  # noqa: E402
+                 place, rect, stack, strip, tap, wire)
 
 WIDTH = 35.9
 HEIGHT = 52.35
 MIDDLE = WIDTH / 2
-
-
-def strip(x, length, k):
-    """Centre of source/drain strip K of a PCell placed at X with gate length LENGTH."""
-    return x + 0.15 + (length + 0.38) * k
-
-
-def gate(x, length, k):
-    """Centre of gate finger K of a PCell placed at X with gate length LENGTH."""
-    return x + 0.34 + length / 2 + (length + 0.38) * k
-
-
-def stack(cell, x, y, bottom, top):
-    """One cut on each level from metal BOTTOM up to metal TOP, with pads of the least area."""
-    for level in range(bottom, top):
-        kit.cuts(cell, level, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for metal in range(bottom, top + 1):
-        half = 0.18 if metal == 1 else 0.26
-        rect(cell, METAL[metal], x - 0.145, y - half, x + 0.145, y + half)
-
-
-def gate_tap(cell, x, length, poly_end, y):
-    """Extends a finger's poly from its end at POLY_END to a contact at (X, Y)."""
-    reach = y - 0.15 if y > poly_end else y + 0.15
-    rect(cell, GATPOLY, x - length / 2, poly_end, x + length / 2, reach)
-    gate_contact(cell, x, y)
-
-
-def tap(kind, width, length):
-    """A kit tap PCell without its "well" or "sub!" text.
-
-    The kit's LVS deck turns a tap that carries this text into a device of its own, which the
-    schematic does not have. Without the text the tap is a plain connection in both decks."""
-    made = kit.device(kind, w=width, l=length)
-    made.remove(*made.labels)
-    return made
 
 
 def ota():
@@ -64,9 +29,8 @@ def ota():
     tail = kit.device("pmosHV", w="14u", l="2u", ng="1")
     place(cell, tail, tail_left, tail_y)
     place(cell, tail, tail_right, tail_y)
-    well_tap = tap("ntap1", "1u", "14u")
-    place(cell, well_tap, 0.7, 2.0)
-    place(cell, well_tap, WIDTH - 1.7, 2.0)
+    tap(cell, 0.7, 2.0, 1.7, 16.0, p_type=False)
+    tap(cell, WIDTH - 1.7, 2.0, WIDTH - 0.7, 16.0, p_type=False)
     rect(cell, PSD, 1.92, 1.2, WIDTH - 1.92, 16.8)
 
     # Fingers 1-16 form the units ABBAABBA of two fingers around a shared drain (A on INP).
@@ -74,11 +38,11 @@ def ota():
     pattern = "ABBAABBA"
     finger_bus = {"A": 2.4, "B": 1.7}
     for k in range(1, 17):
-        x = gate(pair_x, 1, k)
+        x = finger(pair_x, 1, k)
         rect(cell, GATPOLY, x - 0.5, finger_bus["B"] - 0.15, x + 0.5, pair_y - 0.18)
         gate_contact(cell, x, finger_bus[pattern[(k - 1) // 2]])
-    first = {side: gate(pair_x, 1, 1 + 2 * pattern.index(side)) for side in "AB"}
-    last = {side: gate(pair_x, 1, 2 + 2 * pattern.rindex(side)) for side in "AB"}
+    first = {side: finger(pair_x, 1, 1 + 2 * pattern.index(side)) for side in "AB"}
+    last = {side: finger(pair_x, 1, 2 + 2 * pattern.rindex(side)) for side in "AB"}
     for side, name, drop in (("A", "INP", MIDDLE - 0.7), ("B", "INN", MIDDLE + 0.7)):
         y = finger_bus[side]
         wire(cell, 1, [(first[side] - 0.15, y), (last[side] + 0.15, y)], 0.3)
@@ -88,8 +52,8 @@ def ota():
 
     # The tail gates are contacted on top, which keeps VBP away from the INN bus.
     for x in (tail_left, tail_right):
-        gate_tap(cell, gate(x, 2, 0), 2, tail_y + 14.18, 16.6)
-    wire(cell, 1, [(0.15, 16.6), (gate(tail_right, 2, 0) + 0.15, 16.6)], 0.3)
+        gate_pad(cell, finger(x, 2, 0), 16.6, tail_y + 14.18, 2)
+    wire(cell, 1, [(0.15, 16.6), (finger(tail_right, 2, 0) + 0.15, 16.6)], 0.3)
     label(cell, 1, "VBP", 0.1, 16.6)
 
     # pair sources and tail drains
@@ -114,7 +78,7 @@ def ota():
     # and the kit's deck finds them in the schematic's dummies.
     y = finger_bus["A"]
     for k in (0, 17):
-        gate_tap(cell, gate(pair_x, 1, k), 1, pair_y - 0.18, y)
+        gate_pad(cell, finger(pair_x, 1, k), y, pair_y - 0.18, 1)
         left, right = strip(pair_x, 1, k), strip(pair_x, 1, k + 1)
         wire(cell, 1, [(left, pair_y), (left, y), (right, y), (right, pair_y)], 0.16)
         rect(cell, METAL[1], left - 0.08, y - 0.15, right + 0.08, y + 0.15)
@@ -127,8 +91,8 @@ def ota():
     sink_x, sink_y = 1.04, 19.0
     place(cell, kit.device("nmosHV", w="32u", l="8u", ng="4"), sink_x, sink_y)
     for k in range(4):
-        gate_tap(cell, gate(sink_x, 8, k), 8, sink_y - 0.18, 18.3)
-    wire(cell, 1, [(0.15, 18.3), (gate(sink_x, 8, 3) + 0.15, 18.3)], 0.3)
+        gate_pad(cell, finger(sink_x, 8, k), 18.3, sink_y - 0.18, 8)
+    wire(cell, 1, [(0.15, 18.3), (finger(sink_x, 8, 3) + 0.15, 18.3)], 0.3)
     label(cell, 1, "VBN", 0.1, 18.3)
     sink_strips = [strip(sink_x, 8, k) for k in range(5)]
     wire(cell, 2, [(sink_strips[0], 26.0), (sink_strips[4], 26.0)], 0.3)
@@ -138,7 +102,7 @@ def ota():
         rect(cell, METAL[1], x - 0.08, sink_y + 8.0, x + 0.08, 28.0)
 
     # substrate tap row
-    place(cell, tap("ptap1", "34.9u", "1u"), 0.5, 27.8)
+    tap(cell, 0.5, 27.8, WIDTH - 0.5, 28.8, p_type=True)
     rect(cell, METAL[1], 0.0, 27.88, WIDTH - 0.5, 28.72)
     label(cell, 1, "VSS", 0.1, 28.3)
 
@@ -151,8 +115,8 @@ def ota():
     place(cell, nmos, casnd_x, cascode_y)
     place(cell, nmos, casno_x, cascode_y)
     for x in (casnd_x, casno_x):
-        gate_tap(cell, gate(x, 0.7, 0), 0.7, cascode_y + 6.18, 36.3)
-    wire(cell, 1, [(0.15, 36.3), (gate(casno_x, 0.7, 0) + 0.15, 36.3)], 0.3)
+        gate_pad(cell, finger(x, 0.7, 0), 36.3, cascode_y + 6.18, 0.7)
+    wire(cell, 1, [(0.15, 36.3), (finger(casno_x, 0.7, 0) + 0.15, 36.3)], 0.3)
     label(cell, 1, "VBNC", 0.1, 36.3)
     mird_x = strip(casnd_x, 0.7, 0)
     out_x = strip(casno_x, 0.7, 1)
@@ -182,8 +146,8 @@ def ota():
     place(cell, pmos, caspo_x, top_y)
     for x in (caspd_x, caspo_x):
         for k in range(2):
-            gate_tap(cell, gate(x, 0.7, k), 0.7, top_y - 0.18, 37.4)
-    wire(cell, 1, [(gate(caspd_x, 0.7, 0) - 0.15, 37.4), (WIDTH - 0.15, 37.4)], 0.3)
+            gate_pad(cell, finger(x, 0.7, k), 37.4, top_y - 0.18, 0.7)
+    wire(cell, 1, [(finger(caspd_x, 0.7, 0) - 0.15, 37.4), (WIDTH - 0.15, 37.4)], 0.3)
     label(cell, 1, "VBPC", WIDTH - 0.1, 37.4)
     stack(cell, mird_x, 41.5, 1, 3)
     stack(cell, out_x, 41.5, 1, 3)
@@ -215,21 +179,21 @@ def ota():
         wire(cell, 2, [(min(drains + sources), y), (max(drains + sources), y)], 0.3)
 
     # load gates: one poly bar below the fingers, crossed by the drains on Metal1
-    rect(cell, GATPOLY, gate(load_x, 1, 1) - 0.5, 47.3, gate(load_x, 1, 8) + 0.5, load_y - 0.18)
+    rect(cell, GATPOLY, finger(load_x, 1, 1) - 0.5, 47.3, finger(load_x, 1, 8) + 0.5, load_y - 0.18)
     gate_contact(cell, mird_x, 47.5)
     stack(cell, mird_x, 47.5, 1, 3)
     wire(cell, 3, [(mird_x, 32.6), (mird_x, 47.5)], 0.3)
 
     # load sources and dummies to the top tap row
-    place(cell, tap("ntap1", "34.5u", "1u"), 0.7, 50.7)
+    tap(cell, 0.7, 50.7, WIDTH - 0.7, 51.7, p_type=False)
     rect(cell, METAL[1], 0.7, 50.78, WIDTH - 0.7, HEIGHT)
     label(cell, 1, "VDDA", MIDDLE, HEIGHT - 0.1)
     for k in (0, 1, 3, 5, 7, 9, 10):
         x = load_strips[k]
         rect(cell, METAL[1], x - 0.08, load_y + 1.5, x + 0.08, 50.9)
     for k in (0, 9):
-        x = gate(load_x, 1, k)
-        gate_tap(cell, x, 1, load_y + 1.68, 50.0)
+        x = finger(load_x, 1, k)
+        gate_pad(cell, x, 50.0, load_y + 1.68, 1)
         rect(cell, METAL[1], x - 0.15, 50.0, x + 0.15, 50.9)
 
     # VDDA between the two wells

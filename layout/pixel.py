@@ -6,35 +6,11 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
-from kit import rect, wire, label, place  # noqa: E402
-
-
-def gate_pad(cell, x, poly_end, y):
-    """Extends a PCell's gate from its poly end at POLY_END to a contact pad centred at (x, y)."""
-    rect(cell, kit.GATPOLY, x - 0.15, poly_end, x + 0.15, y)
-    kit.gate_contact(cell, x, y)
-
-
-def tap(cell, x0, y0, x1, y1, p_type):
-    """A well or substrate tie with a row of contacts under Metal1.
-
-    Drawn rather than placed as ptap1 or ntap1: the kit's LVS deck reads those PCells as
-    resistors to a separate body net, which the schematics do not carry."""
-    rect(cell, kit.ACTIV, x0, y0, x1, y1)
-    if p_type:
-        rect(cell, kit.PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
-    kit.cuts(cell, 0, x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07)
-    rect(cell, kit.METAL[1], x0 + 0.02, y0 + 0.02, x1 - 0.02, y1 - 0.02)
-
-
-def finish(draft, name):
-    """Moves DRAFT so that its lower-left corner is the origin."""
-    (left, bottom), _ = draft.bounding_box()
-    return draft.copy(name, translation=(-left, -bottom))
+from kit import gate_pad, label, place, rect, stack, tap, wire  # noqa: E402
 
 
 def pixel():
-    cell = gdstk.Cell("pixel_draft")
+    cell = gdstk.Cell("pixel")
     top, bottom, left, right = 0.92, -3.8, -0.62, 9.72
 
     # reset and DCG PMOS on one p+ strip
@@ -52,18 +28,22 @@ def pixel():
     rect(cell, kit.THICKGATEOX, left, bottom, right, top)
 
     # gate contacts
-    gate_pad(cell, 0.54, 0.48, 0.6)
-    gate_pad(cell, 4.3, 0.48, 0.6)
-    gate_pad(cell, 0.49, -1.72, -1.8)
-    gate_pad(cell, 6.34, -1.06, -1.02)
-    gate_pad(cell, 4.665, -3.42, -3.55)
+    gate_pad(cell, 0.54, 0.6, 0.48)
+    gate_pad(cell, 4.3, 0.6, 0.48)
+    gate_pad(cell, 0.49, -1.8, -1.72)
+    gate_pad(cell, 6.34, -1.02, -1.06)
+    gate_pad(cell, 4.665, -3.55, -3.42)
 
     # fd
-    # MDCG's two ends are 6.8 um apart, so one Metal1 run below the strip joins them, with the
-    # transfer gate's drain under the shared end and the follower's gate pad on the run. Every
-    # gate line leaves from the far side of its device.
-    wire(cell, 1, [(0.93, -1.39), (0.93, 0.15)])
-    wire(cell, 1, [(0.93, -0.9), (7.71, -0.9), (7.71, 0.15)])
+    # MDCG's two ends are 6.8 um apart, so one Metal2 run below the strip joins them, with the
+    # transfer gate's drain under the shared end and the follower's gate pad on the run. Metal1
+    # stays at the contacts: Magic gives MDCG, whose source and drain are both fd, a source
+    # junction as large as fd's Metal1. Every gate line leaves from the far side of its device.
+    for x, y in ((0.93, -1.3), (0.93, 0.05), (7.71, 0.05), (6.34, -1.02)):
+        stack(cell, x, y, 1, 2)
+    wire(cell, 2, [(0.93, -1.3), (0.93, 0.05)], 0.3)
+    wire(cell, 2, [(7.71, -0.9), (7.71, 0.05)], 0.3)
+    wire(cell, 2, [(0.93, -0.9), (7.71, -0.9)])
 
     # src
     wire(cell, 1, [(5.08, -2.74), (5.65, -2.74)])
@@ -92,17 +72,17 @@ def pixel():
     }
     for text, (x, y) in ports.items():
         label(cell, 1, text, x, y)
-    return finish(cell, "pixel")
+    return kit.at_origin(cell)
 
 
 def col_load():
-    cell = gdstk.Cell("col_load_draft")
+    cell = gdstk.Cell("col_load")
     top, bottom, left, right = 6.52, -0.52, -0.27, 5.52
 
     place(cell, kit.device("nmosHV", w="6u", l="4u", ng="1"), 0, 0)
     tap(cell, 4.95, 2.5, 5.25, 3.5, p_type=True)
     rect(cell, kit.THICKGATEOX, left, bottom, right, top)
-    gate_pad(cell, 2.34, -0.18, -0.26)
+    gate_pad(cell, 2.34, -0.26, -0.18)
 
     # ports at the edges
     wire(cell, 1, [(4.53, 3.0), (right - 0.08, 3.0)])
@@ -112,7 +92,7 @@ def col_load():
     label(cell, 1, "COL", left + 0.1, 3.0)
     label(cell, 1, "VBN_LOAD", 2.34, bottom + 0.1)
     label(cell, 1, "VSS", right - 0.1, 3.0)
-    return finish(cell, "col_load")
+    return kit.at_origin(cell)
 
 
 if __name__ == "__main__":
