@@ -49,8 +49,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(xcol.col) v(xcol.xcore.xpix.fd) v(xcol.dcg) v(vdda)
+save v(xcol.col) v(xcol.xcore.fd) v(xcol.dcg) v(vdda)
 tran 1n 31.9u 0 10n
-wrdata cg_wave.txt v(xcol.col) v(xcol.xcore.xpix.fd) v(xcol.dcg) v(vdda)
+wrdata cg_wave.txt v(xcol.col) v(xcol.xcore.fd) v(xcol.dcg) v(vdda)
 .endc
 .end

@@ -27,9 +27,9 @@ Xcore vdda 0 vrst pd tx rst_n dcg rs col vbn_load vcm vbp vbn vbnc vbpc az az_n 
 + outr outs core
 
 * fd held at the reset level through 10 TOhm, some 250 times its reactance at 1 kHz; 1 A into it
-Ranchor xcore.xpix.fd fdref 1e13
+Ranchor xcore.fd fdref 1e13
 Vfdref fdref 0 {vrst}
-Iac 0 xcore.xpix.fd dc 0 ac 1
+Iac 0 xcore.fd dc 0 ac 1
 
 .control
 set num_threads=1
@@ -38,7 +38,7 @@ set wr_vecnames
 option numdgt=7
 op
 ac dec 1 1k 10k
-let fd_im = imag(v(xcore.xpix.fd))
+let fd_im = imag(v(xcore.fd))
 wrdata core_cfd.txt fd_im
 .endc
 .end

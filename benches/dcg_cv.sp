@@ -20,12 +20,12 @@ Vrs rs 0 {vdd}
 Vpd pd 0 0.8
 Ibias vdda vbn_load 5u
 XMREF vbn_load vbn_load 0 0 sg13_hv_nmos w=5.0u l=4.0u ng=1
-Xpix vdda 0 vrst pd tx rst_n dcgp rs col pixel
+Xpix vdda 0 vrst pd tx rst_n dcgp rs col fd pixel
 Xload col vbn_load 0 col_load
 Ccol col 0 3p
-Ranchor xpix.fd fdref 1e13
+Ranchor fd fdref 1e13
 Vfdref fdref 0 {vrst}
-Iac 0 xpix.fd dc 0 ac 1
+Iac 0 fd dc 0 ac 1
 .control
 set num_threads=1
 set wr_singlescale
@@ -63,9 +63,9 @@ foreach hcg 1 0
 * the operating point from the op plot (op1: the only one after destroy all)
   let dcg_dc = op1.v(dcgp)
   let vdda_dc = op1.v(vdda)
-  let fd_dc = op1.v(xpix.fd)
-  let fd_re = real(v(xpix.fd))
-  let fd_im = imag(v(xpix.fd))
+  let fd_dc = op1.v(fd)
+  let fd_re = real(v(fd))
+  let fd_im = imag(v(fd))
   let col_re = real(v(col))
   let col_im = imag(v(col))
   wrdata dcg_cv_pixel.txt dcg_dc vdda_dc fd_dc fd_re fd_im col_re col_im

@@ -39,11 +39,11 @@ Cnsn outsn 0 1p
 Rhrn outrn xcoln.vcm 1G
 * anchors; Vfdref is set to the transient's fd before the operating point
 Vfdref fdref 0 2.5
-Rafd xcoln.xcore.xpix.fd fdref 1e12 noisy=0
-Ravg xcoln.xcore.xamp.vg xcoln.xcore.vo 1e12 noisy=0
-Ravp xcoln.xcore.xamp.vp xcoln.vcm 1e12 noisy=0
+Rafd xcoln.xcore.fd fdref 1e12 noisy=0
+Ravg xcoln.xcore.vg xcoln.xcore.vo 1e12 noisy=0
+Ravp xcoln.xcore.vp xcoln.vcm 1e12 noisy=0
 * the charge input
-Iqfd 0 xcoln.xcore.xpix.fd DC 0 AC 1
+Iqfd 0 xcoln.xcore.fd DC 0 AC 1
 
 .option method=gear reltol=1e-4
 .control
@@ -58,7 +58,7 @@ let m_fdt = -1
 let m_colt = -1
 let m_vot = -1
 let m_vcmt = -1
-meas tran m_fdt find v(xcolt.xcore.xpix.fd) at=1.9u
+meas tran m_fdt find v(xcolt.xcore.fd) at=1.9u
 meas tran m_colt find v(xcolt.col) at=1.9u
 meas tran m_vot find v(xcolt.xcore.vo) at=1.9u
 meas tran m_vcmt find v(xcolt.vcm) at=1.9u
@@ -69,22 +69,22 @@ if m_colt < 0
   let fail = 1
 end
 * the meas above only place the operating point's fd anchor; the levels printed come from the post
-wrdata noise_tran_hcg.txt v(xcolt.xcore.xpix.fd) v(xcolt.col) v(xcolt.xcore.vo) v(xcolt.vcm)
+wrdata noise_tran_hcg.txt v(xcolt.xcore.fd) v(xcolt.col) v(xcolt.xcore.vo) v(xcolt.vcm)
 * -- the amplify phase at that point: HCG then LCG --
 set fd_tran = $&m_fdt
 alter vfdref dc = $fd_tran
 op
 * the junctions' leakage through the fd anchor moves fd off the reset level (most at 85 C): move
 * the anchor's reference by the difference, twice, so the operating point is the transient's
-let fdref_v = $fd_tran + ($fd_tran - v(xcoln.xcore.xpix.fd))
+let fdref_v = $fd_tran + ($fd_tran - v(xcoln.xcore.fd))
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
 op
-let fdref_v = $fd_ref + ($fd_tran - v(xcoln.xcore.xpix.fd))
+let fdref_v = $fd_ref + ($fd_tran - v(xcoln.xcore.fd))
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
 op
-let fd_op_v = v(xcoln.xcore.xpix.fd)
+let fd_op_v = v(xcoln.xcore.fd)
 let col_op_v = v(xcoln.col)
 let vo_op_v = v(xcoln.xcore.vo)
 let vcm_op_v = v(xcoln.vcm)
@@ -106,10 +106,10 @@ let fdref_v = $fd_tran + 10*($fd_ref - $fd_tran)
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
 op
-let fdref_v = $fd_ref + ($fd_tran - v(xcoln.xcore.xpix.fd))
+let fdref_v = $fd_ref + ($fd_tran - v(xcoln.xcore.fd))
 alter vfdref dc = $&fdref_v
 op
-let fd_anchor_op_v = v(xcoln.xcore.xpix.fd)
+let fd_anchor_op_v = v(xcoln.xcore.fd)
 let vo_anchor_op_v = v(xcoln.xcore.vo)
 print fd_anchor_op_v vo_anchor_op_v > noise_op_anchor.txt
 noise v(outsn) Iqfd dec 40 1 1e9
@@ -124,22 +124,22 @@ alter vdcgt dc = 0
 alter vdcgn dc = 0
 tran 1n 1.9u 0 2n
 let m_fdl = -1
-meas tran m_fdl find v(xcolt.xcore.xpix.fd) at=1.9u
+meas tran m_fdl find v(xcolt.xcore.fd) at=1.9u
 if m_fdl < 0
   let fail = 1
 end
-wrdata noise_tran_lcg.txt v(xcolt.xcore.xpix.fd)
+wrdata noise_tran_lcg.txt v(xcolt.xcore.fd)
 set fd_tran = $&m_fdl
 alter vfdref dc = $fd_tran
 op
-let fdref_v = $fd_tran + ($fd_tran - v(xcoln.xcore.xpix.fd))
+let fdref_v = $fd_tran + ($fd_tran - v(xcoln.xcore.fd))
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
 op
-let fdref_v = $fd_ref + ($fd_tran - v(xcoln.xcore.xpix.fd))
+let fdref_v = $fd_ref + ($fd_tran - v(xcoln.xcore.fd))
 alter vfdref dc = $&fdref_v
 op
-let fd_lcg_op_v = v(xcoln.xcore.xpix.fd)
+let fd_lcg_op_v = v(xcoln.xcore.fd)
 print fd_lcg_op_v > noise_op_lcg.txt
 ac dec 20 1e3 1e6
 let gain_mag = mag(v(outsn))

@@ -17,11 +17,11 @@ Vdcgn dcgn 0 {vdd}
 * ---- copy t: the reset phase as a transient (operating point reference) ----
 Vrstnt rstnt 0 pwl(0 0 1u 0 1.005u {vdd})
 Ibiast vdda ibiast 5u
-Xpixt vdda 0 vrst pd off rstnt dcgt on colt pixel
+Xpixt vdda 0 vrst pd off rstnt dcgt on colt fdt pixel
 Cncolt colt 0 2p
 Xloadt colt vbnlt 0 col_load
 Xbiast vdda 0 ibiast vbnlt vbnt vbnct vbpt vbpct vcmt bias
-Xampt vdda 0 colt outrt outst vcmt vbpt vbnt vbnct vbpct on off off on off on vot vot cds_amp
+Xampt vdda 0 colt outrt outst vcmt vbpt vbnt vbnct vbpct on off off on off on vot vot vgt vpt cds_amp
 Cnrt outrt 0 1p
 Cnst outst 0 1p
 Rhrt outrt vcmt 1G
@@ -29,22 +29,22 @@ Rhst outst vcmt 1G
 
 * ---- copy n: the amplify phase, noise and charge gain ----
 Ibiasn vdda ibiasn 5u
-Xpixn vdda 0 vrst pd off on dcgn on coln pixel
+Xpixn vdda 0 vrst pd off on dcgn on coln fdn pixel
 Cncoln coln 0 2p
 Xloadn coln vbnln 0 col_load
 Xbiasn vdda 0 ibiasn vbnln vbnn vbncn vbpn vbpcn vcmn bias
-Xampn vdda 0 coln outrn outsn vcmn vbpn vbnn vbncn vbpcn off on off on on off von von cds_amp
+Xampn vdda 0 coln outrn outsn vcmn vbpn vbnn vbncn vbpcn off on off on on off von von vgn vpn cds_amp
 Cnrn outrn 0 1p
 Cnsn outsn 0 1p
 * OUTR is held (SHR off): 1 GOhm to VCM gives it a DC level; it is not the noise output
 Rhrn outrn vcmn 1G
 * noiseless anchors (see above); Vfdref is set to the transient's fd before the operating point
 Vfdref fdref 0 {vrst}
-Rafd xpixn.fd fdref 1e12 noisy=0
-Ravg xampn.vg von 1e12 noisy=0
-Ravp xampn.vp vcmn 1e12 noisy=0
+Rafd fdn fdref 1e12 noisy=0
+Ravg vgn von 1e12 noisy=0
+Ravp vpn vcmn 1e12 noisy=0
 * the charge input: AC current into fd
-Iqfd 0 xpixn.fd DC 0 AC 1
+Iqfd 0 fdn DC 0 AC 1
 
 .option method=gear reltol=1e-4
 .control
@@ -59,7 +59,7 @@ let m_fdt = -1
 let m_colt = -1
 let m_vot = -1
 let m_vcmt = -1
-meas tran m_fdt find v(xpixt.fd) at=1.9u
+meas tran m_fdt find v(fdt) at=1.9u
 meas tran m_colt find v(colt) at=1.9u
 meas tran m_vot find v(vot) at=1.9u
 meas tran m_vcmt find v(vcmt) at=1.9u
@@ -70,22 +70,22 @@ if m_colt < 0
   let fail = 1
 end
 * the meas above only place the operating point's fd anchor; the levels printed come from the post
-wrdata noise_tran_hcg.txt v(xpixt.fd) v(colt) v(vot) v(vcmt)
+wrdata noise_tran_hcg.txt v(fdt) v(colt) v(vot) v(vcmt)
 * -- the amplify phase at that point: HCG then LCG --
 set fd_tran = $&m_fdt
 alter vfdref dc = $fd_tran
 op
 * the junctions' leakage through the fd anchor moves fd off the reset level (most at 85 C): move
 * the anchor's reference by the difference, twice, so the operating point is the transient's
-let fdref_v = $fd_tran + ($fd_tran - v(xpixn.fd))
+let fdref_v = $fd_tran + ($fd_tran - v(fdn))
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
 op
-let fdref_v = $fd_ref + ($fd_tran - v(xpixn.fd))
+let fdref_v = $fd_ref + ($fd_tran - v(fdn))
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
 op
-let fd_op_v = v(xpixn.fd)
+let fd_op_v = v(fdn)
 let col_op_v = v(coln)
 let vo_op_v = v(von)
 let vcm_op_v = v(vcmn)
@@ -115,10 +115,10 @@ let fdref_v = $fd_tran + 10*($fd_ref - $fd_tran)
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
 op
-let fdref_v = $fd_ref + ($fd_tran - v(xpixn.fd))
+let fdref_v = $fd_ref + ($fd_tran - v(fdn))
 alter vfdref dc = $&fdref_v
 op
-let fd_anchor_op_v = v(xpixn.fd)
+let fd_anchor_op_v = v(fdn)
 let vo_anchor_op_v = v(von)
 print fd_anchor_op_v vo_anchor_op_v > noise_op_anchor.txt
 noise v(outsn) Iqfd dec 40 1 1e9
@@ -133,22 +133,22 @@ alter vdcgt dc = 0
 alter vdcgn dc = 0
 tran 1n 1.9u 0 2n
 let m_fdl = -1
-meas tran m_fdl find v(xpixt.fd) at=1.9u
+meas tran m_fdl find v(fdt) at=1.9u
 if m_fdl < 0
   let fail = 1
 end
-wrdata noise_tran_lcg.txt v(xpixt.fd)
+wrdata noise_tran_lcg.txt v(fdt)
 set fd_tran = $&m_fdl
 alter vfdref dc = $fd_tran
 op
-let fdref_v = $fd_tran + ($fd_tran - v(xpixn.fd))
+let fdref_v = $fd_tran + ($fd_tran - v(fdn))
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
 op
-let fdref_v = $fd_ref + ($fd_tran - v(xpixn.fd))
+let fdref_v = $fd_ref + ($fd_tran - v(fdn))
 alter vfdref dc = $&fdref_v
 op
-let fd_lcg_op_v = v(xpixn.fd)
+let fd_lcg_op_v = v(fdn)
 print fd_lcg_op_v > noise_op_lcg.txt
 ac dec 20 1e3 1e6
 let gain_mag = mag(v(outsn))

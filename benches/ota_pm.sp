@@ -21,7 +21,7 @@ VCOLDC coldc 0 1.6
 * reset phase, voltage injection
 IBRV vdda ibrv 5u
 XBRV vdda 0 ibrv vbnlrv vbnrv vbncrv vbprv vbpcrv vcmrv bias
-XARV vdda 0 colrv outrrv outsrv vcmrv vbprv vbnrv vbncrv vbpcrv azr aznr off on off on votarv vorv cds_amp
+XARV vdda 0 colrv outrrv outsrv vcmrv vbprv vbnrv vbncrv vbpcrv azr aznr off on off on votarv vorv vgrv vprv cds_amp
 VPRV votarv vorv DC 0 AC 1
 CCOLRV colrv 0 2p
 RCOLRV colrv coldc 1G
@@ -33,7 +33,7 @@ RHSRV outsrv coldc 1G
 * reset phase, current injection
 IBRI vdda ibri 5u
 XBRI vdda 0 ibri vbnlri vbnri vbncri vbpri vbpcri vcmri bias
-XARI vdda 0 colri outrri outsri vcmri vbpri vbnri vbncri vbpcri azr aznr off on off on votari vori cds_amp
+XARI vdda 0 colri outrri outsri vcmri vbpri vbnri vbncri vbpcri azr aznr off on off on votari vori vgri vpri cds_amp
 VPRI votari vori DC 0
 IPRI 0 vori DC 0 AC 1
 CCOLRI colri 0 2p
@@ -48,7 +48,7 @@ RHSRI outsri coldc 1G
 * are open at every frequency that the margin depends on.
 IBAV vdda ibav 5u
 XBAV vdda 0 ibav vbnlav vbnav vbncav vbpav vbpcav vcmav bias
-XAAV vdda 0 colav outrav outsav vcmav vbpav vbnav vbncav vbpcav aza azna off on on off votaav voav cds_amp
+XAAV vdda 0 colav outrav outsav vcmav vbpav vbnav vbncav vbpcav aza azna off on on off votaav voav vgav vpav cds_amp
 VPAV votaav voav DC 0 AC 1
 CCOLAV colav 0 2p
 RCOLAV colav coldc 1G
@@ -56,13 +56,13 @@ CORAV outrav 0 1p
 COSAV outsav 0 1p
 RHRAV outrav coldc 1G
 RHSAV outsav coldc 1G
-LGAV xaav.vg voav 1e12
-LPAV xaav.vp vcmav 1e12
+LGAV vgav voav 1e12
+LPAV vpav vcmav 1e12
 
 * amplify phase, current injection
 IBAI vdda ibai 5u
 XBAI vdda 0 ibai vbnlai vbnai vbncai vbpai vbpcai vcmai bias
-XAAI vdda 0 colai outrai outsai vcmai vbpai vbnai vbncai vbpcai aza azna off on on off votaai voai cds_amp
+XAAI vdda 0 colai outrai outsai vcmai vbpai vbnai vbncai vbpcai aza azna off on on off votaai voai vgai vpai cds_amp
 VPAI votaai voai DC 0
 IPAI 0 voai DC 0 AC 1
 CCOLAI colai 0 2p
@@ -71,8 +71,8 @@ CORAI outrai 0 1p
 COSAI outsai 0 1p
 RHRAI outrai coldc 1G
 RHSAI outsai coldc 1G
-LGAI xaai.vg voai 1e12
-LPAI xaai.vp vcmai 1e12
+LGAI vgai voai 1e12
+LPAI vpai vcmai 1e12
 
 .option method=gear reltol=1e-4
 .control

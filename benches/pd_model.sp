@@ -35,14 +35,14 @@ Iq 0 qin pwl(0 0 9.2u 0 9.21u {i1k} 9.69u {i1k} 9.7u 0
 + 33.2u 0 33.21u {i60k} 33.69u {i60k} 33.7u 0
 + 42.1u 0 42.11u {i150k} 42.89u {i150k} 42.9u 0)
 * references: exactly N q taken out of fd while TX is high (r11: TX low)
-Iref xpix.fd 0 pwl(0 0 7.2u 0 7.21u {i1k} 7.69u {i1k} 7.7u 0
+Iref fd 0 pwl(0 0 7.2u 0 7.21u {i1k} 7.69u {i1k} 7.7u 0
 + 15.2u 0 15.21u {i5k} 15.69u {i5k} 15.7u 0
 + 23.2u 0 23.21u {i20k} 23.69u {i20k} 23.7u 0
 + 31.2u 0 31.21u {i60k} 31.69u {i60k} 31.7u 0
 + 46.1u 0 46.11u {i50k} 46.89u {i50k} 46.9u 0)
 
 Xpd pd 0 qin pd_model
-Xpix vdda 0 vrst pd tx rst_n dcg rs col pixel
+Xpix vdda 0 vrst pd tx rst_n dcg rs col fd pixel
 Xload col vbn_load 0 col_load
 Ccol col 0 3p
 
@@ -57,8 +57,8 @@ set wr_vecnames
 option numdgt=9
 * fd at each row's read instants and the model's electron count; the post fails on a run that ends
 * early
-save v(xpix.fd) v(xpd.ne)
+save v(fd) v(xpd.ne)
 tran 0.5n 48u 0 2n
-wrdata pd_model_wave.txt v(xpix.fd) v(xpd.ne)
+wrdata pd_model_wave.txt v(fd) v(xpd.ne)
 .endc
 .end

@@ -52,8 +52,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(outr) v(outs) v(xcol.xcore.xpix.fd)
+save v(outr) v(outs) v(xcol.xcore.fd)
 tran 1n 80.8u 0 2n
-wrdata settle_wave.txt v(outr) v(outs) v(xcol.xcore.xpix.fd)
+wrdata settle_wave.txt v(outr) v(outs) v(xcol.xcore.fd)
 .endc
 .end

@@ -1,16 +1,16 @@
 * cds_amp: switched-capacitor CDS amplifier of gain 4 around the folded-cascode OTA
 * VOTA is the OTA's output and VO the node it drives; the level above joins them, and the loop-gain
 * bench puts its probe between them.
-.subckt cds_amp VDDA VSS COL OUTR OUTS VCM VBP VBN VBNC VBPC AZ AZ_N SHR SHR_N SHS SHS_N VOTA VO
-XOTA VDDA VSS vp vg VOTA VBP VBN VBNC VBPC ota
+.subckt cds_amp VDDA VSS COL OUTR OUTS VCM VBP VBN VBNC VBPC AZ AZ_N SHR SHR_N SHS SHS_N VOTA VO VG VP
+XOTA VDDA VSS VP VG VOTA VBP VBN VBNC VBPC ota
 
 * Cs = 4 units, Cf = 1 unit, 250 fF each, top plate on vg
 * separate instances for the common-centroid array
-XCS1 vg COL cap_cmim w=12.9u l=12.9u
-XCS2 vg COL cap_cmim w=12.9u l=12.9u
-XCS3 vg COL cap_cmim w=12.9u l=12.9u
-XCS4 vg COL cap_cmim w=12.9u l=12.9u
-XCF1 vg VO cap_cmim w=12.9u l=12.9u
+XCS1 VG COL cap_cmim w=12.9u l=12.9u
+XCS2 VG COL cap_cmim w=12.9u l=12.9u
+XCS3 VG COL cap_cmim w=12.9u l=12.9u
+XCS4 VG COL cap_cmim w=12.9u l=12.9u
+XCF1 VG VO cap_cmim w=12.9u l=12.9u
 * dummies
 XCD1 VSS VSS cap_cmim w=12.9u l=12.9u
 XCD2 VSS VSS cap_cmim w=12.9u l=12.9u
@@ -18,11 +18,11 @@ XCD3 VSS VSS cap_cmim w=12.9u l=12.9u
 XCD4 VSS VSS cap_cmim w=12.9u l=12.9u
 
 * amplifier reset, vg to VO: Ron about 10 kOhm at VCM, least injection
-XMAZ vg AZ VO VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMAZ VG AZ VO VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * The + input is sampled from VCM too, so VCM's noise freezes with the reset.
-XMAZP vp AZ VCM VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMAZP VP AZ VCM VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * C_P 1.02 pF
-XCP vp VSS cap_cmim w=26u l=26u
+XCP VP VSS cap_cmim w=26u l=26u
 
 * hold gates: Ron under 5 kOhm over the output range
 XMSHRN VO SHR OUTR VSS sg13_hv_nmos w=2u l=0.45u ng=1

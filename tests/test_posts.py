@@ -79,7 +79,7 @@ def column_run(folder, lag_after_lcg_e=0.0, knee_e=None, cut_rows=0, vo_max=2.5,
             fd[signal] = 2.5 - FD_PER_E * n
     write_wave(folder / "column_wave.txt",
                ["time", "v(outr)", "v(outs)", "v(xcol.col)", "v(xcol.vcm)", "v(rs_in)", "v(xcol.dcg)",
-                "v(xcol.xcore.xpix.fd)", "v(xcol.xcore.vo)"],
+                "v(xcol.xcore.fd)", "v(xcol.xcore.vo)"],
                [t, outr, outs, np.full_like(t, 1.4), np.full_like(t, 0.95), rs, dcg, fd, vo])
     span = t[-1] + 1e-6
     rep_fd = 1.6 + 1.2 * t / span
@@ -175,7 +175,7 @@ def settle_run(folder, tau, steps, cut=False):
         outs[w] = 0.95 + shs_step * (1 - np.exp(-(t[w] - b) / tau))
         outs[t >= s + 150 * CYCLE] = 0.95 + shs_step
     fd = 2.5 + FD_DRIFT * t
-    write_wave(folder / "settle_wave.txt", ["time", "v(outr)", "v(outs)", "v(xcol.xcore.xpix.fd)"],
+    write_wave(folder / "settle_wave.txt", ["time", "v(outr)", "v(outs)", "v(xcol.xcore.fd)"],
                [t, outr, outs, fd])
 
 
@@ -224,8 +224,8 @@ def noise_run(folder, s0, fc, gains, f_top=1e11, t_tran=1.9e-6, parts=False):
     write_wave(folder / "noise_psd_anchor.txt", ["frequency", "onoise_spectrum"], [f, np.sqrt(psd)])
     # the reset-phase transient: each level a ramp of known slope, read at its end (1.9 us)
     t = np.arange(0, t_tran + 1e-12, 1e-9)
-    fd, col, vo, vcm = (("v(xpixt.fd)", "v(colt)", "v(vot)", "v(vcmt)") if parts else
-                        ("v(xcolt.xcore.xpix.fd)", "v(xcolt.col)", "v(xcolt.xcore.vo)", "v(xcolt.vcm)"))
+    fd, col, vo, vcm = (("v(fdt)", "v(colt)", "v(vot)", "v(vcmt)") if parts else
+                        ("v(xcolt.xcore.fd)", "v(xcolt.col)", "v(xcolt.xcore.vo)", "v(xcolt.vcm)"))
     ramps = {fd: (2.4, 0.1e6), col: (1.5, 0.05e6), vo: (0.9, 0.02e6), vcm: (0.95, 0.0)}
     write_wave(folder / "noise_tran_hcg.txt", ["time"] + list(ramps),
                [t] + [v0 + k * t for v0, k in ramps.values()])

@@ -40,7 +40,7 @@ def cg_run(folder, order, cut=None, dt=2e-9):
         col[inrow] = (V_DARK[mode] - CG[mode] * n * share)[inrow]
         fd[inrow] = (2.5 - n * Q / C_FD[mode] * share)[inrow]
         dcg[inrow & (tr >= CYCLE)] = VDDA if mode == "hcg" else 0.0
-    write_wave(folder / "cg_wave.txt", ["time", "v(xcol.col)", "v(xcol.xcore.xpix.fd)", "v(xcol.dcg)", "v(vdda)"],
+    write_wave(folder / "cg_wave.txt", ["time", "v(xcol.col)", "v(xcol.xcore.fd)", "v(xcol.dcg)", "v(vdda)"],
                [t, col, fd, dcg, np.full_like(t, VDDA)])
 
 
@@ -171,7 +171,7 @@ def pd_run(folder, cut=None, dt=2e-9):
     spill_start = PD_T0 + 10 * PD_ROW + 1.1e-6
     ne = np.where(t < spill_start, NE_EMPTY,
                   NE_EMPTY + (NE_HELD - NE_EMPTY) * np.clip((t - spill_start) / 0.8e-6, 0, 1))
-    write_wave(folder / "pd_model_wave.txt", ["time", "v(xpix.fd)", "v(xpd.ne)"], [t, fd, ne])
+    write_wave(folder / "pd_model_wave.txt", ["time", "v(fd)", "v(xpd.ne)"], [t, fd, ne])
 
 
 def test_pd_model_known_transfer(tmp_path):

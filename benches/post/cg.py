@@ -17,7 +17,7 @@ TX_END = 50 * CYCLE - 10e-9           # fd read 10 ns before TX falls
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     w = m.load_wrdata(os.path.join(run, "cg_wave.txt"))
-    t, col, fd = w["time"], w["v(xcol.col)"], w["v(xcol.xcore.xpix.fd)"]
+    t, col, fd = w["time"], w["v(xcol.col)"], w["v(xcol.xcore.fd)"]
     starts = [T0 + r * ROW for r in range(len(PACKETS))]
     shr_at = [s + SHR * CYCLE for s in starts]
     rst = m.row_samples(t, col, shr_at)

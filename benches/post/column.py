@@ -116,7 +116,7 @@ def main():
     full_well = None
     for k, n in zip(sweep_k, sweep_n):
         at = starts[k] + SHS_AT * CYCLE
-        fd = m.value_at(t, w["v(xcol.xcore.xpix.fd)"], at)
+        fd = m.value_at(t, w["v(xcol.xcore.fd)"], at)
         overdrive = fd - m.value_at(t, w["v(xcol.dcg)"], at) - threshold(fd)
         headroom = vo_max - m.value_at(t, w["v(xcol.xcore.vo)"], at)
         figs.append(("lcg_fd_v", fd, ".4f"))

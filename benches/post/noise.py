@@ -36,9 +36,9 @@ def charge_gain(path):
 
 
 # reset-phase nets: the column, or its blocks one by one (parts)
-TRAN_NETS = {False: {"fd": "v(xcolt.xcore.xpix.fd)", "col": "v(xcolt.col)", "vo": "v(xcolt.xcore.vo)",
+TRAN_NETS = {False: {"fd": "v(xcolt.xcore.fd)", "col": "v(xcolt.col)", "vo": "v(xcolt.xcore.vo)",
                     "vcm": "v(xcolt.vcm)"},
-             True: {"fd": "v(xpixt.fd)", "col": "v(colt)", "vo": "v(vot)", "vcm": "v(vcmt)"}}
+             True: {"fd": "v(fdt)", "col": "v(colt)", "vo": "v(vot)", "vcm": "v(vcmt)"}}
 
 
 def main(parts):

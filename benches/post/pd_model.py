@@ -24,7 +24,7 @@ def start(r):
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     w = m.load_wrdata(os.path.join(run, "pd_model_wave.txt"))
-    t, fd, ne = w["time"], w["v(xpix.fd)"], w["v(xpd.ne)"]
+    t, fd, ne = w["time"], w["v(fd)"], w["v(xpd.ne)"]
     rows = range(10)
     dv = (m.row_samples(t, fd, [start(r) + BEFORE_TX for r in rows])
           - m.row_samples(t, fd, [start(r) + AFTER_TX for r in rows]))

@@ -20,7 +20,7 @@ def main():
     figs = []
     run = os.environ.get("SIGNOFF_DIR", ".")
     w = m.load_wrdata(os.path.join(run, "settle_wave.txt"))
-    t, outr, outs, fd = w["time"], w["v(outr)"], w["v(outs)"], w["v(xcol.xcore.xpix.fd)"]
+    t, outr, outs, fd = w["time"], w["v(outr)"], w["v(outs)"], w["v(xcol.xcore.fd)"]
     for r, name in enumerate(READS):
         start = T0 + r * ROW
         r0, r1 = start + SHR_OPEN * CYCLE, start + SHR_SAMPLE * CYCLE - BEFORE_EDGE
