@@ -49,7 +49,7 @@ def test_deck_netlist_letters():
     text = deck_netlist([ROOT / "cells" / "pixel.spice", ROOT / "cells" / "cds_amp.spice"])
     assert "\nMXMTX FD TX PD VSS sg13_hv_nmos " in text
     assert "\nCXCS1 VG COL cap_cmim " in text
-    assert "\nXOTA VDDA VSS vp vg VOTA VBP VBN VBNC VBPC ota" in text
+    assert "\nXOTA VDDA VSS VP VG VOTA VBP VBN VBNC VBPC ota" in text
 
 
 def test_kit_lvs_matches_core(core_gds, tmp_path):
