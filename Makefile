@@ -1,12 +1,14 @@
 # powdcg: the designer's verbs.
 #   make sim BENCH=cg CORNER=tt   one bench at one corner (signoff sim), while designing
 #   make column                   the main job: the whole column reading packets in both modes at tt
-#   make test                     pytest, then the whole sign-off (signoff run)
+#   make test                     pytest, then the whole sign-off (signoff run, core and column)
 #   make signoff                  the whole sign-off alone
-#   make tables                   the gm/ID tables from benches/gmid.sp
 #   make layout                   the drawn core, build/layout/core.gds and its picture core.png
-# Every target sets up what it needs first: a Python venv (numpy, scipy, pytest, matplotlib),
-# the sequencer's co-simulation library and its standard-cell netlist, under build/.
+#   make crossings                each block's short benches at the crossings, outside CI
+#   make mismatch                 settle and column at ss_cold over 10 samples, outside CI
+#   make tables                   the gm/ID tables from benches/gmid.sp
+# Every target sets up what it needs first under build/: a Python venv, the sequencer's
+# co-simulation library and standard-cell netlist, and the core's layout.
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
@@ -15,9 +17,11 @@ VPY     := $(VENV)/bin/python
 BENCH   ?= cg
 CORNER  ?= tt
 CONFIG  := signoff/powdcg.toml
+CORES   ?= $(shell nproc)
+CROSSINGS := ss_cold_hi,ff_hot_lo,ff_hot_hi,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_lo_wcs
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup sim column test pytest signoff tables layout cosim synth clean
+.PHONY: setup sim column test pytest signoff tables layout crossings mismatch cosim synth clean
 
 $(VENV)/ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -25,7 +29,7 @@ $(VENV)/ok: requirements.txt
 	touch $@
 
 cosim: build/cosim/ok
-build/cosim/ok: rtl/powdcg_seq.sv scripts/build_cosim.sh
+build/cosim/ok: rtl/powdcg_seq.sv rtl/powdcg_seq_cosim.v scripts/build_cosim.sh
 	bash scripts/build_cosim.sh
 	touch $@
 
@@ -34,7 +38,7 @@ build/seq/ok: rtl/powdcg_seq.sv scripts/synth_seq.sh scripts/seq_cells_spice.py
 	bash scripts/synth_seq.sh
 	touch $@
 
-setup: $(VENV)/ok cosim synth
+setup: $(VENV)/ok cosim synth layout
 
 sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -51,6 +55,7 @@ pytest: setup
 test: pytest signoff
 
 signoff: setup
+	signoff run -v signoff/core.toml
 	signoff run -v $(CONFIG)
 
 tables: $(VENV)/ok
@@ -58,6 +63,15 @@ tables: $(VENV)/ok
 
 layout: $(VENV)/ok
 	$(VPY) layout/core.py build/layout
+
+crossings: setup
+	signoff sim benches/crossings.toml ota_pm driver dcg_cv pd_model cg settle noise \
+	  --corner $(CROSSINGS) --samples 0 -j $(CORES) --out build/crossings
+	@cat build/crossings/spec/table.md
+
+mismatch: setup
+	signoff sim benches/mismatch.toml settle column --corner ss_cold -j $(CORES) --out build/mismatch
+	@cat build/mismatch/spec/table.md
 
 clean:
 	rm -rf build
