@@ -4,6 +4,8 @@ column: the whole column read by its own sequencer in both modes
 .include $ROOT/benches/lib/seq_cosim.spice
 .include $ROOT/benches/lib/column_stimulus.spice
 .option method=gear reltol=1e-4
+* The sampled nodes float while their switches are open, so the operating point starts them at VCM.
+.ic v(xcol.xcore.vg)=0.95 v(xcol.xcore.vp)=0.95 v(outr)=0.95 v(outs)=0.95
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}

@@ -96,11 +96,9 @@ wrdata noise_gain_hcg.txt gain_mag
 * the last argument asks for each device's spectrum (onoise_<device>) besides the total
 noise v(outsn) Iqfd dec 40 1 1e9 1
 setplot previous
-* device groups in V^2/Hz at OUTS: the OTA (R3); the VCM path (R2: VCM's resistor and diode and
-* the vp AZ switch, which reach the output only through the open switch); the pixel; the column
-* load with its reference; the CDS switches; the total
+* device groups at OUTS in V^2/Hz: OTA, VCM path, pixel, load, switches, total
 let g_ota = onoise_n.xampn.xota.xmtail.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xminp.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xminn.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmsinkd.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmsinko.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcasnd.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcasno.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcaspd.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmcaspo.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmloadd.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmloado.nsg13_hv_pmos^2
-let g_vcm = onoise_n.xbiasn.xrcm.nr1^2 + onoise_n.xbiasn.xmncm.nsg13_hv_nmos^2 + onoise_n.xampn.xmazp.nsg13_hv_nmos^2
+let g_vcm = onoise_n.xbiasn.xrcm.nr1^2 + onoise_n.xbiasn.xrbe.nr1^2 + onoise_n.xbiasn.xr1.nr1^2 + onoise_n.xbiasn.xmpcm1.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmpcm2.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmpa.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmpb.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmina.nsg13_hv_pmos^2 + onoise_n.xbiasn.xminb.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmma.nsg13_hv_nmos^2 + onoise_n.xbiasn.xmmb.nsg13_hv_nmos^2 + onoise_n.xampn.xmazp.nsg13_hv_nmos^2
 let g_pixel = onoise_n.xpixn.xmtx.nsg13_hv_nmos^2 + onoise_n.xpixn.xmrst.nsg13_hv_pmos^2 + onoise_n.xpixn.xmdcg.nsg13_hv_pmos^2 + onoise_n.xpixn.xmsf.nsg13_hv_nmos^2 + onoise_n.xpixn.xmrs.nsg13_hv_nmos^2
 let g_load = onoise_n.xloadn.xmload.nsg13_hv_nmos^2 + onoise_n.xbiasn.xmref.nsg13_hv_nmos^2 + onoise_n.xbiasn.xrload.nr1^2
 let g_switch = onoise_n.xampn.xmaz.nsg13_hv_nmos^2 + onoise_n.xampn.xmshsn.nsg13_hv_nmos^2 + onoise_n.xampn.xmshsp.nsg13_hv_pmos^2 + onoise_n.xampn.xmshrn.nsg13_hv_nmos^2 + onoise_n.xampn.xmshrp.nsg13_hv_pmos^2
@@ -155,11 +153,9 @@ let gain_mag = mag(v(outsn))
 wrdata noise_gain_lcg.txt gain_mag
 noise v(outsn) Iqfd dec 40 1 1e9 1
 setplot previous
-* device groups in V^2/Hz at OUTS: the OTA (R3); the VCM path (R2: VCM's resistor and diode and
-* the vp AZ switch, which reach the output only through the open switch); the pixel; the column
-* load with its reference; the CDS switches; the total
+* device groups at OUTS in V^2/Hz: OTA, VCM path, pixel, load, switches, total
 let g_ota = onoise_n.xampn.xota.xmtail.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xminp.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xminn.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmsinkd.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmsinko.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcasnd.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcasno.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcaspd.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmcaspo.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmloadd.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmloado.nsg13_hv_pmos^2
-let g_vcm = onoise_n.xbiasn.xrcm.nr1^2 + onoise_n.xbiasn.xmncm.nsg13_hv_nmos^2 + onoise_n.xampn.xmazp.nsg13_hv_nmos^2
+let g_vcm = onoise_n.xbiasn.xrcm.nr1^2 + onoise_n.xbiasn.xrbe.nr1^2 + onoise_n.xbiasn.xr1.nr1^2 + onoise_n.xbiasn.xmpcm1.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmpcm2.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmpa.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmpb.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmina.nsg13_hv_pmos^2 + onoise_n.xbiasn.xminb.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmma.nsg13_hv_nmos^2 + onoise_n.xbiasn.xmmb.nsg13_hv_nmos^2 + onoise_n.xampn.xmazp.nsg13_hv_nmos^2
 let g_pixel = onoise_n.xpixn.xmtx.nsg13_hv_nmos^2 + onoise_n.xpixn.xmrst.nsg13_hv_pmos^2 + onoise_n.xpixn.xmdcg.nsg13_hv_pmos^2 + onoise_n.xpixn.xmsf.nsg13_hv_nmos^2 + onoise_n.xpixn.xmrs.nsg13_hv_nmos^2
 let g_load = onoise_n.xloadn.xmload.nsg13_hv_nmos^2 + onoise_n.xbiasn.xmref.nsg13_hv_nmos^2 + onoise_n.xbiasn.xrload.nr1^2
 let g_switch = onoise_n.xampn.xmaz.nsg13_hv_nmos^2 + onoise_n.xampn.xmshsn.nsg13_hv_nmos^2 + onoise_n.xampn.xmshsp.nsg13_hv_pmos^2 + onoise_n.xampn.xmshrn.nsg13_hv_nmos^2 + onoise_n.xampn.xmshrp.nsg13_hv_pmos^2

@@ -47,6 +47,8 @@ Cnextr outr 0 1p
 Cnexts outs 0 1p
 
 .option method=gear reltol=1e-4
+* The sampled nodes float while their switches are open, so the operating point starts them at VCM.
+.ic v(xcol.xcore.vg)=0.95 v(xcol.xcore.vp)=0.95 v(outr)=0.95 v(outs)=0.95
 .control
 set num_threads=1
 set wr_singlescale

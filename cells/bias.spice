@@ -33,48 +33,69 @@ XCVBNC VBNC VSS cap_cmim w=18u l=18u
 XMPBPC VBPC VBPC VDDA VDDA sg13_hv_pmos w=0.9u l=4u ng=1
 XCVBPC VBPC VDDA cap_cmim w=18u l=18u
 
-* VCM core: PTAT current dVEB / R1, pnpMPA 1:8
-* VCM = (RCM || RBE) * 2 dVEB / R1 + VEB * RCM / (RCM + RBE): only ratios of like rhigh resistors
-* and pnp junction voltages enter, so the passives' corner cancels. RBE / R1 sets the temperature
-* slope to zero and RCM / RBE the level.
-XMPA va pgate VDDA VDDA sg13_hv_pmos w=0.9u l=4u ng=1
-XMPB vb pgate VDDA VDDA sg13_hv_pmos w=0.9u l=4u ng=1
+* VCM core: PTAT current dVEB / R1 from pnpMPA units 1:24
+* VCM = 2 (dVEB / R1) (RCM || RBE) + VEB RCM / (RCM + RBE). Only ratios of like rhigh resistors and
+* pnp junction voltages enter it, so the passives' corner cancels against the transistors'. RBE / R1
+* sets the temperature slope to zero and RCM / RBE the level.
+* sources: gm/ID 6 (L 8u row, 0.17 uA/um, taken to L 10u for matching)
+XMPA va pgate VDDA VDDA sg13_hv_pmos w=2.2u l=10u ng=1
+XMPB vb pgate VDDA VDDA sg13_hv_pmos w=2.2u l=10u ng=1
 XQA VSS VSS va pnpMPA a=2p p=6u
-XQB1 VSS VSS e8 pnpMPA a=2p p=6u
-XQB2 VSS VSS e8 pnpMPA a=2p p=6u
-XQB3 VSS VSS e8 pnpMPA a=2p p=6u
-XQB4 VSS VSS e8 pnpMPA a=2p p=6u
-XQB5 VSS VSS e8 pnpMPA a=2p p=6u
-XQB6 VSS VSS e8 pnpMPA a=2p p=6u
-XQB7 VSS VSS e8 pnpMPA a=2p p=6u
-XQB8 VSS VSS e8 pnpMPA a=2p p=6u
-XR1 vb e8 VSS rhigh w=0.5u l=61.6u
+XQB1 VSS VSS e24 pnpMPA a=2p p=6u
+XQB2 VSS VSS e24 pnpMPA a=2p p=6u
+XQB3 VSS VSS e24 pnpMPA a=2p p=6u
+XQB4 VSS VSS e24 pnpMPA a=2p p=6u
+XQB5 VSS VSS e24 pnpMPA a=2p p=6u
+XQB6 VSS VSS e24 pnpMPA a=2p p=6u
+XQB7 VSS VSS e24 pnpMPA a=2p p=6u
+XQB8 VSS VSS e24 pnpMPA a=2p p=6u
+XQB9 VSS VSS e24 pnpMPA a=2p p=6u
+XQB10 VSS VSS e24 pnpMPA a=2p p=6u
+XQB11 VSS VSS e24 pnpMPA a=2p p=6u
+XQB12 VSS VSS e24 pnpMPA a=2p p=6u
+XQB13 VSS VSS e24 pnpMPA a=2p p=6u
+XQB14 VSS VSS e24 pnpMPA a=2p p=6u
+XQB15 VSS VSS e24 pnpMPA a=2p p=6u
+XQB16 VSS VSS e24 pnpMPA a=2p p=6u
+XQB17 VSS VSS e24 pnpMPA a=2p p=6u
+XQB18 VSS VSS e24 pnpMPA a=2p p=6u
+XQB19 VSS VSS e24 pnpMPA a=2p p=6u
+XQB20 VSS VSS e24 pnpMPA a=2p p=6u
+XQB21 VSS VSS e24 pnpMPA a=2p p=6u
+XQB22 VSS VSS e24 pnpMPA a=2p p=6u
+XQB23 VSS VSS e24 pnpMPA a=2p p=6u
+XQB24 VSS VSS e24 pnpMPA a=2p p=6u
+XR1 vb e24 VSS rhigh w=0.5u l=94u
 
 * VCM output: two core units into RCM and RBE
-XMPCM1 VCM pgate VDDA VDDA sg13_hv_pmos w=0.9u l=4u ng=1
-XMPCM2 VCM pgate VDDA VDDA sg13_hv_pmos w=0.9u l=4u ng=1
-XRCM VCM VSS VSS rhigh w=0.5u l=1140u
-XRBE VCM ecm VSS rhigh w=0.5u l=260u
+XMPCM1 VCM pgate VDDA VDDA sg13_hv_pmos w=2.2u l=10u ng=1
+XMPCM2 VCM pgate VDDA VDDA sg13_hv_pmos w=2.2u l=10u ng=1
+XRCM VCM VSS VSS rhigh w=0.5u l=1160u
+XRBE VCM ecm VSS rhigh w=0.5u l=256u
 XQCM VSS VSS ecm pnpMPA a=2p p=6u
 XCVCM VCM VSS cap_cmim w=36u l=36u
 
-* error amplifier: PMOS pair at gm/ID 14, L 4u; NMOS mirror at gm/ID 10, L 4u
-* The tail comes from VBP, so the amplifier runs whenever IBIAS does.
-XMTCM tailcm VBP VDDA VDDA sg13_hv_pmos w=0.5u l=2u ng=1
-XMINA mirror va tailcm VDDA sg13_hv_pmos w=4u l=4u ng=1
-XMINB amp vb tailcm VDDA sg13_hv_pmos w=4u l=4u ng=1
-XMMA mirror mirror VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
-XMMB amp mirror VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
-XCAMP amp VSS cap_cmim w=26u l=26u
+* error amplifier: 0.2 uA tail, 1:5 to the PMOS reference
+* The amplifier's offset reaches VCM about five times over, hence the large pair (gm/ID 17, L 8u
+* rows) and the long mirror (gm/ID 14, L 8u row taken to L 10u). The tail comes from VBP, so the
+* amplifier runs whenever IBIAS does.
+XMTCM tailcm VBP VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1
+XMINA mirror va tailcm VDDA sg13_hv_pmos w=10u l=8u ng=1
+XMINB amp vb tailcm VDDA sg13_hv_pmos w=10u l=8u ng=1
+XMMA mirror mirror VSS VSS sg13_hv_nmos w=2u l=10u ng=1
+XMMB amp mirror VSS VSS sg13_hv_nmos w=2u l=10u ng=1
+* dominant pole, 3 pF: the gate line and the pair's load on va and vb come next
+XCAMP amp VSS cap_cmim w=44u l=44u
 
-* gate line driver: half a core unit, the driver at the mirror's current density
-XMDRV pgate amp VSS VSS sg13_hv_nmos w=0.45u l=4u ng=1
-XMPG pgate pgate VDDA VDDA sg13_hv_pmos w=0.45u l=4u ng=1
+* gate line driver: one core unit of current
+XMDRV pgate amp VSS VSS sg13_hv_nmos w=2u l=10u ng=1
+XMPG pgate pgate VDDA VDDA sg13_hv_pmos w=2.2u l=10u ng=1
 
 * start-up
 * With no core current the sink pulls sense low and XMSTART feeds va, so the amplifier drives the
-* core on. Two core units then outrun the 0.12 uA sink at every corner and XMSTART is cut off.
-XMSENSE sense pgate VDDA VDDA sg13_hv_pmos w=1.8u l=4u ng=1
+* core on. XMSENSE (the W/L of two core units) then outruns the 0.12 uA sink at every corner and
+* XMSTART is cut off.
+XMSENSE sense pgate VDDA VDDA sg13_hv_pmos w=0.9u l=2u ng=1
 XMSINK1 sense VBN sink VSS sg13_hv_nmos w=0.3u l=10u ng=1
 XMSINK2 sink VBN VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
 XMSTART va sense VDDA VDDA sg13_hv_pmos w=0.3u l=10u ng=1
