@@ -149,3 +149,82 @@ that showed them (`signoff sim signoff/powdcg.toml BENCH --corner C`, schematic,
 - Fix: the d_cosim wrapper alone sets the whole state to zero at time zero (the sequencer has no
   reset pin and is unchanged); the first whole row starts at the 80th rising edge, 7.95 us, and the
   column post script checks every row's rs edge against the plan.
+
+## fd leaking at 85 C
+- Symptom: at ff, VDDA 3.6 V, 85 C with bcs passives the HCG 10 ke- SHS sample drifted about 1.2 mV
+  over the settle bench's window and settle_us read 2.011 us (`signoff sim` of the settle bench at
+  that crossing, schematic pixel with the old sizes).
+- Cause: the gate-edge junction leakage of the p+ diffusions on fd in the n-well at VDDA, which
+  scales with the device width and hardly with the junction areas. At that corner, with fd at 2.0-2.5 V:
+  the 1.0/2.4 um DCG device sourced 0.26-0.48 pA into fd, the 0.4 um reset device 0.05-0.10 pA, the
+  transfer gate's n+ drain sank 6 fA (operating point of each device alone, build/ scratch deck).
+- Fix: both PMOS on fd at the least width, 0.3 um: the DCG device 0.3/6.4 um (W*L 1.92 um^2, from
+  the dcg_cv sweep: ratio 3.97 on the schematic) and the reset 0.3/0.4 um. The layout shares one p+
+  diffusion between the reset drain and the DCG device. The same crossing then read 1.059 us.
+
+## The amplifier reset and the SHR gate overlapping
+- Symptom: with the switch phases through the column's own level shifters, the settle bench's
+  first reset sample held 1.437 V instead of VCM (0.95 V); the CDS output was right, the levels
+  were not.
+- Cause: az fell and shr rose on the same clock edge. The hold gate closed about 1 ns before the
+  reset switch opened, so OUTR's old charge reached vg through the closed reset switch and was
+  frozen with it. Ideal phase sources had hidden it.
+- Fix: the sequencer raises shr one cycle after az falls (cycle 20). The SHR window still opens at
+  az falling, so the settling definition and the sample instant are unchanged.
+
+## Photodiode model: three more attempts at complete transfer
+The model must move N q +- 0.5 % onto fd at 1 ke- and 5 ke- through the kit's transfer gate. It
+stays about 30 e- short (`signoff sim signoff/powdcg.toml pd_model --corner tt`: -3.26 % at 1 ke-,
+-0.58 % at 5 ke-). Three designs were tried and measured with the same bench:
+1. Electrons counted only above zero, the empty photodiode below its pin kept as a 2 fF step, and
+   an uncounted source lifting an empty photodiode from 1.6 V to a 2.0 V ceiling, where the gate
+   is in deep sub-threshold: -20.1 % at 1 ke-, -3.6 % at 5 ke-. The dark row returned to the
+   ceiling by the gate's coupling alone, the packet row was lifted by the source, and the lift
+   supplied about 200 e- through the gate's source-side capacitance.
+2. The same without the 2 fF step: -20.4 % at 1 ke-, +5.1 % at 5 ke-. Fast transfers overshot the
+   ceiling, and pulling them back added electrons.
+3. A 0.5 fF empty region, a lift above 1.6 V and an uncounted return to the pin below it: +3.0 %
+   at 1 ke-, -0.58 % at 5 ke-, but every TX pulse then pulled the empty region up through the gate,
+   a dark signal of about 1.7 ke- a read.
+The cause is the same each time: whatever charge the empty photodiode's terminal needs to rise
+from its pin to where the gate stops conducting either flows through the kit transistor (dark
+signal, or history) or comes from an uncounted source (a packet-dependent error), because the
+gate's own source-side capacitance (0.10 fF off, 0.12-0.36 fF on, measured at tt) takes part.
+The best model stays the first one, with 20 e- smooth corners instead of 5 (the 5 e- corners
+stopped with "timestep too small" once the pixel lost its estimated wire load). The row stays in
+signoff/pending with its best figure.
+
+## signoff's extraction of the DCG device
+- Symptom: the extracted pixel gave MDCG a source junction of 1.6154 um^2 and 20.18 um, 1.6 fF
+  more on fd than drawn; C_FD in HCG on the extracted core 5.44 fF at tt against the 5.2 fF budget.
+- Cause: the DCG device has source and drain on one net. The extraction keeps one terminal's area
+  and fills the other with the node's total of a wrong class, fd's Metal1 area and perimeter. The
+  kit's KLayout LVS deck extracts the drawn 0.057 and 0.102 pm^2.
+- Fix in the layout, not a workaround: fd's long run is on Metal2 with Metal1 only at the contacts.
+  The false area falls to 0.4526 pm^2 / 5.62 um and C_FD in HCG to 4.19-4.46 fF over the core
+  configuration's corners (`signoff run signoff/core.toml`). What is left of the false area is a
+  pessimism of the extraction of about 0.4 fF on fd.
+
+## Probing the extracted core through the column
+- Symptom: "no such vector xcol.xcore.xpix.fd" once the core was extracted.
+- Cause: signoff renames probes into an extracted cell only for cells that the deck itself places;
+  the benches reach the core through cells/column.spice, and the extraction names the net xpix_fd.
+- Fix: fd, vg and vp are nets at the core's own level (the pixel's FD port, the amplifier's VG and
+  VP ports), so the schematic and the extraction both call them xcol.xcore.fd, .vg and .vp.
+
+## The extracted column's operating point at ff_cold
+- Symptom: cg and settle at ff_cold stopped with "Transient op failed, timestep too small" and NaN
+  node voltages; the schematic core ran, and so did the other corners.
+- Cause: with the sampled nodes (vg, vp, OUTR, OUTS) floating, the operating point depends on
+  how gmin stepping happens to go; the extraction's slightly different devices tipped it.
+- Fix: `.ic` starts those four nodes at VCM in the cg, settle and column benches. Gmin stepping
+  then completes at once. Anchoring resistors of 1e13-1e14 Ohm did not converge reliably, and a
+  1e13 Ohm rshunt would leak 0.25 pA into fd.
+
+## Conversion gain against the time step
+- Symptom: the cg bench at tt gave an LCG gain of 8.77, 8.47 and 8.59 uV/e- with a 1, 2 and 5 ns
+  maximum step (HCG 42.5, 42.2, 42.6), on the schematic core.
+- Cause: the charge that the photodiode model hands through the transfer gate depends on the
+  integration at the TX edges by about +-1 % in LCG and +-0.3 % in HCG.
+- Fix: none that converged (reltol 1e-5 does not find an operating point). The bench runs at a
+  10 ns maximum step (20 s instead of 38 s a run), and the rows keep margins well beyond it.
