@@ -66,12 +66,12 @@ layout: $(VENV)/ok
 
 crossings: setup
 	signoff sim benches/crossings.toml ota_pm driver dcg_cv pd_model cg settle noise \
-	  --corner $(CROSSINGS) --samples 0 -j $(CORES) --out build/crossings
-	@cat build/crossings/spec/table.md
+	  --corner $(CROSSINGS) --samples 0 -j $(CORES) --out build/crossings; \
+	  status=$$?; cat build/crossings/spec/table.md; exit $$status
 
 mismatch: setup
-	signoff sim benches/mismatch.toml settle column --corner ss_cold -j $(CORES) --out build/mismatch
-	@cat build/mismatch/spec/table.md
+	signoff sim benches/mismatch.toml settle column --corner ss_cold -j $(CORES) --out build/mismatch; \
+	  status=$$?; cat build/mismatch/spec/table.md; exit $$status
 
 clean:
 	rm -rf build
