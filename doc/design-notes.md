@@ -228,3 +228,47 @@ signoff/pending with its best figure.
   integration at the TX edges by about +-1 % in LCG and +-0.3 % in HCG.
 - Fix: none that converged (reltol 1e-5 does not find an operating point). The bench runs at a
   10 ns maximum step (20 s instead of 38 s a run), and the rows keep margins well beyond it.
+
+## Crossings run
+Command: `make crossings` (`signoff sim benches/crossings.toml ota_pm driver dcg_cv pd_model cg
+settle noise --corner ss_cold_hi,ff_hot_lo,ff_hot_hi,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,
+ff_hot_lo_wcs --samples 0`), on commit a006882 with the extracted core, nominal devices. The
+crossings are slow and cold at 3.6 V, fast and hot at 3.0 V and 3.6 V, and the passives against
+the transistors (ss with bcs at -20 C and 85 C, ff with wcs at -20 C and at 85 C, 3.0 V).
+
+| crossing | HCG CG uV/e- | ratio | noise e- | settle us | PM deg | VCM V | fd drift uV/us | driver delay ns |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_hi | 28.89 | 3.708 | 3.41 | 0.860 | 76.5 | 0.945 | -0.40 to -0.05 | 0.66-4.50 |
+| ff_hot_lo | 27.15 | 3.945 | 4.49 | 0.932 | 75.4 | 0.955 | 3.8 to 23.3 | 0.66-5.18 |
+| ff_hot_hi | 28.51 | 3.887 | 4.44 | 0.898 | 75.5 | 0.955 | 7.7 to 38.6 | 0.50-4.21 |
+| ss_hot_bcs | 26.12 | 3.736 | 4.62 | 0.939 | 75.5 | 0.955 | 3.3 to 19.6 | 1.00-6.73 |
+| ss_cold_bcs | 27.78 | 3.769 | 3.68 | 0.783 | 75.1 | 0.954 | -0.38 to -0.05 | 0.92-5.40 |
+| ff_cold_wcs | 29.82 | 3.919 | 3.32 | 0.862 | 76.4 | 0.945 | -0.37 to -0.04 | 0.44-3.29 |
+| ff_hot_lo_wcs | 27.15 | 3.945 | 4.32 | 1.025 | 76.8 | 0.945 | 3.8 to 23.3 | 0.66-5.18 |
+
+Every row built held at every crossing, and VCM stayed within 0.9-1.0 V. The settling margin at
+fast and hot is 0.93 us at 3.0 V and 0.90 us at 3.6 V; fd's worst drift, 38.6 uV/us at ff, 3.6 V,
+85 C in an HCG read, is about 0.17 pA into 4.4 fF. Listed, not mended: the pd_model bench stops
+with "timestep too small" at ff_hot_lo and ff_hot_lo_wcs (the bench's photodiode model, no row);
+its transfer error elsewhere is -2.95 to -3.89 % at 1 ke- and -0.18 to -0.74 % at 5 ke-.
+
+## Mismatch run
+Command: `make mismatch` (`signoff sim benches/mismatch.toml settle column --corner ss_cold`),
+10 fixed-seed samples, on commit 96b3800 with the extracted core. Every sample held: settle_us at
+most 0.878 us (sample 3), lcg_range_ke 60 (the sweep's top) and lcg_full_well_ke 35 in all ten,
+vo_max 2.582-2.601 V. The column's read figures stay within a few electrons of the nominal run:
+lag 54.0-55.7 e-, flush 184-188 e-, history -213.8 to -214.6 e-, hcg_order -2.3 to -2.7 e-,
+lcg_order 4.5-4.9 e-. No miss.
+
+## The photodiode's history in the column
+- Symptom: in the column bench (tt, extracted core) a 5 ke- HCG read after a dark row reads
+  250 e- less than one after a 5 ke- row (history_e), a dark HCG read after the 60 ke- LCG row
+  reads 65 e- (lag_e) and a dark LCG read after the over-full row 219 e- (flush_e). The mode-order
+  figures after equal packets are a few electrons: hcg_order_e -2.0 e-, lcg_order_e 4.6 e-.
+- Cause: the bench's photodiode model. After each transfer it parks its empty state in the 2 fF
+  step where the gate's fall leaves it, and that level depends on how far the transfer gate's
+  sub-threshold emission had gone by the end of TX-high (PD at 1.8245 V after a dark row, 1.7990 V
+  after a 5 ke- row; parked at 1.1745 V and 1.1641 V, 0.13 ke- apart). The next packet fills the
+  difference first. The mode itself moves a read by a few electrons only: the order figures
+  after equal packets are small.
+- Fix: none in the circuit; it goes with the photodiode model (pending pd_model_transfer).
