@@ -282,37 +282,58 @@ def test_noise_truncated_spectrum_fails(tmp_path):
 # ---------------------------------------------------------------- power
 
 ROW8 = 8e-6
+CYCLE = 100e-9
+# cycles in which each sequencer phase is high (rtl/powdcg_seq.sv)
+PHASE_CYCLES = {"rs_in": [(0, 77)], "rst_n_in": [(10, 70), (77, 79)], "az_in": [(0, 18)],
+                "shr_in": [(20, 38)], "shs_in": [(40, 69)], "tx_in": [(40, 49), (72, 75)]}
 
 
-def power_run(folder, order, t_first=0.05e-6, cut=False):
+def power_run(folder, order, t_first=0.05e-6, cut=False, slip_at=None, dcg_glitch=False):
     """Supplies whose currents ramp at a known slope within each row (VDDA from 40 to 60 uA, HCG
-    rows drawing 10 % more), a warm-up row before the first whole row; RS_IN rises at each row's
-    start and DCG_IN is high from cycle 1 in HCG rows; the first whole row starts at t_first."""
+    rows drawing 10 % more), a warm-up row before the first whole row; every phase follows the row
+    timing and DCG_IN is high from cycle 1 in HCG rows; the first whole row starts at t_first.
+    slip_at: from this instant on, the phases lag one cycle (a counter that missed an edge);
+    dcg_glitch: DCG_IN drops for one cycle in the middle of the second measured row."""
     t_end = t_first + 2 * ROW8 + 2e-6
     t = np.arange(0, t_end, 1e-9)
     if cut:
         t = t[t < t_first + 1.5 * ROW8]
     starts = [t_first - ROW8, t_first, t_first + ROW8, t_first + 2 * ROW8]
     modes = ["lcg", order[0], order[1], "lcg"]
-    rs = np.zeros_like(t)
-    dcg = np.zeros_like(t)
+    # the cycle each instant falls in, counted from the warm-up row's start
+    count = np.floor((t - starts[0]) / CYCLE)
+    if slip_at is not None:
+        count = np.where(t >= slip_at, count - 1, count)
+    cycle = np.mod(count, 80)
+    row = np.floor_divide(count, 80).astype(int)
+    phases = {}
+    for name, spans in PHASE_CYCLES.items():
+        high = np.zeros_like(t, dtype=bool)
+        for lo, hi in spans:
+            high |= (cycle >= lo) & (cycle <= hi)
+        phases[name] = 1.2 * high
+    # RS_IN passes half of VDDD exactly at each row's start, on a 5 ns edge
+    edge = np.clip((t - starts[0] - count * CYCLE) / 5e-9 + 0.5, 0, 1)
+    phases["rs_in"] = np.where((cycle == 0) & (edge < 1), 1.2 * edge, phases["rs_in"])
+    hcg_row = np.array([m == "hcg" for m in modes])[np.clip(row, 0, 3)]
+    dcg = 1.2 * (hcg_row & (cycle >= 1))
+    if dcg_glitch:
+        mid = starts[2] + ROW8 / 2
+        dcg = np.where((t >= mid) & (t < mid + CYCLE), 1.2 - dcg, dcg)
     i_a = np.zeros_like(t)
     for s, mode in zip(starts, modes):
         w = (t >= s) & (t < s + ROW8)
-        # RS_IN passes half of VDDD exactly at the row's start, on a 5 ns edge
-        edge = np.clip((t - s) / 5e-9 + 0.5, 0, 1) * np.clip((s + 7.8e-6 - t) / 5e-9, 0, 1)
-        rs = np.maximum(rs, 1.2 * edge)
-        if mode == "hcg":
-            dcg[w & (t >= s + 0.1e-6)] = 1.2
         i_a[w] = (1.1 if mode == "hcg" else 1.0) * (40e-6 + 20e-6 * (t[w] - s) / ROW8)
     i_a[t < starts[0]] = 40e-6
     ones = np.ones_like(t)
     # ngspice's source currents flow into the + node: a supply delivering I reads -I
-    cols = [t, rs, dcg, 3.3 * ones, 1.2 * ones, 1.2 * ones, 2.5 * ones, 0.9 * ones,
-            -i_a, -1e-6 * ones, -4e-6 * ones, -0.2e-6 * ones]
+    cols = [t, phases["rs_in"], dcg] + [phases[n] for n in PHASE_CYCLES if n != "rs_in"] + [
+        3.3 * ones, 1.2 * ones, 1.2 * ones, 2.5 * ones, 0.9 * ones,
+        -i_a, -1e-6 * ones, -4e-6 * ones, -0.2e-6 * ones]
     write_wave(folder / "power_wave.txt",
-               ["time", "v(rs_in)", "v(dcg_in)", "v(vdda)", "v(vddd)", "v(vddd_seq)", "v(vrst)",
-                "v(ibias)", "i(vdda)", "i(vddd)", "i(vddd_seq)", "i(vrst)"], cols)
+               ["time", "v(rs_in)", "v(dcg_in)"] + [f"v({n})" for n in PHASE_CYCLES if n != "rs_in"]
+               + ["v(vdda)", "v(vddd)", "v(vddd_seq)", "v(vrst)", "v(ibias)",
+                  "i(vdda)", "i(vddd)", "i(vddd_seq)", "i(vrst)"], cols)
 
 
 @pytest.mark.parametrize("order", [("hcg", "lcg"), ("lcg", "hcg")])
@@ -341,3 +362,16 @@ def test_power_truncated_fails(tmp_path):
     power_run(tmp_path, ("hcg", "lcg"), cut=True)
     code, fig, err = run_post("power.py", tmp_path)
     assert code != 0 and not fig, (fig, err)
+
+
+def test_power_slipped_counter_fails(tmp_path):
+    # the counter misses one edge in the second measured row: its phases lag a cycle from then on
+    power_run(tmp_path, ("hcg", "lcg"), slip_at=0.05e-6 + 1.3 * ROW8)
+    code, fig, err = run_post("power.py", tmp_path)
+    assert code != 0 and not fig and "row timing" in err, (fig, err)
+
+
+def test_power_dcg_change_within_row_fails(tmp_path):
+    power_run(tmp_path, ("lcg", "hcg"), dcg_glitch=True)
+    code, fig, err = run_post("power.py", tmp_path)
+    assert code != 0 and not fig and "dcg_in" in err, (fig, err)

@@ -4,10 +4,11 @@
 
 Reads power_wave.txt (in $SIGNOFF_DIR). The first row measured starts where RS_IN first rises
 through half of VDDD (the bench starts the sequencer's counter at the last cycle of a row); the
-second starts one row (8 us) later. Each row's mode is DCG_IN in the middle of the row (set at
-cycle 1: high for HCG); the two must differ. Prints column_uw (both rows), row_hcg_uw, row_lcg_uw,
-vdda_uw, vddd_uw (all of VDDD), seq_uw (the sequencer's own supply), vrst_uw and ibias_uw (the
-bench's 5 uA times the IBIAS pin's voltage).
+second starts one row (8 us) later. RS_IN must rise again exactly one and two rows later, every
+phase must read alike in each cycle of both rows, and DCG_IN must hold one level from cycle 1 to
+the row's end; each row's mode is that level (high for HCG), and the two must differ. Prints
+column_uw (both rows), row_hcg_uw, row_lcg_uw, vdda_uw, vddd_uw (all of VDDD), seq_uw (the
+sequencer's own supply), vrst_uw and ibias_uw (the bench's 5 uA times the IBIAS pin's voltage).
 """
 import os
 import sys
@@ -15,9 +16,13 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m                                   # noqa: E402
 
-ROW = 8e-6
+CYCLE = 100e-9
+CYCLES = 80
+ROW = CYCLES * CYCLE
 AFTER = 0.0
 I_BIAS = 5e-6
+
+PHASES = ("rs_in", "rst_n_in", "az_in", "shr_in", "shs_in", "tx_in")
 
 
 def supplies(w):
@@ -31,13 +36,40 @@ def supplies(w):
     }
 
 
+def check_rows(w, t_a, half):
+    """Each measured row's mode (True for HCG). MeasureError unless RS_IN rises again exactly one
+    and two rows after t_a (no clock edge lost or gained by the counter), every phase reads alike in
+    each cycle of both rows (read in the middle of the cycle), and DCG_IN holds one level from cycle
+    1 to the row's end."""
+    t = w["time"]
+    for k in (1, 2):
+        t_rs = m.first_crossing(t, w["v(rs_in)"], half, "rise", t_a + (k - 0.5) * ROW)
+        if abs(t_rs - (t_a + k * ROW)) > CYCLE / 4:
+            raise m.MeasureError(f"rs_in rises {(t_rs - t_a) / CYCLE - k * CYCLES:+.2f} cycles off "
+                                 f"the start of row {k}: the sequencer left the row timing")
+    mid = [(cycle + 0.5) * CYCLE for cycle in range(CYCLES)]
+    for name in PHASES:
+        v = w[f"v({name})"]
+        for cycle, dt in enumerate(mid):
+            if (m.value_at(t, v, t_a + dt) > half) != (m.value_at(t, v, t_a + ROW + dt) > half):
+                raise m.MeasureError(f"{name} differs between the measured rows in cycle {cycle}: "
+                                     f"the sequencer left the row timing")
+    hcg = []
+    for row in (0, 1):
+        levels = {m.value_at(t, w["v(dcg_in)"], t_a + row * ROW + dt) > half for dt in mid[1:]}
+        if len(levels) != 1:
+            raise m.MeasureError(f"dcg_in changes after cycle 1 of measured row {row}")
+        hcg.append(levels.pop())
+    return hcg
+
+
 def main():
     w = m.load_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "power_wave.txt"))
     t = w["time"]
     half = w["v(vddd)"][0] / 2
     t_a = m.first_crossing(t, w["v(rs_in)"], half, "rise", AFTER)
     t_b, t_end = t_a + ROW, t_a + 2 * ROW
-    hcg = [m.value_at(t, w["v(dcg_in)"], t0 + ROW / 2) > half for t0 in (t_a, t_b)]
+    hcg = check_rows(w, t_a, half)
     if hcg[0] == hcg[1]:
         raise m.MeasureError("the two measured rows were read in one mode")
     src = supplies(w)

@@ -272,3 +272,31 @@ lcg_order 4.5-4.9 e-. No miss.
   difference first. The mode itself moves a read by a few electrons only: the order figures
   after equal packets are small.
 - Fix: none in the circuit; it goes with the photodiode model (pending pd_model_transfer).
+
+## Power bench: the clock edges, second round
+- Symptom: with the buffered column the old power deck stopped at 1.45 us with "timestep too
+  small" at the clock buffer's inner node (stock ngspice, 2 min 12 s), and in runs with looser
+  tolerances the counter missed counts that the old post accepted.
+- Cause: two behaviours of ngspice at the clock edges. Along a 1 ns linear ramp the error
+  control sees no curvature and keeps doubling the step until the buffer switches inside one
+  step; Newton then fails. And ngspice 45's PULSE source finds its next corner with
+  floor(t/PER): when a time point lands a few ulps before a period's start, the breakpoint at
+  the end of that rising edge is never set and the next step jumps the flip-flops' switching
+  (6 to 14 of 320 rising edges in loose-tolerance runs).
+- Fix: 0.1 ns clock edges, a second pulse source 0.1 ns later that puts the lost breakpoint back
+  every period, MODE as a PWL, trtol 20 at reltol 1e-4, KLU and a 25 ns maximum step. The post
+  now fails unless every phase repeats exactly one row later and DCG holds from cycle 1 to the
+  row's end. On the column of b8f779a with the present sequencer netlist: 1098 s before, 393 s
+  after with the stock build; column_uw 171.127 and 171.100 uW, seq_uw 5.721 and 5.795 uW
+  (`signoff sim ... power --corner tt`). Nine runs with the clock shifted or its edges changed
+  gave 171.066-171.102 uW; on the present column 172.248 uW twice, 7-8 min each.
+
+## Read-noise stretch target, first attempt
+- The stretch row asks 3 e- rms. On the extracted core the HCG read noise is 3.4-4.6 e- over the
+  corners and crossings. noise_parts at tt (schematic blocks): pixel 2.18 e-, column load 1.79 e-,
+  OTA 1.37 e-, total 3.14 e-; extraction adds about 0.7 e- (3.81 e- at tt).
+- Attempt 1: the load and its reference at gm/ID about 4 (3/8 um and 2.5/8 um, same mirror ratio)
+  lowered the load's share to 1.37 e- but raised the pixel's to 2.35 e-; total 3.05 e- on the
+  schematic at tt. Not enough for 3 e- with the extraction's 0.7 e-, and the drawn load would have
+  to be redrawn; not kept. The pixel's source follower and the load together set about 2.8 e-,
+  so the stretch row needs a larger conversion gain or a slower column line, not a quieter OTA.
