@@ -46,7 +46,8 @@ Xpix vdda 0 vrst pd tx rst_n dcg rs col fd pixel
 Xload col vbn_load 0 col_load
 Ccol col 0 3p
 
-.option method=gear reltol=1e-4
+* trtol 1: with the default the photodiode model stopped with "timestep too small" at sf_cold
+.option method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1
 set wr_singlescale

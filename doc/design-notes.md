@@ -248,9 +248,10 @@ the transistors (ss with bcs at -20 C and 85 C, ff with wcs at -20 C and at 85 C
 
 Every row built held at every crossing, and VCM stayed within 0.9-1.0 V. The settling margin at
 fast and hot is 0.93 us at 3.0 V and 0.90 us at 3.6 V; fd's worst drift, 38.6 uV/us at ff, 3.6 V,
-85 C in an HCG read, is about 0.17 pA into 4.4 fF. Listed, not mended: the pd_model bench stops
-with "timestep too small" at ff_hot_lo and ff_hot_lo_wcs (the bench's photodiode model, no row);
-its transfer error elsewhere is -2.95 to -3.89 % at 1 ke- and -0.18 to -0.74 % at 5 ke-.
+85 C in an HCG read, is about 0.17 pA into 4.4 fF. The pd_model bench stopped with "timestep
+too small" at ff_hot_lo and ff_hot_lo_wcs (and at sf_cold in a later run); trtol 1 in that bench
+mends it (-3.93 % at 1 ke- and -0.77 % at 5 ke- at both crossings after the fix). Its transfer
+error at the other crossings was -2.95 to -3.89 % at 1 ke- and -0.18 to -0.74 % at 5 ke-.
 
 ## Mismatch run
 Command: `make mismatch` (`signoff sim benches/mismatch.toml settle column --corner ss_cold`),
