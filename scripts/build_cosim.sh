@@ -1,9 +1,5 @@
 #!/usr/bin/env bash
-# Builds the sequencer's co-simulation library for ngspice's d_cosim:
-#   build/cosim/powdcg_seq_cosim.so  from rtl/powdcg_seq.sv and rtl/powdcg_seq_cosim.v
-# with Verilator through ngspice's vlnggen script (plain -fpic, no -march=native, so the library
-# runs on any x86-64 machine). benches/lib/seq_cosim.spice loads it from $ROOT/build/cosim.
-# Usage: scripts/build_cosim.sh   (from anywhere; exits non-zero when the build fails)
+# Sequencer library for d_cosim, built with Verilator through ngspice's vlnggen
 set -euo pipefail
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 out="$root/build/cosim"

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Generator of benches/lib/column_stimulus.spice from the row plan benches/column_rows.csv.
-
-Writes the column bench's MODE line (set half a row before the row's cycle 0, where the sequencer
-latches it) and the photodiode's packet current (N*q spread evenly over cycles 2-22 of the row,
-while TX is low, after the previous row's flush). Run it after editing the row list:
-    python3 scripts/column_stimulus.py
-"""
+"""Writes benches/lib/column_stimulus.spice from the row list benches/column_rows.csv."""
 import csv
 import os
 

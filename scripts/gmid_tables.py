@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Generator of tables/nmos_hv_gmid.csv and tables/pmos_hv_gmid.csv.
-
-Runs benches/gmid.sp (W = 10 um sg13_hv devices at |VDS| = 1 V, gate swept) in ngspice with the
-kit's models at one corner, and reduces each length's sweep to the points of a gm/ID grid: the
-gate voltage, current density, intrinsic gain, transit frequency, saturation voltage and threshold
-there. Blocks name the row they took (device, L, gm/ID) beside each size.
-
-    python3 scripts/gmid_tables.py [--corner tt] [--temp 27] [--out tables]
-"""
+"""Writes the gm/ID tables in tables/ from benches/gmid.sp at one corner."""
 import argparse
 import os
 import shutil

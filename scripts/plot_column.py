@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Plot of the column bench's run: the CDS output against the LCG packet (the sweep) and the
-column line and held outputs over the reads in both mode orders. Writes one small PNG.
-
-    python3 scripts/plot_column.py RUN_FOLDER OUT.png
-"""
+"""Plot of a column bench run: the LCG sweep and the reads in both mode orders."""
 import os
 import sys
 

@@ -1,23 +1,4 @@
-"""Writes the synthesised sequencer as a SPICE subcircuit of the kit's standard cells.
-
-Usage: python3 scripts/seq_cells_spice.py NETLIST.json KIT_CELLS.spice OUT.spice SUBCKT
-           [START.spice INSTANCE REGISTER=VALUE]
-
-NETLIST.json is yosys's write_json of the mapped sequencer (scripts/synth_seq.sh). Each cell
-instance becomes an X line with its pins in the order of the kit's .subckt (KIT_CELLS.spice),
-its supply pins on the subcircuit's VDDD and VSS. The subcircuit's ports are VDDD VSS and then the
-module's ports in their declared order. Anything that cannot be written as plain connections (a
-constant on a pin, two ports on one net, a cell the kit does not have, a pin left open) stops
-the script with an error: no netlist is written then.
-
-With START.spice, it also writes .ic lines that start the register REGISTER (its bits are the nets
-REGISTER_0_, REGISTER_1_, ... that yosys names) at VALUE at the operating point, for the subcircuit
-placed as INSTANCE in a bench: each bit's flip-flop (sg13g2_dfrbpq_1, the only kind handled) gets
-its output Q, its slave latch node net5 and the inverted nodes net1 and net2 set, so that the latch
-holds the value once the operating point releases it (forcing Q alone lets the slave latch put
-back its own state before the first clock edge). The sequencer has no reset pin; a bench uses
-this to start at a chosen cycle instead of simulating a row of warm-up.
-"""
+"""Writes the synthesised sequencer as a subcircuit of the kit's standard cells, with its start state."""
 import json
 import re
 import sys

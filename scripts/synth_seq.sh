@@ -1,12 +1,5 @@
 #!/usr/bin/env bash
-# Synthesises the row sequencer (rtl/powdcg_seq.sv) to the kit's sg13g2 standard cells (R12) and
-# writes it as a SPICE subcircuit of the kit's transistor netlists, for the power bench:
-#   build/seq/powdcg_seq_cells.v      the mapped netlist (yosys)
-#   build/seq/powdcg_seq_cells.spice  .subckt powdcg_seq_cells VDDD VSS clk mode rs rst_n dcg tx az shr shs
-#   build/seq/synth.log, build/seq/stat.txt (cells and area), build/seq/equiv.log
-# The mapped netlist is proved equal to the RTL (yosys equiv_*, with the cells' functions read
-# from the Liberty); an unproved equivalence fails the script, and no SPICE netlist is kept.
-# Usage: scripts/synth_seq.sh   (from anywhere; exits non-zero on any failure)
+# Sequencer in the kit's standard cells, proved equal to the RTL, as a SPICE subcircuit
 set -euo pipefail
 # yosys-abc hangs where TERM is unset or dumb and TMPDIR is long: keep TMPDIR short
 export TMPDIR=/tmp
