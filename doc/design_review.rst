@@ -7,8 +7,8 @@ severity, the fix or the reason for none, and the test or run that shows it.
 
 Runs named below:
 
-- *CI run*: ``.ci/run`` on a clean clone of commit @CI_COMMIT@ from an empty environment
-  (@CI_DATE@, @CI_TIME@); its figures are the sign-off's own (build/signoff/powdcg, core).
+- *CI run*: ``.ci/run`` on a clean clone of commit b365a78 from an empty environment
+  (2026-12-22, 17 min 31 s); its figures are the sign-off's own (build/signoff/powdcg, core).
   Every row of the core (cg, noise, settle, column) ran on the extracted core.
 - *crossings run*: ``make crossings`` on commit a006882, the extracted core at seven crossings
   (table in doc/design-notes.md).
@@ -30,35 +30,35 @@ Runs named below:
      - high
      - DCG device sized from the dcg_cv C-V sweep, now 0.3/6.4 um (ratio 3.97 on the schematic);
        extraction lowers it
-     - CI run, row gain_ratio over 30 samples at five corners: @GR@; crossings run 3.71-3.95
+     - CI run, row gain_ratio over 30 samples at five corners: 3.686-3.957; crossings run 3.71-3.95
    * - R2 VCM noise at the noise gain
      - HCG read at ss_hot, VCM's kT/C uncorrelated between samples
      - high
      - second AZ switch samples VCM onto C_P = 1.02 pF at the OTA's + input
-     - CI run, noise_parts: hcg_vcm_path_e_rms @VCMPATH@
+     - sim noise_parts at the five corners on 85b14bd (blocks drawn apart): hcg_vcm_path_e_rms 0.0001-0.0009 e-
    * - R3 OTA sampled noise does not fall with current
      - noise budget, gammaF 3.4
      - medium
      - C_R = C_S = 1.5 pF; folding sinks at gm/ID 5, L 8 um
-     - CI run, noise_parts: hcg_ota_e_rms @OTANOISE@; stretch row printed
+     - sim noise_parts at the five corners on 85b14bd: hcg_ota_e_rms 1.21-1.54 e-; stretch row printed in the CI run
    * - R4 noise bench without an operating point
      - amplify phase leaves fd, vg, vp floating
      - high
      - operating point from the reset phase, noiseless anchors checked by a 10x rerun, charge gain
        by AC current into fd
      - CI run, noise: fd, COL, vo, VCM of the transient against the operating point,
-       anchor_change_pct @ANCHOR@; pytest of the CDS-weighted integration
+       anchor_change_pct 0.027-0.068 %; pytest of the CDS-weighted integration
    * - R5 TX high at VDDA
      - VDDA 3.6 V: TX channel level with fd
      - high
      - TX row driver's last stage on VRST
-     - CI run, column: lag_e @LAG@ (the photodiode model's history, D-note "The photodiode's
+     - CI run, column: lag_e 54.7-77.9 e- (the photodiode model's history, D-note "The photodiode's
        history in the column"); cg fd_tx_hcg_v
    * - R6 over-full packet left in the photodiode
      - HCG packet above fd's capacity
      - medium
      - flush in cycles 71-77
-     - CI run, column: flush_e @FLUSH@ (same model effect as R5)
+     - CI run, column: flush_e 183-261 e- (same model effect as R5)
    * - R7 black sun
      - packet past the photodiode's capacity
      - medium
@@ -79,17 +79,17 @@ Runs named below:
      - VCM 0.6 V at ss_cold
      - high
      - VCM from a scaled bandgap, 0.945-0.955 V
-     - CI run, ota_pm vcm_v and a0_db at five corners @VCM@; crossings run 0.945-0.955 V
+     - CI run, ota_pm at five corners (VCM 0.945-0.954 V, a0_db 77.2-80.0 dB); crossings run 0.945-0.955 V
    * - R11 TX edge clips the OTA low
      - HCG packets under 6-8 ke-
      - medium
      - recovery in the settling budget; settle bench reads HCG 0, 1, 10 ke- and LCG 1, 40 ke-
-     - CI run, row cds_settling @SETTLE@
+     - CI run, row cds_settling 0.102-1.033 us
    * - R12 d_cosim draws no VDDD current
      - power without the sequencer
      - medium
      - power bench with the sequencer as the kit's standard-cell transistors
-     - CI run, row column_power @POWER@
+     - CI run, row column_power 172.25 uW at tt
    * - R13 held pair says neither mode nor row
      - next stage reading in cycles 0-19
      - low
@@ -101,7 +101,7 @@ Runs named below:
      - every figure computed by a post script through benches/post/measure.py, whose functions
        refuse a record that ends before the instant they need
      - pytest (each function three ways, each post on synthetic runs); [[fault]]
-       last_stored_point in the CI run's faults check: @F1@
+       last_stored_point in the CI run's faults check: caught
    * - C1 photodiode model never empties
      - pd_model 1 ke- transfers 3.25 % short
      - medium (bench model)
@@ -115,25 +115,25 @@ Runs named below:
      - hcg_order_e 24.9 e- after unequal packets
      - medium
      - both order rows follow equal packets; the photodiode's history is its own figure
-     - CI run, column: hcg_order_e @HORD@, lcg_order_e @LORD@, history_e @HIST@; mismatch run
+     - CI run, column: hcg_order_e -2.43 to -1.82 e-, lcg_order_e 4.50 to 4.94 e-, history_e -300.6 to -210.6 e-; mismatch run
        within 0.4 e-
    * - C3 OTA output cascode leaves saturation
      - LCG 60 ke- at VDDA 3.0 V
      - high
      - lower VBPC (+35-55 mV of swing); the column bench measures the OTA's saturated output
        range on a replica and states the LCG full well
-     - CI run, column: vo_max_v @VOMAX@, lcg_full_well_ke @FW@
+     - CI run, column: vo_max_v 2.495-3.195 V, lcg_full_well_ke 30-45 ke- (30 at ff_cold and sf_cold)
    * - C4 DCG overdrive over 1 V only to 42 ke-
      - ss_cold, LCG 50-60 ke-
      - high
      - the LCG full well is stated where the DCG overdrive stays over 1 V and the OTA saturated;
        the column bench prints fd and the overdrive at each LCG packet
-     - CI run, column: lcg_full_well_ke @FW@ (overdrive-limited); mismatch run 35 ke- in all ten
+     - CI run, column: lcg_full_well_ke 30-45 ke- (30 at ff_cold and sf_cold) (overdrive-limited); mismatch run 35 ke- in all ten
    * - C5 VCM leaves its window when passives run against transistors
      - ff, 3.0 V, 85 C, wcs: 0.843 V
      - high
      - VCM from ratios of like resistors and pnp junction voltages
-     - crossings run: VCM 0.945-0.955 V at all seven crossings; CI run @VCM@
+     - crossings run: VCM 0.945-0.955 V at all seven crossings; CI run (VCM 0.945-0.954 V, a0_db 77.2-80.0 dB)
    * - C6 fd leaks at 85 C
      - ff, 3.6 V, 85 C: settle_us 2.011 us
      - high
@@ -157,7 +157,7 @@ Runs named below:
      - 17-25 minutes before extraction
      - medium
      - shorter power bench; cg at reltol 1e-3
-     - CI run: wall time @CI_TIME@
+     - CI run: wall time 17 min 31 s
    * - C10 style
      - port and budget headers, review numbers in comments
      - low
@@ -168,7 +168,7 @@ Runs named below:
      - fd drifting 1-3 mV/us after a transient operating point
      - high
      - gmin 1e-15 S for every bench
-     - settle bench's fd drift in the CI run @DRIFT@
+     - settle bench's fd drift in the CI run (-0.44 to 19.6 uV/us over the five corners)
    * - D2 amplifier reset and SHR gate overlapping
      - real level shifters: the hold gate closed before the reset switch opened
      - high
@@ -183,4 +183,4 @@ Runs named below:
      - 1.6 fF too much on fd, C_FD over its 5.2 fF budget
      - medium
      - fd's long run on Metal2; the rest of the false area (about 0.4 fF) is left as a pessimism
-     - CI run, signoff/core.toml row cfd_hcg @CFD@
+     - CI run, signoff/core.toml row cfd_hcg 4.19-4.46 fF (at most 5.2)

@@ -8,8 +8,7 @@ correlated double sampler (CDS) of gain 4 around a folded-cascode OTA, 1.2 V to 
 shifters and row drivers, and a SystemVerilog row sequencer (80 cycles of a 10 MHz clock a row).
 Its outputs are the reset and signal samples held on OUTR and OUTS: OUTS - OUTR = 4 (V_RST - V_SIG).
 Everything analog is sg13_hv on VDDA (3.0-3.6 V); the sequencer and the shifters' inputs are on
-VDDD (1.08-1.32 V). The specification and the plan are the specification owner's
-(specification, architecture and design review); this repository is the implementation.
+VDDD (1.08-1.32 V). The pixel, the column load and the CDS amplifier are drawn as one core.
 
 ```
  CLK 10 MHz, MODE ──► powdcg_seq (rtl/, 80 clocks a row) ── rs rst_n dcg tx az shr shs (1.2 V)
@@ -26,70 +25,87 @@ VDDD (1.08-1.32 V). The specification and the plan are the specification owner's
 
 ## Results
 
-Run: `.ci/run` (`make test`: pytest, then `signoff run signoff/powdcg.toml`) on a clean clone of
-commit 4288802, 2026-12-21, from an empty environment (17 minutes on 8 cores), verdict **SIGNOFF
-OPEN**: every binding row built so far is met at all five corners on the schematic netlists
-(hcg_conversion_gain and gain_ratio over 30 mismatch samples a corner), and
-model_hcg_gain_agreement, whose model is not built yet, stands in signoff/pending. Not signed off.
-No block is drawn yet: the rows that the specification judges on the extracted core are met here
-only on the schematic. Every figure is computed by the benches' Python post scripts from the
-waveforms the decks write. The table is that run's spec/table.md (committed at spec/table.md):
+Run: `.ci/run` (`make test`: pytest, then `signoff run` of signoff/core.toml and of
+signoff/powdcg.toml) on a clean clone of commit b365a78, 2026-12-22, from an empty environment,
+17 min 31 s on 8 cores. Verdicts: **SIGNOFF PASS** for the drawn core (signoff/core.toml: zero DRC
+errors in the kit's KLayout deck, LVS match, extraction, C_FD in HCG 4.19-4.46 fF against its
+5.2 fF budget, the layout fault caught) and **SIGNOFF OPEN** for the column (signoff/powdcg.toml):
+every binding row built is met at the five corners; what fails stands in signoff/pending. Not
+signed off. The conversion gain, ratio, noise, settling, linear range and power rows ran on the
+extracted core (pixel, column load and CDS amplifier as drawn) with the bias block, drivers and
+level shifters as schematics; the phase margin ran on the amplifier's schematic, since its
+loop-gain bench breaks the loop between the OTA and the node that the drawn core joins it to.
+signoff's own table (the run's spec/table.md, condensed here) words each status "on the
+schematic":
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| HCG conversion gain at the pixel output (the column line), from the extracted core, over mismatch | at least 20 | 25.461 | uV/e- | ss_hot sample 13 | 25.461 | 28.666 | met on the schematic |
-| HCG over LCG conversion gain (LCG over HCG floating-diffusion capacitance), untrimmed, over mismatch | at least 3, at most 5 | 3.8528 | x | ss_cold sample 20 | 3.8528 | 4.1082 | met on the schematic |
-| HCG read noise: .noise of the extracted column in the amplify phase, weighted by the CDS transfer and referred to the floating diffusion | at most 6 | 4.9842 | e- rms | ss_hot | 3.7524 | 4.9842 | met on the schematic |
-| largest LCG packet up to which the CDS output keeps within 2% integral nonlinearity, with no calibration | at least 20 | 60 | ke- | tt | 60 | 60 | met on the schematic |
-| time for each CDS sample (SHR and SHS, in HCG and LCG) to settle within 0.1% of its CDS signal, from the extracted core | at most 2 | 1.1567 | us | ss_hot | 0.0015 | 1.1567 | met on the schematic |
-| loop phase margin of the CDS OTA in its amplifier-reset phase and in its amplify phase | at least 60 | 75.267 | deg | ff_cold | 75.267 | 91.448 | met on the schematic |
-| mean power of the column from all its supplies, references and the bias pin over rows read in both modes, the sequencer simulated as standard-cell transistors | at most 200 | 170.87 | uW | tt | 170.87 | 170.87 | met on the schematic |
-| HCG conversion gain of the real-number model against the transistors, at each corner | at most 3 |  | % |  |  |  | not measured |
-| hcg_read_noise_stretch | at most 3 | 4.9842 | e- rms | ss_hot | 3.7524 | 4.9842 | missed on the schematic (stretch) |
-| LCG linear full well over HCG read noise, on the model | at least 80 |  | dB |  |  |  | not measured (stretch) |
+| HCG conversion gain at the column line, extracted core, 30 mismatch samples a corner | at least 20 | 26.091 | uV/e- | ss_hot sample 22 | 26.091 | 29.883 | met |
+| HCG over LCG conversion gain, untrimmed, 30 mismatch samples a corner | 3 to 5 | 3.6864 | x | ss_hot sample 28 | 3.6864 | 3.9573 | met |
+| HCG read noise, .noise of the extracted column, CDS-weighted | at most 6 | 4.4452 | e- rms | ss_hot | 3.4307 | 4.4452 | met |
+| LCG linear range within 2 % INL, no calibration | at least 20 | 60 | ke- | tt | 60 | 60 | met (the sweep's top) |
+| settling of each CDS sample to 0.1 %, extracted core | at most 2 | 1.0333 | us | ss_hot | 0.1022 | 1.0333 | met |
+| OTA phase margin, reset and amplify phases | at least 60 | 75.067 | deg | ff_cold | 75.067 | 91.445 | met |
+| column power at tt, sequencer as standard-cell transistors | at most 200 | 172.25 | uW | tt | 172.25 | 172.25 | met |
+| HCG conversion gain of the real-number model against the transistors | at most 3 | | % | | | | not built (pending) |
+| five sequencer rows (bench, reset test, route, slack slow and fast) | | | | | | | not built (pending) |
+| bench photodiode model's transfer, 1 ke- (the project's own row) | -0.5 to 0.5 | -3.8148 | % | ss_hot | -3.8148 | -2.7805 | missed, out of reach after three recorded attempts |
+| the same, 5 ke- | -0.5 to 0.5 | -0.74743 | % | ss_hot | -0.74743 | -0.54844 | missed, out of reach after three recorded attempts |
+| stretch: HCG read noise | at most 3 | 4.4452 | e- rms | ss_hot | 3.4307 | 4.4452 | missed (stretch) |
+| stretch: combined dynamic range on the model | at least 80 | | dB | | | | not measured (stretch) |
 
-The LCG linear range reads 60 ke- because the sweep (0-60 ke- in 5 ke- steps) never left 2 %
-INL at any corner: the range is 60 ke- or more. HCG read noise misses the 3 e- stretch row: the
-pixel (2.5-3.5 e-) and the column load (2.0-2.7 e-) alone exceed it. Column power is measured over
-the first two whole rows after the operating point (the sequencer's counter started at the last
-cycle of a row), one in each mode; the first row carries the column's start-up, about 0.8 % above
-rows read after a warm-up row. Column-bench figures of the same run (tt): CDS gain 109.4 uV/e- HCG
-and 27.7 uV/e- LCG at the output, lag after a bright LCG row 8.8 e-, flush after a 90 ke- HCG row
-22.7 e-, VCM 0.950 V.
+The LCG linear range reads 60 ke- because the sweep (0-60 ke- in 5 ke- steps) never left 2 % INL.
+The stated LCG full well is smaller: 30 ke- at ff_cold and sf_cold (35 ke- at tt and ss_cold, 45
+ke- at ss_hot), where the DCG device's overdrive falls through 1 V; the OTA stays saturated up to
+2.50 V (ss_hot) to 3.20 V (ff_cold). The planted faults were all caught: last_stored_point and
+dcg_on_tx_line in the column's sign-off, cs_strap_missing in the core's. The crossings run and the
+mismatch run are recorded in doc/design-notes.md; the datasheet draft (doc/datasheet.md) gives the
+figures by mode, and doc/design_review.rst the review findings with the run that shows each.
 
-![column bench at tt](docs/column_tt.png)
+![column bench at tt](doc/column_tt.png)
 
-*The column bench at tt (`make column`): the CDS output against the LCG packet, and the column
-line and held outputs over the dark HCG and 5 ke- reads in both mode orders.*
+*The column bench at tt in the CI run of 85b14bd: the CDS output against the LCG packet, and the
+column line and held outputs over the dark HCG and 5 ke- reads in both mode orders
+(scripts/plot_column.py).*
+
+![the drawn core](doc/core.png)
+
+*The core, 153.0 x 99.2 um: CDS network with its 3 x 3 capacitor array (right), OTA (left),
+pixel and column load (top). Written by layout/core.py (`make layout`).*
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine of this project's kind (they make a Python venv
-under build/, build the sequencer's co-simulation library with Verilator, and synthesise the
-sequencer to sg13g2 standard cells):
+Every target sets itself up on a fresh machine of this project's kind: a Python venv under
+build/, the sequencer's co-simulation library (Verilator), the sequencer in sg13g2 standard cells,
+and the core's layout (build/layout/core.gds, never committed).
 
-    make column    # the main job: the whole column reads packets in both modes at tt, prints
-                   # the CDS output of every row and the column figures, writes build/column_tt.png
-    make test      # the tests: pytest, then the whole sign-off (signoff run signoff/powdcg.toml)
+    make column     # the main job: the whole column reads packets in both modes at tt, prints
+                    # the CDS output of every row and the column figures, writes build/column_tt.png
+    make test       # the tests: pytest, then signoff run of signoff/core.toml and signoff/powdcg.toml
+    make layout     # the core's layout and its picture, build/layout/core.gds and core.png
+    make crossings  # each block's short benches at seven crossings, outside CI
+    make mismatch   # settle and column at ss_cold over ten fixed-seed samples, outside CI
 
 While designing, one bench at one corner: `make sim BENCH=cg CORNER=ss_cold` (signoff sim).
 `make tables` regenerates the gm/ID tables (tables/, from benches/gmid.sp) that every size names.
 
 The project needs these tools of its machine image: ngspice (45, with d_cosim and OSDI), the IHP
-SG13G2 kit under $PDK_ROOT, Verilator and ngspice's vlnggen script, yosys with read_slang,
-Icarus Verilog, Python 3.11, and **signoff**, the project's sign-off command. `signoff run`
-ends with one verdict line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that
-failed is on the pending list (signoff/pending): not signed off.
+SG13G2 kit under $PDK_ROOT with its KLayout decks, KLayout's Python module, Verilator and
+ngspice's vlnggen script, yosys with read_slang, Icarus Verilog, Python 3.11, and **signoff**, the
+project's sign-off command. Each `signoff run` ends with one verdict line; only **SIGNOFF PASS**
+is signed off. SIGNOFF OPEN means that all that failed is on the pending list (signoff/pending):
+not signed off.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: pixel, col_load, bias, ota, cds_amp, level_shifter, row_driver; column.spice wires them (the level above, not a leaf) |
+| cells/ | one block a file, hand-written SPICE: pixel, col_load, bias, ota, cds_amp, level_shifter, row_driver; core.spice (the drawn part) and column.spice wire them |
+| layout/ | the core's layout: kit.py (drawing primitives on the kit's PCells), one file a piece (pixel.py, ota.py, cds.py) and core.py, which places and wires them |
 | rtl/ | powdcg_seq.sv, the row sequencer; powdcg_seq_cosim.v, its d_cosim wrapper |
-| benches/ | plain ngspice decks, one a bench, which simulate and write their waveforms; lib/ holds the bench-only photodiode model, the co-simulated sequencer and the column bench's generated stimulus; post/ the Python post scripts, which compute every figure, and their measurement module (measure.py) |
-| signoff/ | powdcg.toml (the configuration), powdcg.limits.toml (an equal copy of the locked specification rows), pending |
+| benches/ | plain ngspice decks, one a bench, which simulate and write their waveforms; lib/ holds the bench-only photodiode model, the co-simulated sequencer and the column bench's generated stimulus; post/ the Python post scripts, which compute every figure, and their measurement module (measure.py); crossings.toml and mismatch.toml, the configurations of the runs outside CI |
+| signoff/ | powdcg.toml (the column), core.toml (the drawn core), powdcg.limits.toml (an equal copy of the locked rows), pending |
 | scripts/ | gm/ID tables, co-simulation build, sequencer synthesis, column stimulus, plots |
 | tables/ | gm/ID tables (generated by scripts/gmid_tables.py) |
-| tests/ | pytest: every measurement three ways (a ramp of known slope, both mode orders, a truncated waveform that must fail), every post script on synthetic runs; the sequencer's own bench; faults/, the planted bug that signoff's faults check applies to a copy |
-| docs/ | design-notes.md (each design failure: symptom, cause, fix), review.md (the review table) |
+| tests/ | pytest: every measurement three ways (a ramp of known slope, both mode orders, a truncated waveform that must fail), every post script on synthetic runs, the sequencer's own bench, the kit's LVS deck on the core; faults/, the planted bugs that signoff's faults checks apply to a copy |
+| doc/ | datasheet.md (draft), design-notes.md (each design failure: symptom, cause, fix; the crossings and mismatch runs), design_review.rst (the review table), attempts/ (the out-of-reach records), the plots |
