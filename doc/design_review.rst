@@ -7,8 +7,8 @@ severity, the fix or the reason for none, and the test or run that shows it.
 
 Runs named below:
 
-- *CI run*: ``.ci/run`` on a clean clone of commit b365a78 from an empty environment
-  (2026-12-22, 17 min 31 s); its figures are the sign-off's own (build/signoff/powdcg, core).
+- *CI run*: ``.ci/run`` on a clean clone of commit f3122b2 from an empty environment
+  (2026-12-22, 21 min 4 s); its figures are the sign-off's own (build/signoff/powdcg, core).
   Every row of the core (cg, noise, settle, column) ran on the extracted core.
 - *crossings run*: ``make crossings`` on commit a006882, the extracted core at seven crossings
   (table in doc/design-notes.md).
@@ -156,8 +156,8 @@ Runs named below:
    * - C9 CI time
      - 17-25 minutes before extraction
      - medium
-     - shorter power bench; cg at reltol 1e-3
-     - CI run: wall time 17 min 31 s
+     - power bench 393 s instead of 1098 s with the stock ngspice; cg at reltol 1e-3
+     - CI run: wall time 21 min 4 s
    * - C10 style
      - port and budget headers, review numbers in comments
      - low

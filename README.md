@@ -26,8 +26,8 @@ VDDD (1.08-1.32 V). The pixel, the column load and the CDS amplifier are drawn a
 ## Results
 
 Run: `.ci/run` (`make test`: pytest, then `signoff run` of signoff/core.toml and of
-signoff/powdcg.toml) on a clean clone of commit b365a78, 2026-12-22, from an empty environment,
-17 min 31 s on 8 cores. Verdicts: **SIGNOFF PASS** for the drawn core (signoff/core.toml: zero DRC
+signoff/powdcg.toml) on a clean clone of commit f3122b2, 2026-12-22, from an empty environment,
+21 min 4 s on 8 cores. Verdicts: **SIGNOFF PASS** for the drawn core (signoff/core.toml: zero DRC
 errors in the kit's KLayout deck, LVS match, extraction, C_FD in HCG 4.19-4.46 fF against its
 5.2 fF budget, the layout fault caught) and **SIGNOFF OPEN** for the column (signoff/powdcg.toml):
 every binding row built is met at the five corners; what fails stands in signoff/pending. Not
@@ -57,8 +57,11 @@ schematic":
 The LCG linear range reads 60 ke- because the sweep (0-60 ke- in 5 ke- steps) never left 2 % INL.
 The stated LCG full well is smaller: 30 ke- at ff_cold and sf_cold (35 ke- at tt and ss_cold, 45
 ke- at ss_hot), where the DCG device's overdrive falls through 1 V; the OTA stays saturated up to
-2.50 V (ss_hot) to 3.20 V (ff_cold). The planted faults were all caught: last_stored_point and
-dcg_on_tx_line in the column's sign-off, cs_strap_missing in the core's. The crossings run and the
+2.50 V (ss_hot) to 3.20 V (ff_cold). The planted faults were all caught: last_stored_point (a
+measurement reading a cut record), dcg_on_tx_line (the DCG gate on the TX row line, caught by the
+read-noise row) and vbp_diode_width (the bias block's PMOS reference ten times too wide, caught by
+the settling row) in the column's sign-off, and cs_strap_missing (a Cf-to-Cs strap left out of
+the layout, caught by LVS) in the core's. The crossings run and the
 mismatch run are recorded in doc/design-notes.md; the datasheet draft (doc/datasheet.md) gives the
 figures by mode, and doc/design_review.rst the review findings with the run that shows each.
 

@@ -7,7 +7,7 @@ OUTS, so that OUTS - OUTR = 4 (V_RST - V_SIG). This draft carries the figures me
 photon-transfer curve, the transfer curves and the noise contributions as plots come with the
 column's real-number model.
 
-Unless stated otherwise, every figure is from the CI run of commit b365a78 (`.ci/run` on a clean
+Unless stated otherwise, every figure is from the CI run of commit f3122b2 (`.ci/run` on a clean
 clone, 2026-12-22, SIGNOFF OPEN), on the extracted core (pixel, column load and CDS amplifier as
 drawn) with the bias block, drivers and level shifters as schematics, at the five corners tt,
 ss_cold, ss_hot, ff_cold and sf_cold.
