@@ -13,6 +13,8 @@ sequencer's own supply), vrst_uw and ibias_uw (the bench's 5 uA times the IBIAS 
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m                                   # noqa: E402
 
@@ -47,19 +49,20 @@ def check_rows(w, t_a, half):
         if abs(t_rs - (t_a + k * ROW)) > CYCLE / 4:
             raise m.MeasureError(f"rs_in rises {(t_rs - t_a) / CYCLE - k * CYCLES:+.2f} cycles off "
                                  f"the start of row {k}: the sequencer left the row timing")
-    mid = [(cycle + 0.5) * CYCLE for cycle in range(CYCLES)]
+    mid = (np.arange(CYCLES) + 0.5) * CYCLE
     for name in PHASES:
         v = w[f"v({name})"]
-        for cycle, dt in enumerate(mid):
-            if (m.value_at(t, v, t_a + dt) > half) != (m.value_at(t, v, t_a + ROW + dt) > half):
-                raise m.MeasureError(f"{name} differs between the measured rows in cycle {cycle}: "
-                                     f"the sequencer left the row timing")
+        differ = np.nonzero((m.row_samples(t, v, t_a + mid) > half)
+                            != (m.row_samples(t, v, t_a + ROW + mid) > half))[0]
+        if len(differ):
+            raise m.MeasureError(f"{name} differs between the measured rows in cycle {differ[0]}: "
+                                 f"the sequencer left the row timing")
     hcg = []
     for row in (0, 1):
-        levels = {m.value_at(t, w["v(dcg_in)"], t_a + row * ROW + dt) > half for dt in mid[1:]}
+        levels = set(m.row_samples(t, w["v(dcg_in)"], t_a + row * ROW + mid[1:]) > half)
         if len(levels) != 1:
             raise m.MeasureError(f"dcg_in changes after cycle 1 of measured row {row}")
-        hcg.append(levels.pop())
+        hcg.append(bool(levels.pop()))
     return hcg
 
 
