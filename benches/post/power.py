@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the power bench: the column's mean power over whole rows read in both modes
-(specification, "Column power"), from the supplies' voltages and currents the deck wrote.
-
-Reads power_wave.txt (in $SIGNOFF_DIR). The first row measured starts where RS_IN first rises
-through half of VDDD (the bench starts the sequencer's counter at the last cycle of a row); the
-second starts one row (8 us) later. RS_IN must rise again exactly one and two rows later, every
-phase must read alike in each cycle of both rows, and DCG_IN must hold one level from cycle 1 to
-the row's end; each row's mode is that level (high for HCG), and the two must differ. Prints
-column_uw (both rows), row_hcg_uw, row_lcg_uw, vdda_uw, vddd_uw (all of VDDD), seq_uw (the
-sequencer's own supply), vrst_uw and ibias_uw (the bench's 5 uA times the IBIAS pin's voltage).
-"""
+"""Post script of the power bench: mean power over one row in each mode, and its parts."""
 import os
 import sys
 
