@@ -14,8 +14,11 @@ VREF vref 0 2.5
 RREF vref vrst 50
 IBIAS vdda ibias 5u
 VCLK clk 0 PULSE(0 {vddd} 50n 1n 1n 49n 100n)
+* RESET_N released between the 78th and 79th rising edges, so the first row starts on the 80th
+VRESET reset_src 0 PWL(0 0 {t_row0 - 250n} 0 {t_row0 - 249n} {vddd})
+RRESET reset_src reset_n 1k
 
-XSEQ vddd 0 clk mode rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in seq_cosim
+XSEQ vddd 0 clk reset_n mode rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in seq_cosim
 XCOL vdda vddd 0 vrst ibias pd rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in outr outs column
 XPD pd 0 qin pd_model
 CNEXT_R outr 0 1p

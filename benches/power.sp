@@ -1,6 +1,7 @@
 power: column power at typical, the sequencer as the kit's standard-cell transistors
-* Two whole rows, one in each mode. The counter starts at 79 by .ic, so the first row starts at the
-* first clock edge; 0.1 pA into the photodiode gives each row about 5 ke-.
+* Two whole rows, one in each mode. RESET_N holds the sequencer idle from the operating point and
+* is released before the first clock edge, so the first row starts on the third (250 ns); 0.1 pA
+* into the photodiode gives each row about 5 ke-.
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/lib/pd_model.spice
 .include $ROOT/build/seq/powdcg_seq_cells.spice
@@ -29,11 +30,13 @@ XCLKBUF clk clk_src vddd_seq 0 sg13g2_buf_1
 VCLK_BKPT clk_bkpt 0 PULSE(0 {vddd} 50.1n 0.1n 0.1n 49.8n 100n)
 RCLK_BKPT clk_bkpt 0 1meg
 * MODE: LCG row, then HCG row; a PWL, whose breakpoints hold
-VMODE mode 0 PWL(0 0 8u 0 8.001u {vddd} 16.001u {vddd} 16.002u 0)
+VMODE mode 0 PWL(0 0 8.2u 0 8.201u {vddd} 16.201u {vddd} 16.202u 0)
+* RESET_N released at 20 ns, through 1 kOhm
+VRESET reset_src 0 PWL(0 0 20n 0 21n {vddd})
+RRESET reset_src reset_n 1k
 
-* counter at 79, written by scripts/synth_seq.sh
-.include $ROOT/build/seq/powdcg_seq_start79.spice
-XSEQ vddd_seq 0 clk mode rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in powdcg_seq_cells
+XSEQ vddd_seq 0 clk reset_n mode rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in valid held_mode
++ powdcg_seq_cells
 XCOL vdda vddd 0 vrst ibias pd rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in outr outs column
 XPD pd 0 qin pd_model
 * 5.0 ke- a row
@@ -48,9 +51,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save rs_in dcg_in rst_n_in tx_in az_in shr_in shs_in vdda vddd vddd_seq vrst ibias i(vdda) i(vddd) i(vddd_seq) i(vrst)
-* two whole rows from the first rising clock edge (50 ns), and 50 ns beyond; steps up to 25 ns
+* two whole rows from the third rising clock edge (250 ns), and 50 ns beyond; steps up to 25 ns
 * between clock edges
-tran 5n 16.1u 0 25n
+tran 5n 16.3u 0 25n
 * the post script (benches/post/power.py) checks the phases, finds the rows and averages; it fails
 * on a run that ends before the third row starts
 wrdata power_wave.txt v(rs_in) v(dcg_in) v(rst_n_in) v(tx_in) v(az_in) v(shr_in) v(shs_in) v(vdda) v(vddd) v(vddd_seq) v(vrst) v(ibias) i(vdda) i(vddd) i(vddd_seq) i(vrst)

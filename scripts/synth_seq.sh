@@ -14,7 +14,8 @@ done
 command -v yosys >/dev/null || { echo "synth_seq: yosys not found" >&2; exit 1; }
 
 mkdir -p "$out"
-rm -f "$out"/powdcg_seq_cells.{v,json,spice} "$out"/{synth,equiv}.log "$out"/stat.txt
+rm -f "$out"/powdcg_seq_cells.{v,json,spice} "$out"/powdcg_seq_start79.spice "$out"/{synth,equiv}.log \
+  "$out"/stat.txt
 # cells kept out of synthesis: clock gates, the bus keeper, and the x2 flip-flop the x1 serves
 dont_use="-dont_use sg13g2_lgcp_1 -dont_use sg13g2_slgcp_1 -dont_use sg13g2_sighold -dont_use sg13g2_dfrbp_2"
 
@@ -23,6 +24,9 @@ yosys -q -l "$out/synth.log" -p "
   read_slang $root/rtl/powdcg_seq.sv
   hierarchy -check -top powdcg_seq
   synth -top powdcg_seq -flatten
+  # The kit has no flip-flop with an asynchronous set, so the count bits that reset to 1 are
+  # stored inverted. We keep the count's own nets, which the equivalence proof pairs.
+  setattr -set keep 1 w:count
   dfflibmap -liberty $lib $dont_use
   abc -liberty $lib $dont_use
   opt_clean -purge
@@ -60,7 +64,6 @@ yosys -q -l "$out/equiv.log" -p "
   equiv_status -assert
 "
 
-# the power bench starts the row counter at 79, the last cycle of a row (its XSEQ instance)
 python3 "$root/scripts/seq_cells_spice.py" "$out/powdcg_seq_cells.json" "$kit_spice" \
-  "$out/powdcg_seq_cells.spice" powdcg_seq_cells "$out/powdcg_seq_start79.spice" XSEQ count=79
+  "$out/powdcg_seq_cells.spice" powdcg_seq_cells
 echo "synth_seq: $(grep -c '^X' "$out/powdcg_seq_cells.spice") cells, proved equal to the RTL -> $out/powdcg_seq_cells.spice"

@@ -1,13 +1,14 @@
 * seq_cosim: the row sequencer in d_cosim (Verilator), phases at the VDDD level
-* The wrapper starts the sequencer all zero, so the first whole row starts at the 80th rising
-* clock edge. d_cosim draws no supply current; the power bench runs the sequencer as cells.
-.subckt seq_cosim VDDD VSS CLK MODE RS RST_N DCG TX AZ SHR SHS
+* d_cosim draws no supply current; the power bench runs the sequencer as cells. Verilator starts
+* every flip-flop at 0, and a RESET_N that is low from the start takes hold at the first rising
+* clock edge, so rst_n is low until then.
+.subckt seq_cosim VDDD VSS CLK RESET_N MODE RS RST_N DCG TX AZ SHR SHS
 * inputs: threshold band 0.4-0.6 VDDD, 1 ns
-Aseq_in [%vd(MODE VSS) %vd(CLK VSS)] [mode_d clk_d] seq_in_bridge
+Aseq_in [%vd(RESET_N VSS) %vd(MODE VSS) %vd(CLK VSS)] [reset_n_d mode_d clk_d] seq_in_bridge
 .model seq_in_bridge adc_bridge(in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=1n fall_delay=1n)
 
 * vlnggen reorders ports, so the wrapper takes one input and one output vector.
-Aseq [mode_d clk_d] [rs_d rst_n_d dcg_d tx_d az_d shr_d shs_d] seq_rtl
+Aseq [reset_n_d mode_d clk_d] [rs_d rst_n_d dcg_d tx_d az_d shr_d shs_d] seq_rtl
 .model seq_rtl d_cosim simulation="$ROOT/build/cosim/powdcg_seq_cosim.so"
 
 * outputs: 1 ns edges, scaled to the VDDD node, each through 1 kOhm
