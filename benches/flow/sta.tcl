@@ -1,0 +1,13 @@
+# One corner of the routed sequencer in OpenSTA; benches/flow.py sets the files
+read_liberty $::env(SEQ_LIB)
+read_verilog $::env(SEQ_ROUTED)
+link_design powdcg_seq_cells
+read_spef $::env(SEQ_SPEF)
+set ::clock_tree_built 1
+read_sdc $::env(SEQ_SDC)
+
+check_setup -verbose
+report_checks -path_delay max -group_path_count 3
+report_checks -path_delay min -group_path_count 3
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
