@@ -4,6 +4,8 @@
 #   make test                     pytest, then the whole sign-off (signoff run, core and column)
 #   make signoff                  the whole sign-off alone
 #   make layout                   the drawn core, build/layout/core.gds and its picture core.png
+#   make logic                    the sequencer's bench around the column's model and its reset test
+#   make flow                     the sequencer through the kit's OpenROAD flow (route, slack)
 #   make crossings                each block's short benches at the crossings, outside CI
 #   make mismatch                 settle and column at ss_cold over 10 samples, outside CI
 #   make tables                   the gm/ID tables from benches/gmid.sp
@@ -21,7 +23,8 @@ CORES   ?= $(shell nproc)
 CROSSINGS := ss_cold_hi,ff_hot_lo,ff_hot_hi,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_lo_wcs
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup sim column test pytest signoff tables layout crossings mismatch cosim synth clean
+.PHONY: setup sim column test pytest signoff tables layout crossings mismatch cosim synth logic flow \
+  clean
 
 $(VENV)/ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -57,6 +60,12 @@ test: pytest signoff
 signoff: setup
 	signoff run -v signoff/core.toml
 	signoff run -v $(CONFIG)
+
+logic: $(VENV)/ok synth
+	signoff sim $(CONFIG) seq --out build/logic
+
+flow: $(VENV)/ok synth
+	signoff sim $(CONFIG) flow --out build/flow
 
 tables: $(VENV)/ok
 	$(VPY) scripts/gmid_tables.py
