@@ -14,8 +14,9 @@ VREF vref 0 2.5
 RREF vref vrst 50
 IBIAS vdda ibias 5u
 VCLK clk 0 PULSE(0 {vddd} 50n 1n 1n 49n 100n)
-* RESET_N released between the 78th and 79th rising edges, so the first row starts on the 80th
-VRESET reset_src 0 PWL(0 0 {t_row0 - 250n} 0 {t_row0 - 249n} {vddd})
+* RESET_N released after the first rising edge, so a whole row starts on the fourth (0.35 us)
+* and flushes the photodiode before the first listed row
+VRESET reset_src 0 PWL(0 0 120n 0 121n {vddd})
 RRESET reset_src reset_n 1k
 
 XSEQ vddd 0 clk reset_n mode rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in seq_cosim
@@ -46,7 +47,7 @@ save @n.xrepota.xmtail.nsg13_hv_pmos[vdss] @n.xrepota.xminp.nsg13_hv_pmos[vds] @
 save @n.xrepota.xmsinkd.nsg13_hv_nmos[vdss] @n.xrepota.xmsinko.nsg13_hv_nmos[vds] @n.xrepota.xmsinko.nsg13_hv_nmos[vdss] @n.xrepota.xmcasnd.nsg13_hv_nmos[vds] @n.xrepota.xmcasnd.nsg13_hv_nmos[vdss] @n.xrepota.xmcasno.nsg13_hv_nmos[vds]
 save @n.xrepota.xmcasno.nsg13_hv_nmos[vdss] @n.xrepota.xmcaspd.nsg13_hv_pmos[vds] @n.xrepota.xmcaspd.nsg13_hv_pmos[vdss] @n.xrepota.xmcaspo.nsg13_hv_pmos[vds] @n.xrepota.xmcaspo.nsg13_hv_pmos[vdss] @n.xrepota.xmloadd.nsg13_hv_pmos[vds]
 save @n.xrepota.xmloadd.nsg13_hv_pmos[vdss] @n.xrepota.xmloado.nsg13_hv_pmos[vds] @n.xrepota.xmloado.nsg13_hv_pmos[vdss]
-tran 10n 192.5u
+tran 10n 192.9u
 wrdata column_wave.txt v(outr) v(outs) v(xcol.col) v(xcol.vcm) v(rs_in) v(xcol.dcg) v(xcol.xcore.fd) v(xcol.xcore.vo)
 wrdata column_replica.txt v(repfd) @n.xrepdcg.nsg13_hv_pmos[vth] v(repout)  @n.xrepota.xmtail.nsg13_hv_pmos[vds] @n.xrepota.xmtail.nsg13_hv_pmos[vdss] @n.xrepota.xminp.nsg13_hv_pmos[vds] @n.xrepota.xminp.nsg13_hv_pmos[vdss] @n.xrepota.xminn.nsg13_hv_pmos[vds] @n.xrepota.xminn.nsg13_hv_pmos[vdss] @n.xrepota.xmsinkd.nsg13_hv_nmos[vds] @n.xrepota.xmsinkd.nsg13_hv_nmos[vdss] @n.xrepota.xmsinko.nsg13_hv_nmos[vds] @n.xrepota.xmsinko.nsg13_hv_nmos[vdss] @n.xrepota.xmcasnd.nsg13_hv_nmos[vds] @n.xrepota.xmcasnd.nsg13_hv_nmos[vdss] @n.xrepota.xmcasno.nsg13_hv_nmos[vds] @n.xrepota.xmcasno.nsg13_hv_nmos[vdss] @n.xrepota.xmcaspd.nsg13_hv_pmos[vds] @n.xrepota.xmcaspd.nsg13_hv_pmos[vdss] @n.xrepota.xmcaspo.nsg13_hv_pmos[vds] @n.xrepota.xmcaspo.nsg13_hv_pmos[vdss] @n.xrepota.xmloadd.nsg13_hv_pmos[vds] @n.xrepota.xmloadd.nsg13_hv_pmos[vdss] @n.xrepota.xmloado.nsg13_hv_pmos[vds] @n.xrepota.xmloado.nsg13_hv_pmos[vdss]
 .endc
