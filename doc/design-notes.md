@@ -149,6 +149,8 @@ that showed them (`signoff sim signoff/powdcg.toml BENCH --corner C`, schematic,
 - Fix: the d_cosim wrapper alone sets the whole state to zero at time zero (the sequencer has no
   reset pin and is unchanged); the first whole row starts at the 80th rising edge, 7.95 us, and the
   column post script checks every row's rs edge against the plan.
+- Later: the sequencer gained its RESET_N input (see "Sequencer reset and the benches' start"),
+  and the wrapper no longer sets any state.
 
 ## fd leaking at 85 C
 - Symptom: at ff, VDDA 3.6 V, 85 C with bcs passives the HCG 10 ke- SHS sample drifted about 1.2 mV
@@ -301,3 +303,36 @@ lcg_order 4.5-4.9 e-. No miss.
   schematic at tt. Not enough for 3 e- with the extraction's 0.7 e-, and the drawn load would have
   to be redrawn; not kept. The pixel's source follower and the load together set about 2.8 e-,
   so the stretch row needs a larger conversion gain or a slower column line, not a quieter OTA.
+
+## Sequencer reset and the benches' start
+- Symptom: in Icarus the sequencer never left x from power-up, because the counter's next value
+  is computed from an unknown count, so no reset test could pass. The benches had worked round it:
+  the d_cosim wrapper forced the state to zero, and the power bench set the counter to 79 by .ic
+  lines on each flip-flop's latch nodes.
+- Fix: RESET_N, asserted asynchronously and released through two flip-flops. While it is low the
+  counter waits at 79 and every phase holds its cycle-79 level (dcg low), so the first edge after
+  the synchronised release enters cycle 0. The kit has no flip-flop with an asynchronous set, so
+  the count bits that reset to 1 are stored inverted; synthesis keeps the count nets for the
+  equivalence proof (19 flip-flops, 99 cells). Verilator starts every flip-flop at 0 and sees no
+  edge on a RESET_N that is low from the start, so in the co-simulated benches the reset takes hold
+  at the first clock edge.
+- Power bench: RESET_N is released at 20 ns and the two measured rows start on the third edge
+  (250 ns), two edges later than with the .ic lines; column_uw reads 173.51 uW at tt (172.25 uW
+  before), the sequencer 7.00 uW against 5.78 uW for its larger netlist (9 min 47 s with the
+  session's ngspice).
+- Column bench: kept at t_row0 = 7.95 us, with RESET_N released before the 79th edge, the first
+  row read the photodiode's operating-point charge (155.9 mV of CDS where 3.8 mV was expected),
+  and the lag it left in the dark reference row moved flush_e from 219.2 to 165.9 e-. The partial
+  row of the old start had flushed the photodiode. RESET_N is now released after the first edge,
+  a whole unlisted row from the fourth edge flushes it, and the listed rows start at 8.35 us.
+  Every row's CDS output is then within 0.2 mV of the run before the reset (lcg_range_ke 60,
+  flush_e 219.2 e-, hcg_order_e -2.46 e-, lcg_order_e 4.17 e-; 10 min at tt).
+
+## The sequencer's cells as a listed cell
+- Symptom: with powdcg_seq_cells listed in [library] and its SPICE given as a netlist key, the
+  power bench stopped at once: "unknown subckt ... sg13g2_inv_1" (a scratch configuration, tt).
+- Cause: signoff includes a netlist key's file as it is and drops the deck's own .include of that
+  cell, so the kit cells the sequencer places were no longer supplied with it.
+- Fix: the same file as the cell's schematic. signoff then brings the kit cells it places, the
+  power bench runs as before, and the logic and flow benches read the whole set through
+  $SIGNOFF_NETLIST.
