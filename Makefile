@@ -22,6 +22,8 @@ CONFIG  := signoff/powdcg.toml
 CORES   ?= $(shell nproc)
 CROSSINGS := ss_cold_hi,ff_hot_lo,ff_hot_hi,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_lo_wcs
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# the kit's stock OpenROAD flow, for the sequencer's flow bench
+export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: setup sim column test pytest signoff tables layout crossings mismatch cosim synth logic flow \
   clean
