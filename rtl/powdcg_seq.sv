@@ -21,8 +21,8 @@ module powdcg_seq (
   logic [6:0] count_next;
   logic       mode_latched;
 
-  // Reset synchroniser: RESET_N clears everything at once, and its release reaches the row
-  // logic only after two clock edges.
+  // RESET_N clears every flip-flop at once, and its release reaches the row logic two clock
+  // edges later, through this synchroniser.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) reset_sync <= 2'b00;
     else reset_sync <= {reset_sync[0], 1'b1};
@@ -77,8 +77,8 @@ module powdcg_seq (
     end
   end
 
-  // Held pair: valid from the SHS sample (entering cycle 70) until the next SHR window opens
-  // (entering cycle 19), with the mode that row was read in.
+  // The held pair is valid from the SHS sample (entering cycle 70) until the next SHR window
+  // opens (entering cycle 19), and held_mode gives the mode it was read in.
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
       valid     <= 1'b0;
