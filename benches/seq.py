@@ -73,7 +73,7 @@ def run(command, log):
 def simulate(name, top, sources, bench, out, plusargs=()):
     """Compiles a bench around one design in Icarus and returns what it printed."""
     image = os.path.join(out, f"{name}.vvp")
-    # The kit's Verilog has specify paths Icarus cannot build; we simulate without its timing.
+    # The kit's Verilog has specify paths that Icarus cannot build, so we simulate without them.
     run(["iverilog", "-g2012", "-gno-specify", f"-DDUT={top}", "-o", image, *sources, bench],
         os.path.join(out, f"{name}.compile.log"))
     return run(["vvp", "-n", image, *plusargs], os.path.join(out, f"{name}.log"))

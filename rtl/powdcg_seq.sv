@@ -49,14 +49,14 @@ module powdcg_seq (
   end
 
   // DCG takes the latched MODE on the edge that starts cycle 1, while rst_n is low (cycles 0-9),
-  // and holds it for the rest of the row. In reset it rests low (LCG); the next row sets it
+  // and holds it for the rest of the row. In reset it rests low (LCG), and the next row sets it
   // at cycle 1 as usual.
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) dcg <= 1'b0;
     else if (count_next == 7'd1) dcg <= mode_latched;
   end
 
-  // Phase outputs, registered from the decode of the cycle being entered; in reset they take
+  // Phase outputs, registered from the decode of the cycle being entered. In reset they take
   // their levels of cycle 79.
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin

@@ -35,7 +35,7 @@ module sg13g2_dfrbpq_1 (Q, CLK, D, RESET_B);
 endmodule
 """
 
-# a divider by two with an inverted output: clk, reset_n in; q, q_n out
+# a divider by two with an inverted output, clk and reset_n in, q and q_n out
 NETLIST = """\
 * divider
 .subckt divider VDDD VSS {ports}

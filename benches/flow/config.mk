@@ -1,4 +1,4 @@
-# The sequencer's gates through the kit's stock OpenROAD flow; benches/flow.py sets SEQ_GATES
+# The sequencer's gates through the kit's stock OpenROAD flow. benches/flow.py sets SEQ_GATES
 # (the listed netlist as Verilog) and SEQ_FLOW (this folder).
 export DESIGN_NAME = powdcg_seq_cells
 export PLATFORM = ihp-sg13g2

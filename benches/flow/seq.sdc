@@ -1,11 +1,11 @@
-# Sequencer constraints: the 10 MHz row clock with a 5 % derate
+# The sequencer's constraints at the 10 MHz row clock, with a 5 % derate
 current_design powdcg_seq_cells
 
 create_clock -name clk -period 100 [get_ports clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# MODE settles half a row ahead of cycle 0; the phases feed the column's buffers
+# MODE settles half a row ahead of cycle 0, and the phases feed the column's buffers.
 set_input_delay 20 -clock clk [all_inputs -no_clocks]
 set_output_delay 20 -clock clk [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]

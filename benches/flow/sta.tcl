@@ -1,4 +1,4 @@
-# One corner of the routed sequencer in OpenSTA; benches/flow.py sets the files
+# One corner of the routed sequencer in OpenSTA, on the files that benches/flow.py names
 read_liberty $::env(SEQ_LIB)
 read_verilog $::env(SEQ_ROUTED)
 link_design powdcg_seq_cells

@@ -58,7 +58,7 @@ module tb_seq_model;
   endfunction
 
   // The held pair is valid from the SHS sample (entering cycle 70) until the next SHR window
-  // opens (entering cycle 19); dcg takes the row's mode at cycle 1; the packet sits on the
+  // opens (entering cycle 19), and dcg takes the row's mode at cycle 1. The packet sits on the
   // photodiode from cycle 20 to 59, across the read's transfer (cycles 40-49) and clear of the
   // flush (72-75).
   localparam int ValidRise = 70;
@@ -310,7 +310,7 @@ module tb_seq_model;
     read_row(1'b1, 500.0);
     read_row(1'b1, 2500.0);
 
-    // resets in mid-row: with the pair valid, in the SHR window, with tx high, in the flush
+    // resets in mid-row, with the pair valid, in the SHR window, with tx high and in the flush
     reset_in_row(1'b0, 6000.0, 5, 3);
     read_row(1'b1, 1500.0);
     read_row(1'b0, 10000.0);

@@ -1,4 +1,4 @@
-// Reset test of the row sequencer: no output unknown at any clock edge after RESET_N's release
+// Reset test of the row sequencer, counting unknown outputs after RESET_N's release
 `timescale 1ns / 1ps
 module tb_seq_reset;
   localparam real HalfPeriod = 50.0;  // 10 MHz row clock
@@ -17,8 +17,8 @@ module tb_seq_reset;
 
   always #(HalfPeriod) clk = ~clk;
 
-  // Every flip-flop starts unknown: no initial values anywhere. +no_reset leaves RESET_N high
-  // from power-up, which must show unknowns.
+  // Every flip-flop starts unknown, since nothing has an initial value. +no_reset leaves RESET_N
+  // high from power-up, which must show unknowns.
   initial begin
     reset_n = $test$plusargs("no_reset") ? 1'b1 : 1'b0;
     repeat (4) @(negedge clk);

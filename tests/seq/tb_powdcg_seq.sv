@@ -49,8 +49,7 @@ module tb_powdcg_seq;
     return p;
   endfunction
 
-  // The held pair: valid rises with the SHS sample (cycle 70) and falls as the next SHR window
-  // opens (cycle 19).
+  // valid rises with the SHS sample (cycle 70) and falls as the next SHR window opens (cycle 19)
   localparam int ValidRise = 70;
   localparam int ValidFall = 19;
 
@@ -157,7 +156,7 @@ module tb_powdcg_seq;
 
   // Hold RESET_N low for `cycles` cycles, checking the idle levels mid-cycle, then release it
   // `offset` ns after a rising edge. The first row starts on the third rising edge after the
-  // release; the task returns just after the second, with every output still idle.
+  // release, and the task returns just after the second, with every output still idle.
   task automatic reset_and_release(string name, int cycles, real offset);
     reset_n = 1'b0;
     repeat (cycles) begin
@@ -196,15 +195,15 @@ module tb_powdcg_seq;
     end
   endtask
 
-  // Assert RESET_N `offset` ns into cycle `cycle` of a row started from reset: every output
-  // goes idle before the next clock edge and stays so; after the release the next row is clean,
+  // Assert RESET_N `offset` ns into cycle `cycle` of a row started from reset. Every output
+  // goes idle before the next clock edge and stays so, the next row after the release is clean,
   // and valid stays low until its SHS sample.
   task automatic reset_mid_row(string name, int cycle, real offset);
     logic modes[];
     modes = '{1'b1};
     reset_and_release(name, 3, 20.0);
     if (cycle > 0) run_rows(name, 1, modes, 0, AfterReset, 1'b0);
-    // now at the middle of cycle 79 (or just after the release): run on to the chosen cycle
+    // from the middle of cycle 79 (or just after the release) on to the chosen cycle
     repeat (cycle + 1) @(posedge clk);
     #(offset);
     reset_n = 1'b0;
