@@ -1,0 +1,65 @@
+// Test bench of the column's model: plays one row of the sequencer's timing for each line of
+// +reads=FILE ("mode packet_e", mode 1 = HCG) and writes "mode packet_e outr outs" for each row
+// to +out=FILE. The model's parameters come from model_parameters.svh on the include path.
+`timescale 1ns / 1ps
+module model_tb;
+  localparam real Cycle = 100.0;
+
+  logic rs = 1'b0, rst_n = 1'b1, dcg = 1'b1, tx = 1'b0, az = 1'b0, shr = 1'b0, shs = 1'b0;
+  real packet_e = 0.0;
+  real outr, outs;
+
+  powdcg_model #(
+`include "model_parameters.svh"
+  ) dut (.rs(rs), .rst_n(rst_n), .dcg(dcg), .tx(tx), .az(az), .shr(shr), .shs(shs),
+         .packet_e(packet_e), .outr(outr), .outs(outs));
+
+  // one row from cycle 0; the held samples are read at cycle 71
+  task automatic read_row(input int mode, input real packet, output real v_r, output real v_s);
+    packet_e = packet;
+    rs = 1'b1;
+    rst_n = 1'b0;
+    az = 1'b1;
+    #(Cycle) dcg = mode[0];
+    #(9 * Cycle) rst_n = 1'b1;
+    #(9 * Cycle) az = 1'b0;
+    #(Cycle) shr = 1'b1;
+    #(19 * Cycle) shr = 1'b0;
+    #(Cycle);
+    tx = 1'b1;
+    shs = 1'b1;
+    #(10 * Cycle) tx = 1'b0;
+    #(20 * Cycle) shs = 1'b0;
+    #(Cycle);
+    v_r = outr;
+    v_s = outs;
+
+    // flush
+    rst_n = 1'b0;
+    #(Cycle) tx = 1'b1;
+    #(4 * Cycle) tx = 1'b0;
+    #(Cycle) rst_n = 1'b1;
+    #(Cycle) rs = 1'b0;
+    #(2 * Cycle);
+  endtask
+
+  initial begin
+    string reads_path, out_path;
+    int reads, out, mode, rows;
+    real packet, v_r, v_s;
+    if (!$value$plusargs("reads=%s", reads_path) || !$value$plusargs("out=%s", out_path))
+      $fatal(1, "model_tb: give +reads=FILE and +out=FILE");
+    reads = $fopen(reads_path, "r");
+    out = $fopen(out_path, "w");
+    if (reads == 0 || out == 0) $fatal(1, "model_tb: cannot open %s or %s", reads_path, out_path);
+    rows = 0;
+    while ($fscanf(reads, "%d %f\n", mode, packet) == 2) begin
+      read_row(mode, packet, v_r, v_s);
+      $fwrite(out, "%0d %.3f %.9e %.9e\n", mode, packet, v_r, v_s);
+      rows++;
+    end
+    $fclose(out);
+    $display("model_tb: %0d rows", rows);
+    $finish;
+  end
+endmodule
