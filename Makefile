@@ -1,6 +1,7 @@
 # powdcg: the designer's verbs.
 #   make sim BENCH=cg CORNER=tt   one bench at one corner (signoff sim), while designing
 #   make column                   the main job: the whole column reading packets in both modes at tt
+#   make model CORNER=tt          the column's real-number model: block runs, fit, model reads
 #   make test                     pytest, then the whole sign-off (signoff run, core and column)
 #   make signoff                  the whole sign-off alone
 #   make layout                   the drawn core, build/layout/core.gds and its picture core.png
@@ -21,7 +22,7 @@ CORES   ?= $(shell nproc)
 CROSSINGS := ss_cold_hi,ff_hot_lo,ff_hot_hi,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_lo_wcs
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup sim column test pytest signoff tables layout crossings mismatch cosim synth clean
+.PHONY: setup sim column model test pytest signoff tables layout crossings mismatch cosim synth clean
 
 $(VENV)/ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -48,6 +49,11 @@ column: setup
 	@echo "CDS output OUTS - OUTR of each row (benches/column_rows.csv):"
 	@grep '^row' build/signoff/powdcg.sim.column/spec/column/tt/post.log
 	$(VPY) scripts/plot_column.py build/signoff/powdcg.sim.column/spec/column/tt build/column_tt.png
+
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	@echo "model parameters, transfer curves and photon-transfer points:"
+	@ls build/model/$(CORNER)/spec/model/$(CORNER)/model_*.csv
 
 pytest: setup
 	$(VPY) -m pytest -q tests

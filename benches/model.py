@@ -35,14 +35,18 @@ OTA_DEVICES = {"xmtail": "pmos", "xminp": "pmos", "xminn": "pmos", "xmsinkd": "n
                "xmsinko": "nmos", "xmcasnd": "nmos", "xmcasno": "nmos", "xmcaspd": "pmos",
                "xmcaspo": "pmos", "xmloadd": "pmos", "xmloado": "pmos"}
 LOG_TROUBLE = re.compile(r"error|warning|fail|abort|too small|singular|\bnan\b", re.IGNORECASE)
+# The kit's r3_cmc resistors warn when a terminal stands more than their vmax from the substrate,
+# as the bias block's do at VDDA 3.6 V in every bench; those lines are counted, not failed.
+KIT_NOTE = re.compile(r"voltage is greater than specified by vmax")
 
-# the model's reads: known packets, dark reads and the photon-transfer levels
+# the model's reads: known packets up to 1.5 times each mode's full well as its parameters give
+# it, dark reads, and photon-transfer levels from a thousandth of it to 1.3 times it
 SEED = 1
 READS_PER_PACKET = 8
+TRANSFER_POINTS = 121
 DARK_READS = 10000
-PTC_READS = 1000
-TRANSFER = {1: np.arange(0, 24001, 250), 0: np.arange(0, 90001, 500)}
-PTC_LEVELS = {1: np.geomspace(30, 20000, 16), 0: np.geomspace(100, 80000, 16)}
+PTC_READS = 2000
+PTC_POINTS = 16
 PTC_LINEAR_SHARE = 0.8        # photon-transfer fit up to this share of the mode's full well
 
 
@@ -99,7 +103,10 @@ def simulate(run, deck):
     log = done.stdout + done.stderr
     with open(os.path.join(run, deck + ".log"), "w") as f:
         f.write(log)
-    trouble = [ln for ln in log.splitlines() if LOG_TROUBLE.search(ln)]
+    trouble = [ln for ln in log.splitlines() if LOG_TROUBLE.search(ln) and not KIT_NOTE.search(ln)]
+    notes = len(KIT_NOTE.findall(log))
+    if notes:
+        say(f"{deck}: {notes} resistor lines of a terminal past vmax")
     if done.returncode != 0 or trouble:
         raise SimulationError(f"{deck}: ngspice exit {done.returncode}; "
                               + "; ".join(trouble[:5]))
@@ -239,17 +246,28 @@ def model_parameters(charge, follower, noise, temp_c):
     }
 
 
-def model_reads():
+def full_well_estimate(p, hcg):
+    """Electrons to the first of fd's linear limit and the output's clip, from the parameters."""
+    mode = "HCG" if hcg else "LCG"
+    c_fd = p[f"CFD_{mode}"]
+    at_fd = (p[f"FD_RESET_{mode}"] - p[f"FD_MIN_{mode}"]) * c_fd / m.Q_E
+    at_output = (p["VO_HIGH"] - p["VCM"]) * c_fd / (p["CDS_GAIN"] * p["SF_GAIN"] * m.Q_E)
+    return min(at_fd, at_output)
+
+
+def model_reads(parameters):
     """Rows for the model's bench: (mode, packet, what, level). Known packets, dark reads, and
     seeded Poisson packets at each photon-transfer level."""
     rng = np.random.default_rng(SEED)
     rows = []
-    for mode, packets in TRANSFER.items():
-        rows += [(mode, float(n), "transfer", float(n)) for n in packets for _ in range(READS_PER_PACKET)]
     for mode in (1, 0):
+        full_well = full_well_estimate(parameters, mode == 1)
+        if not full_well > 0:
+            raise m.MeasureError(f"the parameters leave mode {mode} no range")
+        packets = np.unique(np.round(np.linspace(0, 1.5 * full_well, TRANSFER_POINTS)))
+        rows += [(mode, float(n), "transfer", float(n)) for n in packets for _ in range(READS_PER_PACKET)]
         rows += [(mode, 0.0, "dark", 0.0)] * DARK_READS
-    for mode, levels in PTC_LEVELS.items():
-        for level in levels:
+        for level in np.geomspace(full_well / 1000, 1.3 * full_well, PTC_POINTS):
             rows += [(mode, float(n), "ptc", float(level)) for n in rng.poisson(level, PTC_READS)]
     return rows
 
@@ -346,7 +364,7 @@ def main():
     steady, after_dark = transistor_read(run)
     error = (hcg_cg / steady - 1) * 100
 
-    rows = model_reads()
+    rows = model_reads(parameters)
     _, _, outr, outs = run_model(run, parameters, rows)
     model = model_figures(run, rows, outr, outs)
     hcg, lcg = model["hcg"], model["lcg"]

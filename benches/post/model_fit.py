@@ -238,16 +238,17 @@ def level_statistics(levels, values):
 
 def photon_transfer_gain(means, variances):
     """Conversion gain in V/e- from a photon-transfer curve: the slope of a straight line through
-    variance against mean over its shot-noise-limited, unclipped points, and the line's intercept
-    in V^2 (the read noise's variance, within the fit's scatter). MeasureError with fewer than
-    three points or a slope that is not positive."""
+    variance against mean over its unclipped points, and the line's intercept in V^2 (the read
+    noise's variance, within the fit's scatter). Each point is weighted by the inverse of its
+    variance, since a sample variance scatters in proportion to itself. MeasureError with fewer
+    than three points, a variance that is not positive, or a slope that is not positive."""
     x = np.asarray(means, dtype=float)
     y = np.asarray(variances, dtype=float)
     if x.shape != y.shape or x.ndim != 1 or len(x) < 3 or np.ptp(x) <= 0:
         raise m.MeasureError("the photon-transfer fit needs three or more distinct levels")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise m.MeasureError("non-finite point")
-    slope, intercept = np.polyfit(x, y, 1)
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))) or np.any(y <= 0):
+        raise m.MeasureError("non-finite point or a variance that is not positive")
+    slope, intercept = np.polyfit(x, y, 1, w=1.0 / y)
     if slope <= 0:
         raise m.MeasureError("the variance does not rise with the signal")
     return float(slope), float(intercept)

@@ -301,3 +301,26 @@ lcg_order 4.5-4.9 e-. No miss.
   schematic at tt. Not enough for 3 e- with the extraction's 0.7 e-, and the drawn load would have
   to be redrawn; not kept. The pixel's source follower and the load together set about 2.8 e-,
   so the stretch row needs a larger conversion gain or a slower column line, not a quieter OTA.
+
+## The model's conversion gain against the transistor read
+- Symptom: the first model bench read the model's HCG conversion gain 6.7 % above the transistors
+  at tt (30.22 against 28.33 uV/e-, extracted core), with the transistor read taken as the cg
+  bench takes it, a dark read and then a 5 ke- read. With fd's capacitance from an AC current into
+  fd with the transfer gate off (4.297 fF at tt, the core_cfd method), the model read 30.68 uV/e-.
+- Cause: two parts. fd's charge-to-voltage as a transfer sees it is larger with the transfer gate
+  on: an ideal current taking N q off fd while TX is high, with the column's own timing, gives
+  4.363 fF at tt, 1.5 % more than with TX off. The larger part is the bench's photodiode model,
+  whose moved charge depends on the row before it. Over the extracted core at tt, fd's fall
+  (in electrons of the ideal-charge capacitance) was 4719 e- for a 5 ke- read after a dark read and
+  4967 e- after a 5 ke- read, and 124 e- and 70 e- for a dark read after the first flush and after
+  a dark read. The extracted PD net carries wiring the schematic lacks (0.47 fF to TX, 0.33 fF each
+  to VRST and VSS, a 0.102 pm^2 source junction on the transfer gate). On the schematic core the
+  order works the other way (5044 e- after a dark read, 4851 e- after a 5 ke- read).
+- Fix: the model takes fd's capacitance in each mode from the ideal-charge reads (charge taken
+  while TX is high), and its source follower's gain from a DC sweep at fd's HCG reset level. The
+  transistor read keeps the column bench's rule for comparing reads: each measured read follows a
+  read of its own packet (dark after dark, 5 ke- after 5 ke-). The model then reads 1.1-2.2 %
+  above the transistors over the five corners (`signoff sim signoff/powdcg.toml model`). The 5 ke-
+  read after a dark read is printed beside it (transistor_after_dark_hcg_uv_per_e, 6-7 % below
+  the model). The cg bench's rows run in that order, so its hcg_uv_per_e lies below the column's
+  own conversion gain by about as much, on the safe side of its minimum.
