@@ -74,7 +74,7 @@ def test_fd_capacitances_missing_mode_raises():
 
 def test_fd_capacitances_truncated_raises():
     modes, packets, before, after = fd_reads(["hcg", "lcg"])
-    with pytest.raises((m.MeasureError, IndexError)):
+    with pytest.raises(m.MeasureError):
         fit.fd_capacitances(modes, packets, before, after[:-2])
 
 

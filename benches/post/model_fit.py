@@ -19,6 +19,8 @@ def fd_capacitance(packets, fd_before, fd_after):
 
 def fd_capacitances(modes, packets, fd_before, fd_after):
     """fd_capacitance of each mode, {'hcg': F, 'lcg': F}, from reads in any order of modes."""
+    if not (len(modes) == len(packets) == len(fd_before) == len(fd_after)):
+        raise m.MeasureError("one mode, packet and pair of fd levels a read")
     rows = m.split_by_mode(modes, list(range(len(modes))))
     out = {}
     for mode, ks in rows.items():
