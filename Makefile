@@ -1,6 +1,7 @@
 # powdcg: the designer's verbs.
 #   make sim BENCH=cg CORNER=tt   one bench at one corner (signoff sim), while designing
 #   make column                   the main job: the whole column reading packets in both modes at tt
+#   make model CORNER=tt          the column's real-number model: block runs, fit, model reads
 #   make test                     pytest, then the whole sign-off (signoff run, core and column)
 #   make signoff                  the whole sign-off alone
 #   make layout                   the drawn core, build/layout/core.gds and its picture core.png
@@ -25,8 +26,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # the kit's stock OpenROAD flow, for the sequencer's flow bench
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: setup sim column test pytest signoff tables layout crossings mismatch cosim synth logic flow \
-  clean
+.PHONY: setup sim column model test pytest signoff tables layout crossings mismatch cosim synth logic \
+  flow clean
 
 $(VENV)/ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -53,6 +54,11 @@ column: setup
 	@echo "CDS output OUTS - OUTR of each row (benches/column_rows.csv):"
 	@grep '^row' build/signoff/powdcg.sim.column/spec/column/tt/post.log
 	$(VPY) scripts/plot_column.py build/signoff/powdcg.sim.column/spec/column/tt build/column_tt.png
+
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	@echo "model parameters, transfer curves and photon-transfer points:"
+	@ls build/model/$(CORNER)/spec/model/$(CORNER)/model_*.csv
 
 pytest: setup
 	$(VPY) -m pytest -q tests
