@@ -434,3 +434,53 @@ def run_post(main, bench):
         sys.exit(1)
     for name, value, fmt in figures:
         print(f"{name} = {value:{fmt}}")
+
+
+# ---------------------------------------------------------------- power-up
+
+def window_points(t, t0, t1):
+    """The instants of [t0, t1] on the record: both ends and the simulator's own points between;
+    MeasureError if the record does not span the window (truncated?)."""
+    t = _check_time(t)
+    if t1 <= t0:
+        raise MeasureError("window must end after it starts")
+    value_at(t, t, t0)
+    value_at(t, t, t1)
+    return np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+
+
+def window_max(t, v, t0, t1):
+    """The largest value of v over [t0, t1] and its instant; MeasureError if the record does not
+    span the window (truncated?)."""
+    at = window_points(t, t0, t1)
+    vw = np.interp(at, t, v)
+    k = int(np.argmax(vw))
+    return float(vw[k]), float(at[k])
+
+
+def rail_offsets(t, v, rail, instants):
+    """At each instant, the distance of v from the nearer of 0 and rail, as a share of rail; rail
+    is a number or a waveform on t (a supply as simulated). MeasureError for an instant outside
+    the record (truncated?) and for a rail that is not positive there (a supply still down)."""
+    t = _check_time(t)
+    at = np.atleast_1d(np.asarray(instants, dtype=float))
+    if len(at) == 0:
+        raise MeasureError("no instants to read")
+    if at.min() < t[0] or at.max() > t[-1]:
+        raise MeasureError(f"waveform spans {t[0]:.4g}-{t[-1]:.4g} s, asked at {at.min():.4g}-"
+                           f"{at.max():.4g} s (truncated?)")
+    r = np.broadcast_to(np.asarray(rail, dtype=float), t.shape)
+    va, ra = np.interp(at, t, v), np.interp(at, t, r)
+    if np.any(ra <= 0):
+        raise MeasureError("the rail is not up at every instant asked")
+    return np.minimum(np.abs(va), np.abs(va - ra)) / ra
+
+
+def logic_levels(t, v, rail, instants, margin=0.1):
+    """The logic level of v at each instant: 1 within margin x rail of the rail, 0 within it of
+    0, and -1 (undefined) between; rail and MeasureError as rail_offsets."""
+    at = np.atleast_1d(np.asarray(instants, dtype=float))
+    off = rail_offsets(t, v, rail, at)
+    r = np.broadcast_to(np.asarray(rail, dtype=float), np.shape(t))
+    high = np.interp(at, t, v) > 0.5 * np.interp(at, t, r)
+    return np.where(off > margin, -1, high.astype(int))
