@@ -246,6 +246,8 @@ def main(argv=None):
     parser.add_argument("out", nargs="?", default=os.path.join(HERE, "..", "doc"))
     parser.add_argument("--ptc", help="the model bench's photon-transfer CSV "
                         "(default: model/tt/ptc.csv in the spec folder)")
+    parser.add_argument("--parts", help="the spec folder of a noise_parts run at "
+                        f"{' and '.join(NOISE_CORNERS)} (default: the spec folder)")
     parser.add_argument("--only", help=f"some of {', '.join(PLOTS)}, with commas between them")
     args = parser.parse_args(argv)
     chosen = PLOTS if args.only is None else tuple(args.only.split(","))
@@ -257,7 +259,7 @@ def main(argv=None):
     os.makedirs(args.out, exist_ok=True)
     ptc = args.ptc or os.path.join(args.spec, "model", "tt", "ptc.csv")
     makers = {"transfer": lambda: transfer(args.spec, args.out),
-              "noise": lambda: noise_parts(args.spec, args.out),
+              "noise": lambda: noise_parts(args.parts or args.spec, args.out),
               "settle": lambda: settling(args.spec, args.out),
               "ptc": lambda: photon_transfer(ptc, args.out)}
     failed = []

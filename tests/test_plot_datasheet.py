@@ -180,3 +180,17 @@ def test_script_fails_without_the_model_run(tmp_path):
     done = plot_script(tmp_path, out, "--ptc", tmp_path / "ptc.csv")
     assert done.returncode == 0, done.stderr
     check_png(out / "ptc_tt.png")
+
+
+def test_script_reads_the_noise_parts_from_another_run(tmp_path):
+    # signoff run leaves no noise_parts (it has no row): a signoff sim of it stands beside
+    run, parts = tmp_path / "run", tmp_path / "parts"
+    for corner in plots.NOISE_CORNERS:
+        noise_run(bench_folder(parts, "noise_parts", corner, SCHEMATIC),
+                  {"hcg": 1e-14, "lcg": 1e-14}, 5e6, {"hcg": 1e-4, "lcg": 2.5e-5}, parts=True)
+    run.mkdir()
+    done = plot_script(run, tmp_path / "doc", "--only", "noise")
+    assert done.returncode != 0 and not (tmp_path / "doc" / "noise_parts.png").exists()
+    done = plot_script(run, tmp_path / "doc", "--only", "noise", "--parts", parts)
+    assert done.returncode == 0, done.stderr
+    check_png(tmp_path / "doc" / "noise_parts.png")
