@@ -192,7 +192,7 @@ def settling(spec, out):
 
 
 def read_ptc(path):
-    """{mode: (mean_v, variance_v2)} from the model bench's photon-transfer CSV, each sorted by
+    """{mode: (mean_cds_v, variance_v2)} from the model bench's photon-transfer CSV, each sorted by
     mean; MeasureError on a missing column, an unparsed or non-finite value, an unknown mode, a
     negative mean or variance, or a mode with fewer than three points."""
     try:
@@ -200,15 +200,15 @@ def read_ptc(path):
             rows = list(csv.DictReader(f))
     except OSError as exc:
         raise m.MeasureError(f"{path}: cannot read: {exc}") from exc
-    if not rows or any(c not in rows[0] for c in ("mode", "mean_v", "variance_v2")):
-        raise m.MeasureError(f"{path}: needs the columns mode, mean_v and variance_v2")
+    if not rows or any(c not in rows[0] for c in ("mode", "mean_cds_v", "variance_v2")):
+        raise m.MeasureError(f"{path}: needs the columns mode, mean_cds_v and variance_v2")
     points = {"hcg": [], "lcg": []}
     for k, row in enumerate(rows, start=2):
         mode = (row["mode"] or "").strip().lower()
         if mode not in points:
             raise m.MeasureError(f"{path}:{k}: unknown mode {row['mode']!r}")
         try:
-            mean, var = float(row["mean_v"]), float(row["variance_v2"])
+            mean, var = float(row["mean_cds_v"]), float(row["variance_v2"])
         except (TypeError, ValueError) as exc:
             raise m.MeasureError(f"{path}:{k}: unparsed line") from exc
         if not (np.isfinite(mean) and np.isfinite(var)) or mean < 0 or var < 0:
@@ -245,7 +245,7 @@ def main(argv=None):
     parser.add_argument("spec", help="the run's spec folder, e.g. build/signoff/powdcg/spec")
     parser.add_argument("out", nargs="?", default=os.path.join(HERE, "..", "doc"))
     parser.add_argument("--ptc", help="the model bench's photon-transfer CSV "
-                        "(default: model/tt/ptc.csv in the spec folder)")
+                        "(default: model/tt/model_ptc.csv in the spec folder)")
     parser.add_argument("--parts", help="the spec folder of a noise_parts run at "
                         f"{' and '.join(NOISE_CORNERS)} (default: the spec folder)")
     parser.add_argument("--only", help=f"some of {', '.join(PLOTS)}, with commas between them")
@@ -257,7 +257,7 @@ def main(argv=None):
     if not os.path.isdir(args.spec):
         parser.error(f"{args.spec}: no such folder")
     os.makedirs(args.out, exist_ok=True)
-    ptc = args.ptc or os.path.join(args.spec, "model", "tt", "ptc.csv")
+    ptc = args.ptc or os.path.join(args.spec, "model", "tt", "model_ptc.csv")
     makers = {"transfer": lambda: transfer(args.spec, args.out),
               "noise": lambda: noise_parts(args.parts or args.spec, args.out),
               "settle": lambda: settling(args.spec, args.out),

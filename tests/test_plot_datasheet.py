@@ -124,7 +124,7 @@ def test_settle_truncated_fails(tmp_path):
 
 def ptc_csv(path, order, lines=None):
     """Shot noise on a read floor: variance = g mean + (g n_read)^2 at each mode's gain."""
-    rows = ["mode,mean_v,variance_v2"]
+    rows = ["mode,mean_cds_v,variance_v2"]
     for mode in order:
         g, n_read = {"hcg": (118e-6, 3.5), "lcg": (31e-6, 12.0)}[mode]
         for n in (0, 100, 1000, 10000):
@@ -153,7 +153,7 @@ def test_ptc_garbled_raises(tmp_path, garble):
     elif garble == "text":
         rows[2] = "hcg,0.0118,nan?"
     elif garble == "column":
-        rows[0] = "mode,mean_v,variance"
+        rows[0] = "mode,mean_cds_v,variance"
     elif garble == "mode":
         rows[5] = rows[5].replace("lcg", "mcg")
     else:
