@@ -359,3 +359,21 @@ lcg_order 4.5-4.9 e-. No miss.
   read after a dark read is printed beside it (transistor_after_dark_hcg_uv_per_e, 6-7 % below
   the model). The cg bench's rows run in that order, so its hcg_uv_per_e lies below the column's
   own conversion gain by about as much, on the safe side of its minimum.
+
+## Power-up bench
+- Symptom: the first full power-up run with the sequencer as cells stopped at ss_cold with
+  "timestep too small" about 3.27 us in, as VDDD passed about 0.5 V.
+- Cause: the sequencer's flip-flops all resolve at once there, and at trtol 20 the step ran into
+  that edge. A tighter trtol, KLU, trap, maxord, reltol, itl4 or a decap did not help.
+- Fix: a source on its own load puts a breakpoint every 5 ns while VDDD crosses 0.3-0.9 V.
+  8 us runs then passed at all five corners, and whole runs at tt and ss_cold (6-7 min each).
+- Finding: VCM comes within 1 % of its level 13-23 us after VDDA reaches 90 % (ff_cold fastest,
+  ss_cold slowest). The bias block's error amplifier charges its 3 pF compensation capacitor from
+  its 0.2 uA tail, about 0.085 V/us, before the gate line's driver turns on. Not changed in the
+  bias block: a faster start costs standing current. The bench holds RESET_N low to 40 us, and
+  the datasheet asks for RESET_N to be released no earlier than 25 us after VDDA.
+- Finding: with VRST first, TX follows VRST to 2.48 V while RST_N sits at 0 V, so the transfer
+  gate and the reset device are both on; the reset device's p+ at VRST carries 112-123 uA forward
+  into the VDDA n-well (a replica of it in the bench, since the extraction renumbers devices).
+  With VDDA first it never conducts forward. With VDDA up and VDDD down, AZ, SHR and SHS sit at
+  11-17 % of VDDA: undefined until VDDD is up.
