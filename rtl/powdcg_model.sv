@@ -1,8 +1,4 @@
-// Real-number model of the powdcg column for event-driven simulation (Icarus, -g2012). The
-// photodiode's packet reaches fd at the read's transfer, fd drives the column line through the
-// source follower, and the CDS stage amplifies the column line's fall from its level at the
-// amplifier reset's opening; each hold gate takes the amplifier output as it has settled by the
-// gate's falling edge, with the read noise of one sample added.
+// Real-number model of the powdcg column (Icarus, -g2012)
 `timescale 1ns / 1ps
 module powdcg_model #(
     // Defaults are hand-analysis values; the model bench overrides them with each corner's fit.

@@ -1,6 +1,4 @@
-// Test bench of the column's model: plays one row of the sequencer's timing for each line of
-// +reads=FILE ("mode packet_e", mode 1 = HCG) and writes "mode packet_e outr outs" for each row
-// to +out=FILE. The model's parameters come from model_parameters.svh on the include path.
+// Test bench of the column's model: one row of the sequencer's timing for each line of +reads
 `timescale 1ns / 1ps
 module model_tb;
   localparam real Cycle = 100.0;
