@@ -10,6 +10,7 @@
 #   make crossings                each block's short benches at the crossings, outside CI
 #   make mismatch                 settle and column at ss_cold over 10 samples, outside CI
 #   make tables                   the gm/ID tables from benches/gmid.sp
+#   make plots SPEC=...           the datasheet's plots from a sign-off run's spec folder into doc/
 # Every target sets up what it needs first under build/: a Python venv, the sequencer's
 # co-simulation library and standard-cell netlist, and the core's layout.
 
@@ -27,7 +28,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: setup sim column model test pytest signoff tables layout crossings mismatch cosim synth logic \
-  flow clean
+  flow plots clean
 
 $(VENV)/ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -74,6 +75,10 @@ logic: $(VENV)/ok synth
 
 flow: $(VENV)/ok synth
 	signoff sim $(CONFIG) flow --out build/flow
+
+SPEC ?= build/signoff/powdcg/spec
+plots: $(VENV)/ok
+	$(VPY) scripts/plot_datasheet.py $(SPEC) doc
 
 tables: $(VENV)/ok
 	$(VPY) scripts/gmid_tables.py

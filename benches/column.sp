@@ -4,6 +4,13 @@ column: the whole column read by its own sequencer in both modes
 .include $ROOT/benches/lib/seq_cosim.spice
 .include $ROOT/benches/lib/column_stimulus.spice
 .option method=gear reltol=1e-4
+* At ss_cold the operating point fell back to a transient one, which ends before the bias block
+* has started (that takes 20-30 us), and VCM rose through the first rows. The nodeset steers the
+* operating point to the started bias.
+.nodeset v(xcol.xbias.pgate)={vdd - 0.95} v(xcol.xbias.amp)=0.75 v(xcol.xbias.va)=0.7
++ v(xcol.xbias.vb)=0.7 v(xcol.vcm)=0.95
+.nodeset v(xrepbias.pgate)={vdd - 0.95} v(xrepbias.amp)=0.75 v(xrepbias.va)=0.7
++ v(xrepbias.vb)=0.7 v(repvcm)=0.95
 * The sampled nodes float while their switches are open, so the operating point starts them at VCM.
 .ic v(xcol.xcore.vg)=0.95 v(xcol.xcore.vp)=0.95 v(outr)=0.95 v(outs)=0.95
 

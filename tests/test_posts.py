@@ -46,11 +46,13 @@ OTA_DEVICES = ["tail", "inp", "inn", "sinkd", "sinko", "casnd", "casno", "caspd"
 PMOS = {"tail", "inp", "inn", "caspd", "caspo", "loadd", "loado"}
 
 
-def column_run(folder, lag_after_lcg_e=0.0, knee_e=None, cut_rows=0, vo_max=2.5, dt=20e-9):
+def column_run(folder, lag_after_lcg_e=0.0, knee_e=None, cut_rows=0, vo_max=2.5, dt=20e-9,
+               vcm_tau=0.0):
     """A synthetic column run on the bench's own row plan: the CDS output is a ramp of known slope
     in the packet, each mode its own gain; a read after an LCG row gains lag_after_lcg_e. fd falls
     FD_PER_E a electron in LCG, and the replicas give a DCG threshold of 1 V + 0.3 (2.5 V - fd)
-    and an OTA whose output cascode leaves saturation at vo_max."""
+    and an OTA whose output cascode leaves saturation at vo_max. VCM rises to 0.95 V with time
+    constant vcm_tau."""
     t0_us, plan = read_plan()
     t0, row = t0_us * 1e-6, ROW_US * 1e-6
     n_rows = len(plan) - cut_rows
@@ -80,7 +82,8 @@ def column_run(folder, lag_after_lcg_e=0.0, knee_e=None, cut_rows=0, vo_max=2.5,
     write_wave(folder / "column_wave.txt",
                ["time", "v(outr)", "v(outs)", "v(xcol.col)", "v(xcol.vcm)", "v(rs_in)", "v(xcol.dcg)",
                 "v(xcol.xcore.fd)", "v(xcol.xcore.vo)"],
-               [t, outr, outs, np.full_like(t, 1.4), np.full_like(t, 0.95), rs, dcg, fd, vo])
+               [t, outr, outs, np.full_like(t, 1.4), 0.95 * (1 - np.exp(-t / vcm_tau)) if vcm_tau
+                else np.full_like(t, 0.95), rs, dcg, fd, vo])
     span = t[-1] + 1e-6
     rep_fd = 1.6 + 1.2 * t / span
     rep_out = 1.2 + 2.1 * t / span
@@ -137,6 +140,18 @@ def test_column_both_mode_orders(tmp_path):
     assert fig["hcg_order_e"][0] == pytest.approx(40.0, abs=0.1)
     assert abs(fig["lcg_order_e"][0]) < 0.05
     assert abs(fig["history_e"][0]) < 0.05
+
+
+@pytest.mark.parametrize("vcm_tau, settled", [(1e-6, True), (5e-6, False)])
+def test_column_refuses_unsettled_vcm(tmp_path, vcm_tau, settled):
+    """VCM still rising at the first listed rows (tau 5 us) is refused; settled (1 us) it reads."""
+    column_run(tmp_path, vcm_tau=vcm_tau)
+    code, fig, err = run_post("column.py", tmp_path)
+    if settled:
+        assert code == 0, err
+        assert fig["vcm_v"][0] == pytest.approx(0.95, abs=1e-3)
+    else:
+        assert code != 0 and "bias had not settled" in err and "vcm_v" not in fig
 
 
 def test_column_truncated_fails(tmp_path):

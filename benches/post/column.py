@@ -21,6 +21,7 @@ ROW = ROW_US * 1e-6
 HELD_AT = 75             # held outputs read at cycle 75
 SHS_AT = 69.5            # the SHS sample, half a cycle before shs falls
 OVERDRIVE_MIN = 1.0      # V of DCG overdrive over the LCG swing
+VCM_BAND = 0.01          # VCM within 1 % of its last row's level at every row
 OTA_DEVICES = ["tail", "inp", "inn", "sinkd", "sinko", "casnd", "casno", "caspd", "caspo",
                "loadd", "loado"]
 PMOS = {"tail", "inp", "inn", "caspd", "caspo", "loadd", "loado"}
@@ -153,7 +154,13 @@ def main():
     figs.append(("history_e", (cds[h5_after_dark] - cds[h5]) / hcg_gain, ".2f"))
     figs.append(("hcg_order_e", (cds[h5_after_l] - cds[h5]) / hcg_gain, ".2f"))
     figs.append(("lcg_order_e", (cds[l5_after_h] - cds[l5_after_l]) / lcg_gain, ".2f"))
-    figs.append(("vcm_v", m.value_at(t, w["v(xcol.vcm)"], starts[1] + 19 * CYCLE), ".4f"))
+    # A bias block that starts late leaves VCM rising through the first rows.
+    vcm = np.array([m.value_at(t, w["v(xcol.vcm)"], s + 19 * CYCLE) for s in starts])
+    if np.max(np.abs(vcm - vcm[-1])) > VCM_BAND * vcm[-1]:
+        k = int(np.argmax(np.abs(vcm - vcm[-1])))
+        raise m.MeasureError(f"VCM {vcm[k]:.4f} V at row {k}, {vcm[-1]:.4f} V at the last row: "
+                             "the bias had not settled")
+    figs.append(("vcm_v", vcm[1], ".4f"))
     return figs
 
 
