@@ -377,3 +377,15 @@ lcg_order 4.5-4.9 e-. No miss.
   into the VDDA n-well (a replica of it in the bench, since the extraction renumbers devices).
   With VDDA first it never conducts forward. With VDDA up and VDDD down, AZ, SHR and SHS sit at
   11-17 % of VDDA: undefined until VDDD is up.
+
+## The column bench's operating point at ss_cold
+- Symptom: in the clean-clone CI run of d627749 the column bench printed vcm_v 0.896 V at
+  ss_cold, and VCM read 0.745 V at the first listed row. The rows still met their limits.
+- Cause: the operating point failed gmin and source stepping and fell back to a transient one.
+  That run ended before the bias block had started, since its start takes 20-30 us (see
+  "Power-up bench"), so VCM rose through the first rows.
+- Fix: the bench gives the bias block's gate line, error amplifier and VCM a nodeset, for the
+  column and for its replica. The operating point then converges by gmin stepping: VCM is 0.945 V
+  from the first row, and the figures are within 0.4 e- of before (signoff sim column at ss_cold
+  on d027f05). The column post now refuses a run whose VCM moves by more than 1 % over the listed
+  rows.
