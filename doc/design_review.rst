@@ -2,13 +2,13 @@ powdcg design review table
 ==========================
 
 Each finding of the plan's review (R1-R13), of the second review of the plan and of the review of
-the landed column (C1-C10), and the findings met while building (D1-D4), with its failing case,
+the landed column (C1-C10), and the findings met while building (D1-D8), with its failing case,
 severity, the fix or the reason for none, and the test or run that shows it.
 
 Runs named below:
 
-- *CI run*: ``.ci/run`` on a clean clone of commit f3122b2 from an empty environment
-  (2026-12-22, 21 min 4 s); its figures are the sign-off's own (build/signoff/powdcg, core).
+- *CI run*: ``.ci/run`` on a clean clone of commit 324882b from an empty environment
+  (2026-12-22, 28 min 29 s); its figures are the sign-off's own (build/signoff/powdcg, core).
   Every row of the core (cg, noise, settle, column) ran on the extracted core.
 - *crossings run*: ``make crossings`` on commit a006882, the extracted core at seven crossings
   (table in doc/design-notes.md).
@@ -35,12 +35,12 @@ Runs named below:
      - HCG read at ss_hot, VCM's kT/C uncorrelated between samples
      - high
      - second AZ switch samples VCM onto C_P = 1.02 pF at the OTA's + input
-     - sim noise_parts at the five corners on 85b14bd (blocks drawn apart): hcg_vcm_path_e_rms 0.0001-0.0009 e-
+     - CI run, noise_parts (blocks as schematics): hcg_vcm_path_e_rms 0.0001-0.0009 e-
    * - R3 OTA sampled noise does not fall with current
      - noise budget, gammaF 3.4
      - medium
      - C_R = C_S = 1.5 pF; folding sinks at gm/ID 5, L 8 um
-     - sim noise_parts at the five corners on 85b14bd: hcg_ota_e_rms 1.21-1.54 e-; stretch row printed in the CI run
+     - CI run, noise_parts: hcg_ota_e_rms 1.21-1.54 e-; stretch row printed
    * - R4 noise bench without an operating point
      - amplify phase leaves fd, vg, vp floating
      - high
@@ -73,8 +73,12 @@ Runs named below:
    * - R9 VRST before VDDA
      - power-up with VRST first
      - medium
-     - pin rule VRST <= VDDA + 0.3 V, VDDA first
-     - open (pending power_up_bench)
+     - pin rule VRST <= VDDA + 0.3 V, VDDA first, in the datasheet; the power-up bench ramps the
+       supplies in both orders with RESET_N held
+     - CI run, powerup: VRST first drives 112-123 uA forward through the
+       reset device's p+ (VRST - VDDA up to 2.48 V); VDDA first,
+       none; rows powerup_sequencer_start, powerup_drivers_kept and powerup_drivers_defined_kept
+       met at five corners
    * - R10 VCM low enough to starve the OTA
      - VCM 0.6 V at ss_cold
      - high
@@ -89,12 +93,13 @@ Runs named below:
      - power without the sequencer
      - medium
      - power bench with the sequencer as the kit's standard-cell transistors
-     - CI run, row column_power 172.25 uW at tt
+     - CI run, row column_power 173.51 uW at tt (the sequencer 7.00 uW, 99 cells)
    * - R13 held pair says neither mode nor row
      - next stage reading in cycles 0-19
      - low
-     - none yet: valid flag and held mode come with the rest of the logic
-     - open (pending valid_flag)
+     - VALID from the SHS sample to the next SHR window, HELD_MODE taken at the SHS sample
+     - CI run, row sequencer_bench: 0 failures on the RTL and the gates; fault
+       valid_one_cycle_late caught
    * - second review, case 1: figures measured inside decks
      - a truncated settle run reports its last stored point and passes
      - high
@@ -115,20 +120,20 @@ Runs named below:
      - hcg_order_e 24.9 e- after unequal packets
      - medium
      - both order rows follow equal packets; the photodiode's history is its own figure
-     - CI run, column: hcg_order_e -2.43 to -1.82 e-, lcg_order_e 4.50 to 4.94 e-, history_e -300.6 to -210.6 e-; mismatch run
+     - CI run, column: hcg_order_e -2.86--2.28 e-, lcg_order_e 4.08-4.55 e-, history_e -300.7--210.7 e-; mismatch run
        within 0.4 e-
    * - C3 OTA output cascode leaves saturation
      - LCG 60 ke- at VDDA 3.0 V
      - high
      - lower VBPC (+35-55 mV of swing); the column bench measures the OTA's saturated output
        range on a replica and states the LCG full well
-     - CI run, column: vo_max_v 2.495-3.195 V, lcg_full_well_ke 30-45 ke- (30 at ff_cold and sf_cold)
+     - CI run, column: vo_max_v 2.495-3.195 V, lcg_full_well_ke 30-45 ke- (30 at ff_cold)
    * - C4 DCG overdrive over 1 V only to 42 ke-
      - ss_cold, LCG 50-60 ke-
      - high
      - the LCG full well is stated where the DCG overdrive stays over 1 V and the OTA saturated;
        the column bench prints fd and the overdrive at each LCG packet
-     - CI run, column: lcg_full_well_ke 30-45 ke- (30 at ff_cold and sf_cold) (overdrive-limited); mismatch run 35 ke- in all ten
+     - CI run, column: lcg_full_well_ke 30-45 ke- (overdrive-limited); mismatch run 35 ke- in all ten
    * - C5 VCM leaves its window when passives run against transistors
      - ff, 3.0 V, 85 C, wcs: 0.843 V
      - high
@@ -151,13 +156,16 @@ Runs named below:
    * - C8 sequencer never leaves x
      - Icarus from power-up
      - high
-     - belongs to the logic's work; not changed here beyond D2
-     - open (pending sequencer_reset)
+     - RESET_N, asserted at once and released through two flip-flops; the counter waits at 79
+       with every phase idle; the d_cosim wrapper lost its initial block and the benches release
+       the reset (D5)
+     - CI run, row sequencer_reset: 0 unknown outputs after the release, RTL
+       and gates; tests/test_seq_bench.py shows the kit's flip-flops start unknown
    * - C9 CI time
      - 17-25 minutes before extraction
      - medium
      - power bench 393 s instead of 1098 s with the stock ngspice; cg at reltol 1e-3
-     - CI run: wall time 21 min 4 s
+     - CI run: wall time 28 min 29 s with the model, logic, flow and power-up benches added
    * - C10 style
      - port and budget headers, review numbers in comments
      - low
@@ -168,7 +176,7 @@ Runs named below:
      - fd drifting 1-3 mV/us after a transient operating point
      - high
      - gmin 1e-15 S for every bench
-     - settle bench's fd drift in the CI run (-0.44 to 19.6 uV/us over the five corners)
+     - settle bench's fd drift in the CI run (-0.44-19.57 uV/us over the five corners)
    * - D2 amplifier reset and SHR gate overlapping
      - real level shifters: the hold gate closed before the reset switch opened
      - high
@@ -184,3 +192,32 @@ Runs named below:
      - medium
      - fd's long run on Metal2; the rest of the false area (about 0.4 fF) is left as a pessimism
      - CI run, signoff/core.toml row cfd_hcg 4.19-4.46 fF (at most 5.2)
+   * - D5 the benches' start after the reset
+     - column bench: its first row read the photodiode's operating-point charge once RESET_N
+       replaced the wrapper's start state
+     - medium
+     - the column bench releases RESET_N after the first edge and flushes the photodiode with a
+       whole unlisted row; the power bench's rows start on the third edge
+     - CI run, column: flush_e 183-261 e-; row column_power met
+   * - D6 the model read against the wrong transistor read
+     - model 6.7 % above a 5 ke- transistor read taken after a dark read (tt)
+     - high
+     - C_FD from charge taken while TX is high; the transistor read follows a read of its own
+       packet, the column bench's rule for comparing reads (the bench's photodiode model moves
+       about 5 % less after a dark read)
+     - CI run, row model_hcg_gain_agreement 1.10-2.22 %; transistor read after a
+       dark read printed beside it
+   * - D7 power-up run stopping as the flip-flops resolve
+     - ss_cold, VDDD passing 0.5 V: timestep too small
+     - medium
+     - breakpoints every 5 ns while VDDD crosses 0.3-0.9 V
+     - CI run, powerup at five corners
+   * - D8 slow start of the bias block
+     - VCM within 1 % only 13.4-22.8 us after VDDA; at ss_cold the column
+       bench's operating point fell back to a transient one that ended before the bias had
+       started, and VCM rose through its first rows (0.745 V at row 0)
+     - medium
+     - RESET_N released no earlier than 25 us after VDDA (datasheet); the column bench steers
+       its operating point to the started bias by a nodeset, and its post refuses a run whose VCM
+       moves by more than 1 % over the listed rows
+     - CI run, column: vcm_v 0.945-0.954 V; pytest test_column_refuses_unsettled_vcm

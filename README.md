@@ -26,50 +26,69 @@ VDDD (1.08-1.32 V). The pixel, the column load and the CDS amplifier are drawn a
 ## Results
 
 Run: `.ci/run` (`make test`: pytest, then `signoff run` of signoff/core.toml and of
-signoff/powdcg.toml) on a clean clone of commit f3122b2, 2026-12-22, from an empty environment,
-21 min 4 s on 8 cores. Verdicts: **SIGNOFF PASS** for the drawn core (signoff/core.toml: zero DRC
-errors in the kit's KLayout deck, LVS match, extraction, C_FD in HCG 4.19-4.46 fF against its
-5.2 fF budget, the layout fault caught) and **SIGNOFF OPEN** for the column (signoff/powdcg.toml):
-every binding row built is met at the five corners; what fails stands in signoff/pending. Not
-signed off. The conversion gain, ratio, noise, settling, linear range and power rows ran on the
-extracted core (pixel, column load and CDS amplifier as drawn) with the bias block, drivers and
-level shifters as schematics; the phase margin ran on the amplifier's schematic, since its
-loop-gain bench breaks the loop between the OTA and the node that the drawn core joins it to.
-signoff's own table (the run's spec/table.md, condensed here) words each status "on the
-schematic":
+signoff/powdcg.toml) on a clean clone of commit 324882b, 2026-12-22, from an empty environment,
+28 min 29 s on 8 cores. Verdicts: **SIGNOFF PASS** for the drawn core (signoff/core.toml: zero DRC
+errors in the kit's KLayout deck, LVS match, extraction, C_FD in HCG against its 5.2 fF budget,
+the layout fault caught) and **SIGNOFF OPEN** for the column (signoff/powdcg.toml): every binding row
+of the specification is met at the five corners; what fails stands in signoff/pending (the bench
+photodiode model's two rows, out of reach after three recorded attempts). Not signed off. The
+conversion gain, ratio, noise, settling, linear range, model and power rows ran on the extracted
+core (pixel, column load and CDS amplifier as drawn) with the bias block, drivers and level
+shifters as schematics; the phase margin ran on the amplifier's schematic, since its loop-gain
+bench breaks the loop between the OTA and the node that the drawn core joins it to. signoff's own
+table (the run's spec/table.md, condensed here) words the extracted rows "on the schematic":
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| HCG conversion gain at the column line, extracted core, 30 mismatch samples a corner | at least 20 | 26.091 | uV/e- | ss_hot sample 22 | 26.091 | 29.883 | met |
-| HCG over LCG conversion gain, untrimmed, 30 mismatch samples a corner | 3 to 5 | 3.6864 | x | ss_hot sample 28 | 3.6864 | 3.9573 | met |
-| HCG read noise, .noise of the extracted column, CDS-weighted | at most 6 | 4.4452 | e- rms | ss_hot | 3.4307 | 4.4452 | met |
-| LCG linear range within 2 % INL, no calibration | at least 20 | 60 | ke- | tt | 60 | 60 | met (the sweep's top) |
-| settling of each CDS sample to 0.1 %, extracted core | at most 2 | 1.0333 | us | ss_hot | 0.1022 | 1.0333 | met |
-| OTA phase margin, reset and amplify phases | at least 60 | 75.067 | deg | ff_cold | 75.067 | 91.445 | met |
-| column power at tt, sequencer as standard-cell transistors | at most 200 | 172.25 | uW | tt | 172.25 | 172.25 | met |
-| HCG conversion gain of the real-number model against the transistors | at most 3 | | % | | | | not built (pending) |
-| five sequencer rows (bench, reset test, route, slack slow and fast) | | | | | | | not built (pending) |
-| bench photodiode model's transfer, 1 ke- (the project's own row) | -0.5 to 0.5 | -3.8148 | % | ss_hot | -3.8148 | -2.7805 | missed, out of reach after three recorded attempts |
-| the same, 5 ke- | -0.5 to 0.5 | -0.74743 | % | ss_hot | -0.74743 | -0.54844 | missed, out of reach after three recorded attempts |
-| stretch: HCG read noise | at most 3 | 4.4452 | e- rms | ss_hot | 3.4307 | 4.4452 | missed (stretch) |
-| stretch: combined dynamic range on the model | at least 80 | | dB | | | | not measured (stretch) |
+| HCG conversion gain at the pixel output (the column line), from the extracted core, over mismatch | at least 20 | 26.091 | uV/e- | ss_hot sample 22 | 26.091 | 29.883 | met on the schematic |
+| HCG over LCG conversion gain (LCG over HCG floating-diffusion capacitance), untrimmed, over mismatch | at least 3, at most 5 | 3.6864 | x | ss_hot sample 28 | 3.6864 | 3.9573 | met on the schematic |
+| HCG read noise: .noise of the extracted column in the amplify phase, weighted by the CDS transfer and referred to the floating diffusion | at most 6 | 4.4452 | e- rms | ss_hot | 3.4307 | 4.4452 | met on the schematic |
+| largest LCG packet up to which the CDS output keeps within 2% integral nonlinearity, with no calibration | at least 20 | 60 | ke- | tt | 60 | 60 | met on the schematic |
+| time for each CDS sample (SHR and SHS, in HCG and LCG) to settle within 0.1% of its CDS signal, from the extracted core | at most 2 | 1.0333 | us | ss_hot | 0.1022 | 1.0333 | met on the schematic |
+| loop phase margin of the CDS OTA in its amplifier-reset phase and in its amplify phase | at least 60 | 75.067 | deg | ff_cold | 75.067 | 91.445 | met on the schematic |
+| mean power of the column from all its supplies, references and the bias pin over rows read in both modes, the sequencer simulated as standard-cell transistors | at most 200 | 173.51 | uW | tt | 173.51 | 173.51 | met on the schematic |
+| HCG conversion gain of the real-number model against the transistors, at each corner | at most 3 | 2.2248 | % | ff_cold | 1.1033 | 2.2248 | met |
+| stretch: HCG read noise | at most 3 | 4.4452 | e- rms | ss_hot | 3.4307 | 4.4452 | missed on the schematic (stretch) |
+| stretch: LCG linear full well over HCG read noise, on the model | at least 80 | 79.231 | dB | sf_cold | 79.231 | 80.99 | missed (stretch) |
+| self-checking bench of the sequencer driving the real-number model of the column, in both modes and across mode changes | at most 0 | 0 | failures | tt | 0 | 0 | met on the schematic |
+| sequencer outputs that are unknown (x or z) in Icarus at any clock edge after the reset is released | at most 0 | 0 | outputs | tt | 0 | 0 | met on the schematic |
+| violations left after detailed routing of the sequencer in the kit's stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met on the schematic |
+| worst setup or hold slack of the routed sequencer at the slow corner, with a 5% derate | at least 0 | 0.48 | ns | tt | 0.48 | 0.48 | met on the schematic |
+| worst setup or hold slack of the routed sequencer at the fast corner, with a 5% derate | at least 0 | 0.1998 | ns | tt | 0.1998 | 0.1998 | met on the schematic |
+| charge the bench's photodiode model moves onto fd through the transfer gate, 1 ke- packet | at least -0.5, at most 0.5 | -3.8148 | % | ss_hot | -3.8148 | -2.7805 | missed on the schematic, out of reach after three recorded attempts |
+| charge the bench's photodiode model moves onto fd through the transfer gate, 5 ke- packet | at least -0.5, at most 0.5 | -0.74743 | % | ss_hot | -0.74743 | -0.54844 | missed on the schematic, out of reach after three recorded attempts |
+| HCG conversion gain of the column's real-number model, built from its block runs | at least 20 | 27.846 | uV/e- | ss_hot | 27.846 | 31.802 | met |
+| HCG read noise of the column's blocks as schematics, from .noise with the CDS transfer applied, summed from each block's contribution | at most 6 | 3.6559 | e- rms | ss_hot | 2.8342 | 3.6559 | met on the schematic |
+| sequencer phases off their idle level while RESET_N is held after the supplies ramp, or off their cycle in the first row after the release | at most 0 | 0 | phases | tt | 0 | 0 | met on the schematic |
+| row-driver and level-shifter outputs off the level of their phase, held and in the first row, with VDDA up before VRST | at most 0 | 0 | outputs | tt | 0 | 0 | met on the schematic |
+| row-driver and level-shifter outputs more than 10 % of their supply from a rail once their supplies are up, with VDDA up before VRST | at most 0 | 0 | outputs | tt | 0 | 0 | met on the schematic |
 
 The LCG linear range reads 60 ke- because the sweep (0-60 ke- in 5 ke- steps) never left 2 % INL.
-The stated LCG full well is smaller: 30 ke- at ff_cold and sf_cold (35 ke- at tt and ss_cold, 45
-ke- at ss_hot), where the DCG device's overdrive falls through 1 V; the OTA stays saturated up to
-2.50 V (ss_hot) to 3.20 V (ff_cold). The planted faults were all caught: last_stored_point (a
-measurement reading a cut record), dcg_on_tx_line (the DCG gate on the TX row line, caught by the
-read-noise row) and vbp_diode_width (the bias block's PMOS reference ten times too wide, caught by
-the settling row) in the column's sign-off, and cs_strap_missing (a Cf-to-Cs strap left out of
-the layout, caught by LVS) in the core's. The crossings run and the
-mismatch run are recorded in doc/design-notes.md; the datasheet draft (doc/datasheet.md) gives the
-figures by mode, and doc/design_review.rst the review findings with the run that shows each.
+The stated LCG full well is smaller: 30-45 ke- over the corners, where the
+DCG device's overdrive falls through 1 V. The real-number model (rtl/powdcg_model.sv) takes its
+parameters at each corner from block runs of the extracted core, driven through the column's own
+drivers, and its HCG conversion gain (27.85-31.80 uV/e-) lies
+1.10-2.22 % above a transistor read of 5 ke- made in the same command. It gives
+the photon-transfer curve, the LCG read noise (10.4-13.0 e- rms) and the dynamic range
+(79.23-80.99 dB, the stretch row). The sequencer passes its self-checking bench around the
+model on the RTL and on the gates, its Icarus reset test, and the kit's stock OpenROAD flow (0
+route violations, worst slack 0.48 ns slow and 0.20 ns fast,
+both hold). The power-up bench ramps the supplies in both orders: with VRST first the reset
+device's p+ carries 112-123 uA forward; with VDDA first, none.
 
-![column bench at tt](doc/column_tt.png)
+The planted faults were all caught: last_stored_point (a measurement reading a cut record),
+dcg_on_tx_line (the DCG gate on the TX row line, caught by the read-noise row) and
+dcg_on_tx_line_model (the same slip, caught by the model's HCG conversion gain), vbp_diode_width
+(the bias block's PMOS reference ten times too wide, caught by the settling row),
+valid_one_cycle_late (the held pair flagged valid a cycle late, caught by the sequencer's bench) in
+the column's sign-off, and cs_strap_missing (a Cf-to-Cs strap left out of the layout, caught by
+LVS) in the core's. The datasheet (doc/datasheet.md) gives the figures by mode with their curves;
+doc/design_review.rst the review findings with the run that shows each; doc/design-notes.md each
+design failure, the crossings run and the mismatch run.
 
-*The column bench at tt in the CI run of 85b14bd: the CDS output against the LCG packet, and the
-column line and held outputs over the dark HCG and 5 ke- reads in both mode orders
-(scripts/plot_column.py).*
+![photon transfer at tt](doc/ptc_tt.png)
+
+*Photon-transfer curve of the real-number model at tt (model bench, CI run; scripts/plot_datasheet.py).*
 
 ![the drawn core](doc/core.png)
 
