@@ -155,9 +155,10 @@ def main():
     figs.append(("hcg_order_e", (cds[h5_after_l] - cds[h5]) / hcg_gain, ".2f"))
     figs.append(("lcg_order_e", (cds[l5_after_h] - cds[l5_after_l]) / lcg_gain, ".2f"))
     # A bias block that starts late leaves VCM rising through the first rows.
-    vcm = np.array([m.value_at(t, w["v(xcol.vcm)"], s + 19 * CYCLE) for s in starts])
-    if np.max(np.abs(vcm - vcm[-1])) > VCM_BAND * vcm[-1]:
-        k = int(np.argmax(np.abs(vcm - vcm[-1])))
+    vcm = m.row_samples(t, w["v(xcol.vcm)"], starts + 19 * CYCLE)
+    moved = np.abs(vcm - vcm[-1])
+    if moved.max() > VCM_BAND * vcm[-1]:
+        k = int(moved.argmax())
         raise m.MeasureError(f"VCM {vcm[k]:.4f} V at row {k}, {vcm[-1]:.4f} V at the last row: "
                              "the bias had not settled")
     figs.append(("vcm_v", vcm[1], ".4f"))
