@@ -34,11 +34,14 @@ Rshr shr_s shr_in 1k
 Rshs shs_s shs_in 1k
 Rdcg dcg_s dcg_in 1k
 
+* photodiode emptied in cycle 71, before the flush opens TX
+Vrestore restore 0 pwl(0 0 0.8u 0 7.92u 0 7.925u 1 7.975u 1 7.98u 0 8.8u 0) r=0.8u
+
 * 5 ke- in rows 1 and 3, cycles 2-7
 Iq 0 qin pwl(0 0 9.0u 0 9.01u {i_pkt} 9.5u {i_pkt} 9.51u 0
 + 25.0u 0 25.01u {i_pkt} 25.5u {i_pkt} 25.51u 0)
 
-Xpd pd 0 qin pd_model
+Xpd pd 0 qin restore pd_model
 XCOL vdda vddd 0 vrst ibias pd rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in outr outs column
 Cnextr outr 0 1p
 Cnexts outs 0 1p
@@ -52,8 +55,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(xcol.col) v(xcol.xcore.fd) v(xcol.dcg) v(vdda)
+save v(xcol.col) v(xcol.xcore.fd) v(xcol.dcg) v(vdda) v(xpd.ne) v(xpd.gathered)
 tran 1n 31.9u 0 10n
-wrdata cg_wave.txt v(xcol.col) v(xcol.xcore.fd) v(xcol.dcg) v(vdda)
+wrdata cg_wave.txt v(xcol.col) v(xcol.xcore.fd) v(xcol.dcg) v(vdda) v(xpd.ne) v(xpd.gathered)
 .endc
 .end

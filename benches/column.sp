@@ -28,7 +28,7 @@ RRESET reset_src reset_n 1k
 
 XSEQ vddd 0 clk reset_n mode rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in seq_cosim
 XCOL vdda vddd 0 vrst ibias pd rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in outr outs column
-XPD pd 0 qin pd_model
+XPD pd 0 qin restore pd_model
 CNEXT_R outr 0 1p
 CNEXT_S outs 0 1p
 
@@ -48,14 +48,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(outr) v(outs) v(xcol.col) v(xcol.vcm) v(rs_in) v(xcol.dcg)
+save v(outr) v(outs) v(xcol.col) v(xcol.vcm) v(rs_in) v(xcol.dcg) v(xpd.ne) v(xpd.gathered)
 save v(xcol.xcore.fd) v(xcol.xcore.vo) v(repfd) @n.xrepdcg.nsg13_hv_pmos[vth] v(repout) @n.xrepota.xmtail.nsg13_hv_pmos[vds]
 save @n.xrepota.xmtail.nsg13_hv_pmos[vdss] @n.xrepota.xminp.nsg13_hv_pmos[vds] @n.xrepota.xminp.nsg13_hv_pmos[vdss] @n.xrepota.xminn.nsg13_hv_pmos[vds] @n.xrepota.xminn.nsg13_hv_pmos[vdss] @n.xrepota.xmsinkd.nsg13_hv_nmos[vds]
 save @n.xrepota.xmsinkd.nsg13_hv_nmos[vdss] @n.xrepota.xmsinko.nsg13_hv_nmos[vds] @n.xrepota.xmsinko.nsg13_hv_nmos[vdss] @n.xrepota.xmcasnd.nsg13_hv_nmos[vds] @n.xrepota.xmcasnd.nsg13_hv_nmos[vdss] @n.xrepota.xmcasno.nsg13_hv_nmos[vds]
 save @n.xrepota.xmcasno.nsg13_hv_nmos[vdss] @n.xrepota.xmcaspd.nsg13_hv_pmos[vds] @n.xrepota.xmcaspd.nsg13_hv_pmos[vdss] @n.xrepota.xmcaspo.nsg13_hv_pmos[vds] @n.xrepota.xmcaspo.nsg13_hv_pmos[vdss] @n.xrepota.xmloadd.nsg13_hv_pmos[vds]
 save @n.xrepota.xmloadd.nsg13_hv_pmos[vdss] @n.xrepota.xmloado.nsg13_hv_pmos[vds] @n.xrepota.xmloado.nsg13_hv_pmos[vdss]
 tran 10n 192.9u
-wrdata column_wave.txt v(outr) v(outs) v(xcol.col) v(xcol.vcm) v(rs_in) v(xcol.dcg) v(xcol.xcore.fd) v(xcol.xcore.vo)
+wrdata column_wave.txt v(outr) v(outs) v(xcol.col) v(xcol.vcm) v(rs_in) v(xcol.dcg) v(xcol.xcore.fd) v(xcol.xcore.vo) v(xpd.ne) v(xpd.gathered)
 wrdata column_replica.txt v(repfd) @n.xrepdcg.nsg13_hv_pmos[vth] v(repout)  @n.xrepota.xmtail.nsg13_hv_pmos[vds] @n.xrepota.xmtail.nsg13_hv_pmos[vdss] @n.xrepota.xminp.nsg13_hv_pmos[vds] @n.xrepota.xminp.nsg13_hv_pmos[vdss] @n.xrepota.xminn.nsg13_hv_pmos[vds] @n.xrepota.xminn.nsg13_hv_pmos[vdss] @n.xrepota.xmsinkd.nsg13_hv_nmos[vds] @n.xrepota.xmsinkd.nsg13_hv_nmos[vdss] @n.xrepota.xmsinko.nsg13_hv_nmos[vds] @n.xrepota.xmsinko.nsg13_hv_nmos[vdss] @n.xrepota.xmcasnd.nsg13_hv_nmos[vds] @n.xrepota.xmcasnd.nsg13_hv_nmos[vdss] @n.xrepota.xmcasno.nsg13_hv_nmos[vds] @n.xrepota.xmcasno.nsg13_hv_nmos[vdss] @n.xrepota.xmcaspd.nsg13_hv_pmos[vds] @n.xrepota.xmcaspd.nsg13_hv_pmos[vdss] @n.xrepota.xmcaspo.nsg13_hv_pmos[vds] @n.xrepota.xmcaspo.nsg13_hv_pmos[vdss] @n.xrepota.xmloadd.nsg13_hv_pmos[vds] @n.xrepota.xmloadd.nsg13_hv_pmos[vdss] @n.xrepota.xmloado.nsg13_hv_pmos[vds] @n.xrepota.xmloado.nsg13_hv_pmos[vdss]
 .endc
 .end

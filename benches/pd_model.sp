@@ -2,7 +2,7 @@ pd_model: charge transfer of the photodiode model through the real transfer gate
 * Each packet row has a reference row with the same timing in which the photodiode is empty and an
 * ideal current takes exactly N q out of fd while TX is high; both see the same fd capacitance.
 * Rows of 4 us from 1 us: reset low to T+1.0, packet T+0.2-0.7, TX T+2.0-3.0, fd read at T+1.9
-* and T+3.9. Rows: dark; 1, 5, 20, 60 ke- each after its reference; dark; 150 ke- spill with TX
+* and T+3.9; the photodiode restored to empty at T-0.08 and flushed at T+0.02-0.15. Rows: dark; 1, 5, 20, 60 ke- each after its reference; dark; 150 ke- spill with TX
 * held low and its 50 ke- reference.
 .include $ROOT/benches/lib/pd_model.spice
 .param vrst = 2.5
@@ -23,9 +23,10 @@ Ibias vdda vbn_load 5u
 XMREF vbn_load vbn_load 0 0 sg13_hv_nmos w=5.0u l=4.0u ng=1
 * reset: low for the first 1 us of every row (and from t = 0 to the first row's T+1.0)
 Vrstn rst_n 0 pulse(0 {vdd} 2.0u 5n 5n 2.995u 4u)
-* TX: high T+2.0..3.0 in every row; plus a flush before the first row (0.1-0.5 us, reset low);
-* minus the row's pulse in the spill rows r10 and r11 (43-44 us, 47-48 us)
-Vtxa tx txb pulse(0 {vrst} 3.0u 5n 5n 0.995u 4u)
+* TX: high T+2.0..3.0 in every row and T+0.02..0.15 (flush, reset low); plus a flush before the
+* first row (0.1-0.5 us); minus the row's pulse in the spill rows r10 and r11 (43-44 us, 47-48 us)
+Vtxa tx txf pulse(0 {vrst} 3.0u 5n 5n 0.995u 4u)
+Vtxf txf txb pulse(0 {vrst} 1.02u 5n 5n 0.125u 4u)
 Vtxb txb 0 pwl(0 0 0.1u 0 0.105u {vrst} 0.5u {vrst} 0.505u 0 42.95u 0 42.955u {-vrst}
 + 44.2u {-vrst} 44.205u 0 46.95u 0 46.955u {-vrst} 48.2u {-vrst} 48.205u 0)
 * packets into the photodiode (TX low, reset holding fd)
@@ -41,7 +42,10 @@ Iref fd 0 pwl(0 0 7.2u 0 7.21u {i1k} 7.69u {i1k} 7.7u 0
 + 31.2u 0 31.21u {i60k} 31.69u {i60k} 31.7u 0
 + 46.1u 0 46.11u {i50k} 46.89u {i50k} 46.9u 0)
 
-Xpd pd 0 qin pd_model
+* restore before each flush
+Vrestore restore 0 pulse(0 1 0.92u 5n 5n 0.045u 4u)
+
+Xpd pd 0 qin restore pd_model
 Xpix vdda 0 vrst pd tx rst_n dcg rs col fd pixel
 Xload col vbn_load 0 col_load
 Ccol col 0 3p
@@ -58,8 +62,8 @@ set wr_vecnames
 option numdgt=9
 * fd at each row's read instants and the model's electron count; the post fails on a run that ends
 * early
-save v(fd) v(xpd.ne)
+save v(fd) v(xpd.ne) v(xpd.gathered)
 tran 0.5n 48u 0 2n
-wrdata pd_model_wave.txt v(fd) v(xpd.ne)
+wrdata pd_model_wave.txt v(fd) v(xpd.ne) v(xpd.gathered)
 .endc
 .end

@@ -38,7 +38,7 @@ RRESET reset_src reset_n 1k
 XSEQ vddd_seq 0 clk reset_n mode rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in valid held_mode
 + powdcg_seq_cells
 XCOL vdda vddd 0 vrst ibias pd rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in outr outs column
-XPD pd 0 qin pd_model
+XPD pd 0 qin 0 pd_model
 * 5.0 ke- a row
 IPH 0 qin 0.1p
 * next stage

@@ -44,7 +44,7 @@ IBIAS_KEPT kept_vdda kept_ibias PWL(0 0 {slot1} 0 {slot1 + t_ramp} 5u)
 
 XKEPT kept_vdda kept_vddd 0 kept_vrst kept_ibias kept_pd rs_in rst_n_in dcg_in
 + tx_in az_in shr_in shs_in kept_outr kept_outs column
-XPD_KEPT kept_pd 0 kept_qin pd_model
+XPD_KEPT kept_pd 0 kept_qin 0 pd_model
 IDARK_KEPT 0 kept_qin 0
 CNEXTR_KEPT kept_outr 0 1p
 CNEXTS_KEPT kept_outs 0 1p
@@ -63,7 +63,7 @@ IBIAS_BROKEN broken_vdda broken_ibias PWL(0 0 {slot3} 0 {slot3 + t_ramp} 5u)
 
 XBROKEN broken_vdda broken_vddd 0 broken_vrst broken_ibias broken_pd rs_in rst_n_in
 + dcg_in tx_in az_in shr_in shs_in broken_outr broken_outs column
-XPD_BROKEN broken_pd 0 broken_qin pd_model
+XPD_BROKEN broken_pd 0 broken_qin 0 pd_model
 IDARK_BROKEN 0 broken_qin 0
 CNEXTR_BROKEN broken_outr 0 1p
 CNEXTS_BROKEN broken_outs 0 1p

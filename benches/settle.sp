@@ -41,7 +41,7 @@ Iq 0 qin pwl(0 0 17.0u 0 17.01u {i_1k} 17.5u {i_1k} 17.51u 0
 + 49.0u 0 49.01u {i_1k} 49.5u {i_1k} 49.51u 0
 + 65.0u 0 65.01u {i_40k} 65.5u {i_40k} 65.51u 0)
 
-Xpd pd 0 qin pd_model
+Xpd pd 0 qin 0 pd_model
 XCOL vdda vddd 0 vrst ibias pd rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in outr outs column
 Cnextr outr 0 1p
 Cnexts outs 0 1p

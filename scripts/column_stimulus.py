@@ -40,6 +40,11 @@ def main():
             amps = n * Q_E / ((t2 - t1) * 1e-6)
             pkt.append(f"+ {t1:.3f}u 0 {t1 + edge:.3f}u {amps:.6e} {t2:.3f}u {amps:.6e} "
                        f"{t2 + edge:.3f}u 0  $ row {k}: {mode.upper()} {n:.0f} e-, {purpose}")
+    # the photodiode emptied in cycle 71 of every row, the flushing row before the list too
+    restore = ["0 0"]
+    for k in range(-1, len(rows)):
+        t = t0 + k * ROW_US + 7.12
+        restore.append(f"+ {t:.3f}u 0 {t + 0.005:.3f}u 1 {t + 0.055:.3f}u 1 {t + 0.06:.3f}u 0")
     lvl = {"hcg": "{vddd}", "lcg": "0"}
     mode_src = [f"0 {lvl[mode_pts[0][1]]}"]
     for (t, mode), (_, prev) in zip(mode_pts[1:], mode_pts[:-1]):
@@ -54,6 +59,8 @@ def main():
         f.write("VMODE mode 0 PWL(" + "\n".join(mode_src) + ")\n")
         f.write("* packet current into the photodiode model: its integral is N*q\n")
         f.write("IPKT 0 qin PWL(" + "\n".join(pkt) + ")\n")
+        f.write("* photodiode model's restore, 1 V, before each row's flush opens TX\n")
+        f.write("VRESTORE restore 0 PWL(" + "\n".join(restore) + ")\n")
 
 
 if __name__ == "__main__":

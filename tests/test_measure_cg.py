@@ -200,3 +200,47 @@ def test_ac_ratio_truncated_raises():
         m.ac_ratio(fs, 0.8 * den, den, 1e3)
     with pytest.raises(m.MeasureError):
         m.ac_ratio(fs[:4], 0.8 * den[:4], den, 300.0)
+
+
+# ---------------------------------------------------------------- electrons_moved
+
+def pd_record(packets, dt=1e-9):
+    """Rows of 8 us: the state rests at -4.5 ke-, gathers each packet at 1 ke-/us from 0.2 us with
+    40 % of it outside the state, and TX (4.0-4.8 us) drains it to 30 e- below its rest and 2 %
+    of the packet above it."""
+    t = np.arange(0, 8e-6 * len(packets), dt)
+    state = np.full_like(t, -4.5)
+    gathered = np.zeros_like(t)
+    total = 0.0
+    for k, n in enumerate(packets):
+        tr = t - k * 8e-6
+        grow = np.clip((tr - 0.2e-6) * 1e9, 0, n) / 1e3                 # 1 ke- a us
+        drain = np.clip((tr - 4.0e-6) / 0.8e-6, 0, 1)
+        after = -4.5 - 0.03 + 0.02 * n / 1e3
+        inrow = (tr >= 0) & (tr < 8e-6)
+        state[inrow] = (-4.5 + 0.6 * grow + (after - (-4.5 + 0.6 * grow)) * drain)[inrow]
+        gathered[tr >= 0] = (total + grow)[tr >= 0]
+        total += n / 1e3
+    return t, state, gathered
+
+
+@pytest.mark.parametrize("packets", [[0, 3000], [3000, 0]])
+def test_electrons_moved_known_ramp_both_orders(packets):
+    t, state, gathered = pd_record(packets)
+    starts = 8e-6 * np.arange(len(packets))
+    moved = m.electrons_moved(t, state, gathered, starts + 0.1e-6, starts + 3.9e-6, starts + 6e-6)
+    assert moved == pytest.approx([0.98 * n + 30 for n in packets], abs=1e-6)
+
+
+def test_electrons_moved_truncated_fails():
+    t, state, gathered = pd_record([0, 3000])
+    cut = t < 13e-6                                   # before the second row's TX closes
+    with pytest.raises(m.MeasureError):
+        m.electrons_moved(t[cut], state[cut], gathered[cut], [0.1e-6, 8.1e-6], [3.9e-6, 11.9e-6],
+                          [6e-6, 14e-6])
+
+
+def test_electrons_moved_instants_out_of_order_fail():
+    t, state, gathered = pd_record([3000])
+    with pytest.raises(m.MeasureError):
+        m.electrons_moved(t, state, gathered, [0.1e-6], [6e-6], [3.9e-6])

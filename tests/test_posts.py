@@ -30,6 +30,28 @@ def run_post(script, folder, *args):
     return done.returncode, figures, done.stderr
 
 
+def pd_counts(t, starts, moved, packets, cycle=100e-9, pkt=(2, 7)):
+    """The photodiode model's state and gathered counts in ke- for rows starting at starts: each
+    packet is gathered over the cycles pkt with 40 % of it outside the state (on the gate's
+    overlap), TX (cycles 40-48) leaves the state moved below what it held, and the flush puts
+    it back at rest by cycle 77."""
+    rest = -4.5
+    state = np.full_like(t, rest)
+    gathered = np.zeros_like(t)
+    total = 0.0
+    for s, n, mv in zip(starts, packets, moved):
+        tr = t - s
+        grow = np.clip((tr - pkt[0] * cycle) / ((pkt[1] - pkt[0]) * cycle), 0, 1) * n / 1e3
+        drain = np.clip((tr - 40 * cycle) / (8 * cycle), 0, 1)
+        held = rest + 0.6 * grow
+        after = rest + n / 1e3 - mv / 1e3
+        inrow = (tr >= 0) & (tr < 77 * cycle)
+        state[inrow] = (held + (after - held) * drain)[inrow]
+        gathered[tr >= 0] = (total + grow)[tr >= 0]
+        total += n / 1e3
+    return state, gathered
+
+
 def write_wave(path, names, cols):
     with open(path, "w") as f:
         f.write(" " + " ".join(names) + "\n")
@@ -40,6 +62,7 @@ def write_wave(path, names, cols):
 # ---------------------------------------------------------------- column
 
 GAIN = {"hcg": 108e-6, "lcg": 27e-6}     # V/e- at the CDS output
+SHARE, DARK_E = 0.97, 40.0                # electrons moved: SHARE of the packet plus DARK_E
 FD_PER_E = 10e-6                          # V/e- at fd in LCG
 OTA_DEVICES = ["tail", "inp", "inn", "sinkd", "sinko", "casnd", "casno", "caspd", "caspo",
                "loadd", "loado"]
@@ -49,7 +72,9 @@ PMOS = {"tail", "inp", "inn", "caspd", "caspo", "loadd", "loado"}
 def column_run(folder, lag_after_lcg_e=0.0, knee_e=None, cut_rows=0, vo_max=2.5, dt=20e-9,
                vcm_tau=0.0):
     """A synthetic column run on the bench's own row plan: the CDS output is a ramp of known slope
-    in the packet, each mode its own gain; a read after an LCG row gains lag_after_lcg_e. fd falls
+    in the electrons moved, each mode its own gain; the photodiode moves SHARE of each packet plus
+    DARK_E, so a post that divides by the packet is 3 % off; a read after an LCG row gains
+    lag_after_lcg_e. fd falls
     FD_PER_E a electron in LCG, and the replicas give a DCG threshold of 1 V + 0.3 (2.5 V - fd)
     and an OTA whose output cascode leaves saturation at vo_max. VCM rises to 0.95 V with time
     constant vcm_tau."""
@@ -63,6 +88,7 @@ def column_run(folder, lag_after_lcg_e=0.0, knee_e=None, cut_rows=0, vo_max=2.5,
     fd = np.full_like(t, 2.5)
     dcg = np.full_like(t, 3.3)
     rs = np.zeros_like(t)
+    moved = []
     for k, (mode, n, _) in enumerate(plan[:n_rows]):
         s = t0 + k * row
         inrow = (t >= s) & (t < s + row)
@@ -70,20 +96,23 @@ def column_run(folder, lag_after_lcg_e=0.0, knee_e=None, cut_rows=0, vo_max=2.5,
         eff = n
         if knee_e is not None and mode == "lcg":
             eff = n - max(n - knee_e, 0) ** 2 / 4e4
+        moved.append(SHARE * n + DARK_E)
         if k > 0 and plan[k - 1][0] == "lcg" and mode == "hcg":
-            eff += lag_after_lcg_e
+            moved[-1] += lag_after_lcg_e
         held = inrow & (t >= s + 7.0e-6)
-        outs[held] = 0.95 + GAIN[mode] * eff
+        outs[held] = 0.95 + GAIN[mode] * (moved[-1] - SHARE * (n - eff))
         signal = inrow & (t >= s + 5.0e-6) & (t < s + 7.0e-6)
         vo[signal] = 0.95 + GAIN[mode] * eff
         if mode == "lcg":
             dcg[inrow] = 0.0
             fd[signal] = 2.5 - FD_PER_E * n
+    state, gathered = pd_counts(t, t0 + row * np.arange(n_rows), moved,
+                                [n for _, n, _ in plan[:n_rows]], pkt=(2, 22))
     write_wave(folder / "column_wave.txt",
                ["time", "v(outr)", "v(outs)", "v(xcol.col)", "v(xcol.vcm)", "v(rs_in)", "v(xcol.dcg)",
-                "v(xcol.xcore.fd)", "v(xcol.xcore.vo)"],
+                "v(xcol.xcore.fd)", "v(xcol.xcore.vo)", "v(xpd.ne)", "v(xpd.gathered)"],
                [t, outr, outs, np.full_like(t, 1.4), 0.95 * (1 - np.exp(-t / vcm_tau)) if vcm_tau
-                else np.full_like(t, 0.95), rs, dcg, fd, vo])
+                else np.full_like(t, 0.95), rs, dcg, fd, vo, state, gathered])
     span = t[-1] + 1e-6
     rep_fd = 1.6 + 1.2 * t / span
     rep_out = 1.2 + 2.1 * t / span
@@ -103,9 +132,11 @@ def test_column_ramp_known_slopes(tmp_path):
     assert code == 0, err
     assert fig["lcg_out_uv_per_e"][0] == pytest.approx(27.0, rel=1e-3)
     assert fig["hcg_out_uv_per_e"][0] == pytest.approx(108.0, rel=1e-3)
-    assert fig["lcg_range_ke"] == [60.0] and fig["lcg_range_at_sweep_top"] == [1.0]
-    for name in ("lag_e", "flush_e", "history_e", "hcg_order_e", "lcg_order_e"):
+    assert fig["lcg_range_ke"] == [pytest.approx(SHARE * 60.0)] and fig["lcg_range_at_sweep_top"] == [1.0]
+    for name in ("lag_e", "flush_e", "history_e", "hcg_order_e", "lcg_order_e", "hcg_history_pct"):
         assert abs(fig[name][0]) < 0.05, name
+    _, plan = read_plan()
+    assert fig["moved_e"] == pytest.approx([SHARE * n + DARK_E for _, n, _ in plan], abs=0.01)
     assert fig["vcm_v"] == [0.95]
 
 
@@ -140,6 +171,7 @@ def test_column_both_mode_orders(tmp_path):
     assert fig["hcg_order_e"][0] == pytest.approx(40.0, abs=0.1)
     assert abs(fig["lcg_order_e"][0]) < 0.05
     assert abs(fig["history_e"][0]) < 0.05
+    assert abs(fig["hcg_history_pct"][0]) < 1e-3
 
 
 @pytest.mark.parametrize("vcm_tau, settled", [(1e-6, True), (5e-6, False)])

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from test_posts import run_post, write_wave
+from test_posts import pd_counts, run_post, write_wave
 
 Q = 1.602176634e-19
 VDDA = 3.3
@@ -19,12 +19,14 @@ CG = {"hcg": 27.5e-6, "lcg": 6.9e-6}          # V/e- at the column line
 V_DARK = {"hcg": 1.39, "lcg": 1.365}          # column line's reset level in each mode
 C_FD = {"hcg": 4.8e-15, "lcg": 19.0e-15}
 PACKETS = [0, 5000, 0, 5000]
+MOVED = [40.0, 4890.0, 40.0, 4890.0]          # electrons the photodiode moves in each row
 
 
 def cg_run(folder, order, cut=None, dt=2e-9):
     """Rows of the deck's timing, the first two in mode order[0], the last two in order[1]: the
-    column line falls from its reset level by CG x packet over TX high (cycles 40-50), fd by
-    packet x q / C_FD, and the DCG line sets the row's mode at cycle 1."""
+    column line falls from its reset level by CG x electrons moved over TX high (cycles 40-50), fd
+    by the same charge on C_FD, and the DCG line sets the row's mode at cycle 1. The photodiode
+    moves 2 % less than the packet plus 40 e-, so a post that divides by the packet is off."""
     modes = [order[0], order[0], order[1], order[1]]
     t = np.arange(0, T0 + 4 * ROW - 0.1e-6, dt)
     if cut is not None:
@@ -32,7 +34,7 @@ def cg_run(folder, order, cut=None, dt=2e-9):
     col = np.full_like(t, V_DARK[modes[0]])
     fd = np.full_like(t, 2.5)
     dcg = np.full_like(t, VDDA if modes[0] == "hcg" else 0.0)
-    for k, (mode, n) in enumerate(zip(modes, PACKETS)):
+    for k, (mode, n) in enumerate(zip(modes, MOVED)):
         s = T0 + k * ROW
         tr = t - s
         inrow = (tr >= 0) & (tr < ROW)
@@ -40,8 +42,10 @@ def cg_run(folder, order, cut=None, dt=2e-9):
         col[inrow] = (V_DARK[mode] - CG[mode] * n * share)[inrow]
         fd[inrow] = (2.5 - n * Q / C_FD[mode] * share)[inrow]
         dcg[inrow & (tr >= CYCLE)] = VDDA if mode == "hcg" else 0.0
-    write_wave(folder / "cg_wave.txt", ["time", "v(xcol.col)", "v(xcol.xcore.fd)", "v(xcol.dcg)", "v(vdda)"],
-               [t, col, fd, dcg, np.full_like(t, VDDA)])
+    state, gathered = pd_counts(t, T0 + ROW * np.arange(4), MOVED, PACKETS)
+    write_wave(folder / "cg_wave.txt", ["time", "v(xcol.col)", "v(xcol.xcore.fd)", "v(xcol.dcg)",
+                                        "v(vdda)", "v(xpd.ne)", "v(xpd.gathered)"],
+               [t, col, fd, dcg, np.full_like(t, VDDA), state, gathered])
 
 
 @pytest.mark.parametrize("order", [("hcg", "lcg"), ("lcg", "hcg")])
@@ -53,7 +57,8 @@ def test_cg_known_slopes_both_mode_orders(tmp_path, order):
     assert fig["lcg_uv_per_e"][0] == pytest.approx(6.9, abs=1e-4)
     assert fig["gain_ratio"][0] == pytest.approx(27.5 / 6.9, rel=1e-5)
     assert fig["col_dark_v"] == [pytest.approx(V_DARK["hcg"], abs=1e-6)]
-    assert fig["fd_tx_hcg_v"][0] == pytest.approx(2.5 - 5000 * Q / C_FD["hcg"], abs=1e-6)
+    assert fig["fd_tx_hcg_v"][0] == pytest.approx(2.5 - MOVED[1] * Q / C_FD["hcg"], abs=1e-6)
+    assert fig["hcg_moved_e"][0] == pytest.approx(MOVED[1], abs=1e-3)
 
 
 def test_cg_truncated_fails(tmp_path):
@@ -145,6 +150,7 @@ DARK_DV = 0.2e-3
 ERR = {1000: -0.03, 5000: -0.006, 20000: -0.0016, 60000: -0.0002}
 RESIDUAL_E = -5.0
 NE_EMPTY, NE_HELD = -6.2, 99.0
+MOVED_DARK_E = 45.0                # a dark read drains the photodiode's rest by this much
 SPILL_V, SPILL_REF_V = 0.36, 0.42
 
 
@@ -171,7 +177,18 @@ def pd_run(folder, cut=None, dt=2e-9):
     spill_start = PD_T0 + 10 * PD_ROW + 1.1e-6
     ne = np.where(t < spill_start, NE_EMPTY,
                   NE_EMPTY + (NE_HELD - NE_EMPTY) * np.clip((t - spill_start) / 0.8e-6, 0, 1))
-    write_wave(folder / "pd_model_wave.txt", ["time", "v(fd)", "v(xpd.ne)"], [t, fd, ne])
+    gathered = np.zeros_like(t)
+    for k, n in enumerate(ERR):
+        tr = t - (PD_T0 + (2 * k + 2) * PD_ROW)
+        grow = np.clip((tr - 0.2e-6) / 0.5e-6, 0, 1) * n / 1e3
+        gathered += grow
+        inrow = (tr >= 0) & (tr < PD_ROW)
+        drain = np.clip((tr - 2.0e-6) / 1.0e-6, 0, 1)
+        ne[inrow] = (NE_EMPTY + 0.6 * grow - (0.6 * n + MOVED_DARK_E) / 1e3 * drain)[inrow]
+    dark = np.clip((t - PD_T0 - 2.0e-6) / 1.0e-6, 0, 1) * (t < PD_T0 + PD_ROW)
+    ne -= MOVED_DARK_E / 1e3 * dark
+    write_wave(folder / "pd_model_wave.txt", ["time", "v(fd)", "v(xpd.ne)", "v(xpd.gathered)"],
+               [t, fd, ne, gathered])
 
 
 def test_pd_model_known_transfer(tmp_path):
@@ -181,7 +198,10 @@ def test_pd_model_known_transfer(tmp_path):
     for n, name in zip(ERR, ("1ke", "5ke", "20ke", "60ke")):
         assert fig[f"transfer_err_{name}_pct"][0] == pytest.approx(ERR[n] * 100, rel=1e-4)
     assert fig["residual_e"][0] == pytest.approx(RESIDUAL_E, rel=1e-4)
-    assert fig["pd_state_e"][0] == pytest.approx(NE_EMPTY * 1000, rel=1e-6)
+    assert fig["moved_dark_e"][0] == pytest.approx(MOVED_DARK_E, abs=1e-3)
+    for n, name in zip(ERR, ("1ke", "5ke", "20ke", "60ke")):
+        assert fig[f"moved_{name}_e"][0] == pytest.approx(n + MOVED_DARK_E, abs=1e-3)
+    assert fig["pd_state_e"][0] == pytest.approx((NE_EMPTY - MOVED_DARK_E / 1e3) * 1000, rel=1e-6)
     assert fig["pd_held_ke"][0] == pytest.approx(NE_HELD, rel=1e-6)
     assert fig["spill_ke"][0] == pytest.approx(50 * SPILL_V / SPILL_REF_V, rel=1e-5)
 

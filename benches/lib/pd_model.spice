@@ -1,5 +1,5 @@
 * pd_model: pinned photodiode behind the pixel's transfer gate (bench only)
-.subckt pd_model PD VSS QIN
+.subckt pd_model PD VSS QIN RESTORE
 .param q_e = 1.602176634e-19
 * pinned at 0.8 V, 22.9 fF, full at 100 ke-
 .param v_pin = 0.8
@@ -18,6 +18,9 @@
 * smooth corners, 20 e-
 .param w_ke = 0.02
 
+* restore in 2 ns
+.param g_restore = '1000*q_e/2n'
+
 * packet input: the integral of the current into QIN, in electrons
 Vqin QIN VSS 0
 Fin VSS ne Vqin 1
@@ -27,6 +30,16 @@ Fin VSS ne Vqin 1
 * place (about 7 ke- up to 1.4 V), so every bench flushes the photodiode before its first read.
 Cne ne VSS '1000*q_e'
 Rne ne VSS 1e15
+
+* RESTORE at 1 V empties the state to zero electrons, uncounted. Benches pulse it after the read
+* and before the flush opens TX, so that the flush, not the restore, sets where the exposure starts:
+* the transfer gate's fall leaves the photodiode where its coupling puts it.
+Brestore ne VSS I = 'g_restore*min(max(V(RESTORE), 0), 1)*V(ne)'
+
+* electrons gathered from QIN, ke-
+Fgather VSS gathered Vqin 1
+Cgather gathered VSS '1000*q_e'
+Rgather gathered VSS 1e15
 
 * terminal: current into PD takes electrons out
 * The transfer gate's overlap keeps emitting from an empty photodiode in sub-threshold, about 30

@@ -42,7 +42,7 @@ Iref xcol.xcore.fd 0 pwl(0 0 13.0u 0 13.01u {i_hcg} 13.49u {i_hcg} 13.5u 0
 + 29.0u 0 29.01u {i_lcg} 29.49u {i_lcg} 29.5u 0
 + 38.0u 0 38.005u {i_step} 38.015u {i_step} 38.02u 0)
 
-Xpd pd 0 qin pd_model
+Xpd pd 0 qin 0 pd_model
 Iq 0 qin 0
 XCOL vdda vddd 0 vrst ibias pd rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in outr outs column
 Cnextr outr 0 1p

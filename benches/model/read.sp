@@ -36,7 +36,7 @@ Rdcg dcg_s dcg_in 1k
 Iq 0 qin pwl(0 0 17.0u 0 17.01u {i_pkt} 17.5u {i_pkt} 17.51u 0
 + 25.0u 0 25.01u {i_pkt} 25.5u {i_pkt} 25.51u 0)
 
-Xpd pd 0 qin pd_model
+Xpd pd 0 qin 0 pd_model
 XCOL vdda vddd 0 vrst ibias pd rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in outr outs column
 Cnextr outr 0 1p
 Cnexts outs 0 1p

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the column bench.
-
-Reads column_wave.txt and column_replica.txt from $SIGNOFF_DIR and the row plan, and prints the
-CDS output of every row, the LCG linear range, the LCG full well with the headroom figures behind
-it, and the lag, flush, history and mode-order figures.
-"""
+"""Post script of the column bench."""
 import os
 import sys
 
@@ -19,6 +14,7 @@ from column_stimulus import read_plan, ROW_US         # noqa: E402
 CYCLE = 100e-9
 ROW = ROW_US * 1e-6
 HELD_AT = 75             # held outputs read at cycle 75
+EXPOSED, BEFORE_TX, AFTER_TX = 1, 39.5, 60     # photodiode counts, in cycles
 SHS_AT = 69.5            # the SHS sample, half a cycle before shs falls
 OVERDRIVE_MIN = 1.0      # V of DCG overdrive over the LCG swing
 VCM_BAND = 0.01          # VCM within 1 % of its last row's level at every row
@@ -33,8 +29,9 @@ def device_vector(device, quantity):
 
 
 def read_run(run):
-    """The run's waveforms, the row plan, each row's start and its CDS output OUTS - OUTR.
-    MeasureError where a row's rs edge is not where the row list puts it or the run ends early."""
+    """The run's waveforms, the row plan, each row's start, its CDS output OUTS - OUTR and the
+    electrons it moved. MeasureError where a row's rs edge is not where the row list puts it or
+    the run ends early."""
     w = m.load_wrdata(os.path.join(run, "column_wave.txt"))
     t = w["time"]
     t0_us, plan = read_plan()
@@ -47,7 +44,9 @@ def read_run(run):
             raise m.MeasureError(f"row {k}: no rs edge within a cycle of {s * 1e6:.2f} us")
     at = starts + HELD_AT * CYCLE
     cds = m.row_samples(t, w["v(outs)"], at) - m.row_samples(t, w["v(outr)"], at)
-    return w, plan, starts, cds
+    moved = m.electrons_moved(t, w["v(xpd.ne)"], w["v(xpd.gathered)"], starts + EXPOSED * CYCLE,
+                              starts + BEFORE_TX * CYCLE, starts + AFTER_TX * CYCLE)
+    return w, plan, starts, cds, moved
 
 
 def lcg_sweep(plan):
@@ -84,13 +83,15 @@ def vo_limit(run):
 def main():
     figs = []
     run = os.environ.get("SIGNOFF_DIR", ".")
-    w, plan, starts, cds = read_run(run)
+    w, plan, starts, cds, moved = read_run(run)
     t = w["time"]
     modes = [p[0] for p in plan]
     packets = [p[1] for p in plan]
     for k, (mode, n, _) in enumerate(plan):
         figs.append(("cds_v", cds[k], ".6f"))
-        sys.stderr.write(f"row {k:2d} {mode} {n:7.0f} e-: CDS {cds[k] * 1e3:9.3f} mV\n")
+        figs.append(("moved_e", moved[k], ".2f"))
+        sys.stderr.write(f"row {k:2d} {mode} {n:7.0f} e- set, {moved[k]:9.1f} e- moved: "
+                         f"CDS {cds[k] * 1e3:9.3f} mV\n")
 
     def row(mode, n, after_mode, after_n):
         """The row with this mode and packet that follows a row of after_mode and after_n."""
@@ -105,7 +106,7 @@ def main():
     sweep_k = lcg_sweep(plan)
     used = {0, *sweep_k}
     sweep_n = [packets[k] for k in sweep_k]
-    n_lcg, top = m.linear_range(sweep_n, cds[sweep_k])
+    n_lcg, top = m.linear_range(moved[sweep_k] - moved[sweep_k[0]], cds[sweep_k])
     figs.append(("lcg_range_ke", n_lcg / 1e3, ".2f"))
     figs.append(("lcg_range_at_sweep_top", int(top), "d"))
     if top:
@@ -134,7 +135,7 @@ def main():
 
     # output gains in V/e-
     low = [k for k in sweep_k if packets[k] <= 10000]
-    lcg_gain = m.conversion_gain([packets[k] for k in low], cds[low], np.zeros(len(low))) * 1e-6
+    lcg_gain = m.conversion_gain(moved[low], cds[low], np.zeros(len(low))) * 1e-6
     lag_row = row("hcg", 0, "lcg", max(sweep_n))
     ref_hcg = row("hcg", 0, "hcg", 0)
     h5_after_dark = row("hcg", 5000, "hcg", 0)
@@ -142,7 +143,7 @@ def main():
     l5_after_h = row("lcg", 5000, "hcg", 5000)
     l5_after_l = row("lcg", 5000, "lcg", 5000)
     h5_after_l = row("hcg", 5000, "lcg", 5000)
-    hcg_gain = m.conversion_gain([0, 5000], cds[[ref_hcg, h5]], np.zeros(2)) * 1e-6
+    hcg_gain = m.conversion_gain(moved[[ref_hcg, h5]], cds[[ref_hcg, h5]], np.zeros(2)) * 1e-6
     full = [k for k in range(len(plan)) if modes[k] == "hcg" and packets[k] > 60000]
     if not full or full[0] + 1 >= len(plan) or modes[full[0] + 1] != "lcg" or packets[full[0] + 1] != 0:
         raise m.MeasureError("the row list has no over-full HCG row followed by a dark LCG row")
@@ -152,13 +153,14 @@ def main():
     figs.append(("lag_e", (cds[lag_row] - cds[ref_hcg]) / hcg_gain, ".2f"))
     figs.append(("flush_e", (cds[flush_row] - cds[sweep_k[0]]) / lcg_gain, ".2f"))
     figs.append(("history_e", (cds[h5_after_dark] - cds[h5]) / hcg_gain, ".2f"))
+    figs.append(("hcg_history_pct", (cds[h5_after_dark] / cds[h5] - 1) * 100, ".4f"))
     figs.append(("hcg_order_e", (cds[h5_after_l] - cds[h5]) / hcg_gain, ".2f"))
     figs.append(("lcg_order_e", (cds[l5_after_h] - cds[l5_after_l]) / lcg_gain, ".2f"))
     # A bias block that starts late leaves VCM rising through the first rows.
     vcm = m.row_samples(t, w["v(xcol.vcm)"], starts + 19 * CYCLE)
-    moved = np.abs(vcm - vcm[-1])
-    if moved.max() > VCM_BAND * vcm[-1]:
-        k = int(moved.argmax())
+    drift = np.abs(vcm - vcm[-1])
+    if drift.max() > VCM_BAND * vcm[-1]:
+        k = int(drift.argmax())
         raise m.MeasureError(f"VCM {vcm[k]:.4f} V at row {k}, {vcm[-1]:.4f} V at the last row: "
                              "the bias had not settled")
     figs.append(("vcm_v", vcm[1], ".4f"))

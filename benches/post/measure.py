@@ -134,6 +134,19 @@ def row_samples(t, v, instants):
 
 # ---------------------------------------------------------------- gains and linearity
 
+def electrons_moved(t, state, gathered, start, before, after):
+    """Electrons moved through TX in each read, from the photodiode model's state and gathered
+    counts in ke-: the state at the exposure's start plus what was gathered until TX opens, less
+    the state after TX closes (one instant of each a read, in that order)."""
+    start, before, after = (np.asarray(x, dtype=float) for x in (start, before, after))
+    if not (start.shape == before.shape == after.shape) or start.size == 0 \
+            or np.any(before <= start) or np.any(after <= before):
+        raise MeasureError("each read needs its exposure start, an instant before TX opens and "
+                           "one after it closes, in that order")
+    held = row_samples(t, state, start) + row_samples(t, gathered, before) - row_samples(t, gathered, start)
+    return 1000.0 * (held - row_samples(t, state, after))
+
+
 def conversion_gain(n_e, v_rst, v_sig):
     """Conversion gain in uV/e-: least-squares slope of (V_RST - V_SIG) against electrons moved.
 

@@ -9,6 +9,7 @@ import measure as m                                   # noqa: E402
 T0 = 1e-6
 ROW = 4e-6
 BEFORE_TX, AFTER_TX = 1.9e-6, 3.9e-6      # fd read before TX rises and after it falls
+EXPOSED = 0.18e-6                         # exposure start, after the flush
 TRANSFER = {"1ke": (1, 2), "5ke": (3, 4), "20ke": (5, 6), "60ke": (7, 8)}   # (reference, packet)
 DARK, DARK_AFTER_60K, ROW_60K = 0, 9, 8
 REF_1K = 1
@@ -25,6 +26,10 @@ def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     w = m.load_wrdata(os.path.join(run, "pd_model_wave.txt"))
     t, fd, ne = w["time"], w["v(fd)"], w["v(xpd.ne)"]
+    moved = m.electrons_moved(t, ne, w["v(xpd.gathered)"],
+                              [start(r) + EXPOSED for r in range(10)],
+                              [start(r) + BEFORE_TX for r in range(10)],
+                              [start(r) + AFTER_TX for r in range(10)])
     rows = range(10)
     dv = (m.row_samples(t, fd, [start(r) + BEFORE_TX for r in rows])
           - m.row_samples(t, fd, [start(r) + AFTER_TX for r in rows]))
@@ -34,6 +39,9 @@ def main():
     for name, (ref, pkt) in TRANSFER.items():
         err = ((dv[pkt] - dv[DARK]) / (dv[ref] - dv[DARK]) - 1) * 100
         figs.append((f"transfer_err_{name}_pct", err, ".6g"))
+    figs.append(("moved_dark_e", moved[DARK], ".6g"))
+    for name, (_, pkt) in TRANSFER.items():
+        figs.append((f"moved_{name}_e", moved[pkt], ".6g"))
     figs.append(("residual_e", (dv[DARK_AFTER_60K] - dv[DARK]) / (dv[REF_1K] - dv[DARK]) * 1000,
                  ".6g"))
     figs.append(("pd_state_e", m.value_at(t, ne, start(ROW_60K) + AFTER_TX) * 1000, ".6g"))
