@@ -233,3 +233,33 @@ def test_core_cfd_truncated_fails(tmp_path):
     core_cfd_run(tmp_path, 4.3e-15, [1e4, 2e4])
     code, fig, err = run_post("core_cfd.py", tmp_path)
     assert code != 0 and not fig, (fig, err)
+
+
+# ---------------------------------------------------------------- dcg_switch
+
+def dcg_switch_run(folder, end=10.5e-6, dt=2e-9):
+    """fd ramps from 2.3 V down to 1.55 V over 5.0-5.5 us as DCG falls, and from 2.52 V up to 3.5 V
+    over 9.0-9.5 us as DCG rises; the DCG device's threshold is -1.1 V."""
+    t = np.arange(0, end, dt)
+    fd = np.where(t < 7e-6, 2.3 - 0.75 * np.clip((t - 5e-6) / 0.5e-6, 0, 1),
+                  2.52 + 0.98 * np.clip((t - 9e-6) / 0.5e-6, 0, 1))
+    dcg = np.where((t >= 5e-6) & (t < 9e-6), 0.0, VDDA)
+    write_wave(folder / "dcg_switch_wave.txt",
+               ["time", "v(fd)", "v(dcg)", "v(vdda)", "@n.xpix.xmdcg.nsg13_hv_pmos[vth]"],
+               [t, fd, dcg, np.full_like(t, VDDA), np.full_like(t, -1.1)])
+
+
+def test_dcg_switch_known_levels(tmp_path):
+    dcg_switch_run(tmp_path)
+    code, fig, err = run_post("dcg_switch.py", tmp_path)
+    assert code == 0, err
+    assert fig["fd_hcg_held_v"] == [2.3] and fig["fd_after_dcg_low_v"] == [1.55]
+    assert fig["dcg_overdrive_v"][0] == pytest.approx(0.45, abs=1e-4)
+    assert fig["fd_lcg_held_v"] == [2.52] and fig["fd_after_dcg_high_v"] == [3.5]
+    assert fig["fd_over_vdda_v"][0] == pytest.approx(0.2, abs=1e-4)
+
+
+def test_dcg_switch_truncated_fails(tmp_path):
+    dcg_switch_run(tmp_path, end=9.5e-6)             # before the read after DCG rises
+    code, fig, err = run_post("dcg_switch.py", tmp_path)
+    assert code != 0 and not fig, (fig, err)
