@@ -1,21 +1,22 @@
-cg: conversion gain at the column line in each mode, the column driven through its own drivers
-* Rows of 80 cycles from 0.8 us: HCG 0, HCG 5 ke-, LCG 0, LCG 5 ke-. The first 0.8 us flushes the
-* photodiode so that the first row starts empty.
+cg: conversion gain at the column line in each mode, through the column's own drivers
+* rows from 0.8 us: HCG 0, HCG 5 ke-, LCG 0, LCG 5 ke-
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/lib/pd_model.spice
 .param q_e = 1.602176634e-19
-* 5 ke- over an equal-area trapezoid of 500 ns
+* 5 ke- in 500 ns
 .param i_pkt = '5000*q_e/500n'
 
+* The 2.5 V reference reaches the column through 50 Ohm, a reference buffer with its pad and bond
+* wire at the row's frequencies.
+
+* supplies and references
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
-* The 2.5 V reference reaches the column through 50 Ohm, the output of a reference buffer with
-* its pad and bond wire at the row's frequencies.
 VREF vref 0 2.5
 RREF vref vrst 50
 IBIAS vdda ibias 5u
 
-* phases at the VDDD level, 1 ns edges, each through 1 kOhm: one row from 0.8 us, repeated
+* phases at VDDD, one row repeated
 Vrs rs_s 0 pwl(0 0 0.8u 0 0.801u {vddd} 8.6u {vddd} 8.601u 0 8.8u 0) r=0.8u
 Vrstn rst_n_s 0 pwl(0 0 0.5u 0 0.501u {vddd} 0.8u {vddd} 0.801u 0 1.8u 0 1.801u {vddd}
 + 7.9u {vddd} 7.901u 0 8.5u 0 8.501u {vddd} 8.8u {vddd}) r=0.8u
@@ -24,8 +25,9 @@ Vtx tx_s 0 pwl(0 0 0.05u 0 0.051u {vddd} 0.4u {vddd} 0.401u 0 0.8u 0 4.8u 0 4.80
 Vaz az_s 0 pwl(0 0 0.8u 0 0.801u {vddd} 2.7u {vddd} 2.701u 0 8.8u 0) r=0.8u
 Vshr shr_s 0 pwl(0 0 0.8u 0 2.8u 0 2.801u {vddd} 4.7u {vddd} 4.701u 0 8.8u 0) r=0.8u
 Vshs shs_s 0 pwl(0 0 0.8u 0 4.8u 0 4.801u {vddd} 7.8u {vddd} 7.801u 0 8.8u 0) r=0.8u
-* mode: HCG for rows 0-1, LCG from row 2's cycle 1
+* HCG rows 0-1, LCG rows 2-3
 Vdcg dcg_s 0 pwl(0 {vddd} 16.9u {vddd} 16.901u 0)
+* 1 kOhm source impedance
 Rrs rs_s rs_in 1k
 Rrstn rst_n_s rst_n_in 1k
 Rtx tx_s tx_in 1k
@@ -34,13 +36,14 @@ Rshr shr_s shr_in 1k
 Rshs shs_s shs_in 1k
 Rdcg dcg_s dcg_in 1k
 
-* photodiode emptied in cycle 71, before the flush opens TX
+* photodiode emptied in cycle 71
 Vrestore restore 0 pwl(0 0 0.8u 0 7.92u 0 7.925u 1 7.975u 1 7.98u 0 8.8u 0) r=0.8u
 
-* 5 ke- in rows 1 and 3, cycles 2-7
+* 5 ke- in rows 1 and 3
 Iq 0 qin pwl(0 0 9.0u 0 9.01u {i_pkt} 9.5u {i_pkt} 9.51u 0
 + 25.0u 0 25.01u {i_pkt} 25.5u {i_pkt} 25.51u 0)
 
+* photodiode, column, next stage
 Xpd pd 0 qin restore pd_model
 XCOL vdda vddd 0 vrst ibias pd rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in outr outs column
 Cnextr outr 0 1p

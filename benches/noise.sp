@@ -1,27 +1,26 @@
 noise: HCG and LCG read noise of the column in its amplify phase, CDS-weighted
 * The amplify phase leaves fd, vg and vp without a DC path. Copy t runs the reset phase as a short
-* transient; copy n, the amplify phase, holds fd at the transient's reset level, vg at vo and vp at
-* VCM through noiseless 1e12 Ohm anchors, whose corners (32 Hz on fd) lie far below the CDS
-* weighting's pass band. A rerun with anchors ten times larger shows that they add nothing. Larger
-* anchors leave the operating point to the junctions' fA leakage, and the op fails to converge.
-* The charge gain comes from an AC current into fd at the same operating point.
+* transient, and copy n holds fd at its reset level, vg at vo and vp at VCM through noiseless 1e12
+* Ohm anchors (32 Hz on fd, far below the CDS pass band). Larger anchors leave the operating point
+* to the junctions' fA leakage, and the op fails to converge.
 .include $ROOT/cells/column.spice
 .param q_e = 1.602176634e-19
 .param v_pd = 1.28
 
+* supplies and levels
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
 VREF vref 0 2.5
 RREF vref vrst 50
 Von on 0 {vddd}
 Voff off 0 0
-* photodiode held at its empty level, TX off
+* photodiode empty, TX off
 Vpd pd 0 {v_pd}
-* mode at the VDDD level, 1 = HCG; the deck alters both to 0 for LCG
+* HCG first, then LCG
 Vdcgt dcgt 0 {vddd}
 Vdcgn dcgn 0 {vddd}
 
-* copy t: the reset phase
+* copy t, reset phase
 Vrstnt rstnt 0 pwl(0 0 1u 0 1.001u {vddd})
 Ibiast vdda ibiast 5u
 XCOLT vdda vddd 0 vrst ibiast pd on rstnt dcgt off on off off outrt outst column
@@ -30,19 +29,19 @@ Cnst outst 0 1p
 Rhrt outrt xcolt.vcm 1G
 Rhst outst xcolt.vcm 1G
 
-* copy n: the amplify phase, SHS closed
+* copy n, amplify phase
 Ibiasn vdda ibiasn 5u
 XCOLN vdda vddd 0 vrst ibiasn pd on on dcgn off off off on outrn outsn column
 Cnrn outrn 0 1p
 Cnsn outsn 0 1p
-* OUTR is held; 1 GOhm to VCM gives it a DC level
+* held OUTR level
 Rhrn outrn xcoln.vcm 1G
-* anchors; Vfdref is set to the transient's fd before the operating point
+* noiseless anchors
 Vfdref fdref 0 2.5
 Rafd xcoln.xcore.fd fdref 1e12 noisy=0
 Ravg xcoln.xcore.vg xcoln.xcore.vo 1e12 noisy=0
 Ravp xcoln.xcore.vp xcoln.vcm 1e12 noisy=0
-* the charge input
+* charge input
 Iqfd 0 xcoln.xcore.fd DC 0 AC 1
 
 .option method=gear reltol=1e-4
@@ -52,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 let fail = 0
-* -- reset-phase levels from the transient, 0.9 us after rst_n rises (as at c19) --
+* reset-phase levels at c19
 tran 1n 1.9u 0 2n
 let m_fdt = -1
 let m_colt = -1
@@ -68,14 +67,13 @@ end
 if m_colt < 0
   let fail = 1
 end
-* the meas above only place the operating point's fd anchor; the levels printed come from the post
 wrdata noise_tran_hcg.txt v(xcolt.xcore.fd) v(xcolt.col) v(xcolt.xcore.vo) v(xcolt.vcm)
-* -- the amplify phase at that point: HCG then LCG --
+* HCG amplify phase
 set fd_tran = $&m_fdt
 alter vfdref dc = $fd_tran
 op
-* the junctions' leakage through the fd anchor moves fd off the reset level (most at 85 C): move
-* the anchor's reference by the difference, twice, so the operating point is the transient's
+* The junctions' leakage through the fd anchor moves fd off its reset level (most at 85 C), so the
+* anchor's reference moves by the difference, twice.
 let fdref_v = $fd_tran + ($fd_tran - v(xcoln.xcore.fd))
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
@@ -92,16 +90,14 @@ print fd_op_v col_op_v vo_op_v vcm_op_v > noise_op_hcg.txt
 ac dec 20 1e3 1e6
 let gain_mag = mag(v(outsn))
 wrdata noise_gain_hcg.txt gain_mag
-* the last argument asks for each device's spectrum (onoise_<device>) besides the total
 noise v(outsn) Iqfd dec 40 1 1e9
 setplot previous
 let g_total = onoise_spectrum^2
 wrdata noise_groups_hcg.txt g_total
-* anchors 100x larger: the same spectrum shows they add nothing
+* anchors ten times larger
 alter rafd 1e13
 alter ravg 1e13
 alter ravp 1e13
-* fd back at the transient's level with the larger anchor: ten times the leakage's offset
 let fdref_v = $fd_tran + 10*($fd_ref - $fd_tran)
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
@@ -119,7 +115,7 @@ wrdata noise_psd_anchor.txt onoise_spectrum
 alter rafd 1e12
 alter ravg 1e12
 alter ravp 1e12
-* LCG: DCG at 0 in both copies; fd's reset level again from the transient
+* LCG
 alter vdcgt dc = 0
 alter vdcgn dc = 0
 tran 1n 1.9u 0 2n

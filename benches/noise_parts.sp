@@ -1,6 +1,6 @@
 noise_parts: contributions to the read noise, the column's blocks one by one
-* The noise bench on the pixel, load, bias and amplifier as separate schematic blocks, so that
-* each device keeps its name and the groups below can be summed. Same operating point method.
+* The noise bench with the pixel, load, bias and amplifier as separate blocks, so that each
+* device keeps its name and the groups below can be summed.
 .param vrst = 2.5
 .param q_e = 1.602176634e-19
 .param v_pd = 1.28
@@ -10,11 +10,11 @@ Vrst vrst 0 {vrst}
 Von on 0 {vdd}
 Voff off 0 0
 Vpd pd 0 {v_pd}
-* mode: DCG at VDDA is HCG; the deck alters it to 0 for LCG
+* HCG first, then LCG
 Vdcgt dcgt 0 {vdd}
 Vdcgn dcgn 0 {vdd}
 
-* ---- copy t: the reset phase as a transient (operating point reference) ----
+* copy t, reset phase
 Vrstnt rstnt 0 pwl(0 0 1u 0 1.005u {vdd})
 Ibiast vdda ibiast 5u
 Xpixt vdda 0 vrst pd off rstnt dcgt on colt fdt pixel
@@ -27,7 +27,7 @@ Cnst outst 0 1p
 Rhrt outrt vcmt 1G
 Rhst outst vcmt 1G
 
-* ---- copy n: the amplify phase, noise and charge gain ----
+* copy n, amplify phase
 Ibiasn vdda ibiasn 5u
 Xpixn vdda 0 vrst pd off on dcgn on coln fdn pixel
 Cncoln coln 0 2p
@@ -36,14 +36,14 @@ Xbiasn vdda 0 ibiasn vbnln vbnn vbncn vbpn vbpcn vcmn bias
 Xampn vdda 0 coln outrn outsn vcmn vbpn vbnn vbncn vbpcn off on off on on off von von vgn vpn cds_amp
 Cnrn outrn 0 1p
 Cnsn outsn 0 1p
-* OUTR is held (SHR off): 1 GOhm to VCM gives it a DC level; it is not the noise output
+* held OUTR level
 Rhrn outrn vcmn 1G
-* noiseless anchors (see above); Vfdref is set to the transient's fd before the operating point
+* noiseless anchors
 Vfdref fdref 0 {vrst}
 Rafd fdn fdref 1e12 noisy=0
 Ravg vgn von 1e12 noisy=0
 Ravp vpn vcmn 1e12 noisy=0
-* the charge input: AC current into fd
+* charge input
 Iqfd 0 fdn DC 0 AC 1
 
 .option method=gear reltol=1e-4
@@ -53,7 +53,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 let fail = 0
-* -- reset-phase levels from the transient, 0.9 us after rst_n rises (as at c19) --
+* reset-phase levels at c19
 tran 1n 1.9u 0 2n
 let m_fdt = -1
 let m_colt = -1
@@ -69,14 +69,13 @@ end
 if m_colt < 0
   let fail = 1
 end
-* the meas above only place the operating point's fd anchor; the levels printed come from the post
 wrdata noise_tran_hcg.txt v(fdt) v(colt) v(vot) v(vcmt)
-* -- the amplify phase at that point: HCG then LCG --
+* HCG amplify phase
 set fd_tran = $&m_fdt
 alter vfdref dc = $fd_tran
 op
-* the junctions' leakage through the fd anchor moves fd off the reset level (most at 85 C): move
-* the anchor's reference by the difference, twice, so the operating point is the transient's
+* The junctions' leakage through the fd anchor moves fd off its reset level (most at 85 C), so the
+* anchor's reference moves by the difference, twice.
 let fdref_v = $fd_tran + ($fd_tran - v(fdn))
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
@@ -93,10 +92,10 @@ print fd_op_v col_op_v vo_op_v vcm_op_v > noise_op_hcg.txt
 ac dec 20 1e3 1e6
 let gain_mag = mag(v(outsn))
 wrdata noise_gain_hcg.txt gain_mag
-* the last argument asks for each device's spectrum (onoise_<device>) besides the total
+* per-device spectra too
 noise v(outsn) Iqfd dec 40 1 1e9 1
 setplot previous
-* device groups at OUTS in V^2/Hz: OTA, VCM path, pixel, load, switches, total
+* groups at OUTS, V^2/Hz
 let g_ota = onoise_n.xampn.xota.xmtail.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xminp.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xminn.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmsinkd.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmsinko.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcasnd.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcasno.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcaspd.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmcaspo.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmloadd.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmloado.nsg13_hv_pmos^2
 let g_vcm = onoise_n.xbiasn.xrcm.nr1^2 + onoise_n.xbiasn.xrbe.nr1^2 + onoise_n.xbiasn.xr1.nr1^2 + onoise_n.xbiasn.xmpcm1.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmpcm2.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmpa.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmpb.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmina.nsg13_hv_pmos^2 + onoise_n.xbiasn.xminb.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmma.nsg13_hv_nmos^2 + onoise_n.xbiasn.xmmb.nsg13_hv_nmos^2 + onoise_n.xampn.xmazp.nsg13_hv_nmos^2
 let g_pixel = onoise_n.xpixn.xmtx.nsg13_hv_nmos^2 + onoise_n.xpixn.xmrst.nsg13_hv_pmos^2 + onoise_n.xpixn.xmdcg.nsg13_hv_pmos^2 + onoise_n.xpixn.xmsf.nsg13_hv_nmos^2 + onoise_n.xpixn.xmrs.nsg13_hv_nmos^2
@@ -104,11 +103,10 @@ let g_load = onoise_n.xloadn.xmload.nsg13_hv_nmos^2 + onoise_n.xbiasn.xmref.nsg1
 let g_switch = onoise_n.xampn.xmaz.nsg13_hv_nmos^2 + onoise_n.xampn.xmshsn.nsg13_hv_nmos^2 + onoise_n.xampn.xmshsp.nsg13_hv_pmos^2 + onoise_n.xampn.xmshrn.nsg13_hv_nmos^2 + onoise_n.xampn.xmshrp.nsg13_hv_pmos^2
 let g_total = onoise_spectrum^2
 wrdata noise_groups_hcg.txt g_total g_ota g_vcm g_pixel g_load g_switch
-* anchors 100x larger: the same spectrum shows they add nothing
+* anchors ten times larger
 alter rafd 1e13
 alter ravg 1e13
 alter ravp 1e13
-* fd back at the transient's level with the larger anchor: ten times the leakage's offset
 let fdref_v = $fd_tran + 10*($fd_ref - $fd_tran)
 set fd_ref = $&fdref_v
 alter vfdref dc = $&fdref_v
@@ -126,7 +124,7 @@ wrdata noise_psd_anchor.txt onoise_spectrum
 alter rafd 1e12
 alter ravg 1e12
 alter ravp 1e12
-* LCG: DCG at 0 in both copies; fd's reset level again from the transient
+* LCG
 alter vdcgt dc = 0
 alter vdcgn dc = 0
 tran 1n 1.9u 0 2n
@@ -151,9 +149,10 @@ print fd_lcg_op_v > noise_op_lcg.txt
 ac dec 20 1e3 1e6
 let gain_mag = mag(v(outsn))
 wrdata noise_gain_lcg.txt gain_mag
+* per-device spectra too
 noise v(outsn) Iqfd dec 40 1 1e9 1
 setplot previous
-* device groups at OUTS in V^2/Hz: OTA, VCM path, pixel, load, switches, total
+* groups at OUTS, V^2/Hz
 let g_ota = onoise_n.xampn.xota.xmtail.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xminp.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xminn.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmsinkd.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmsinko.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcasnd.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcasno.nsg13_hv_nmos^2 + onoise_n.xampn.xota.xmcaspd.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmcaspo.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmloadd.nsg13_hv_pmos^2 + onoise_n.xampn.xota.xmloado.nsg13_hv_pmos^2
 let g_vcm = onoise_n.xbiasn.xrcm.nr1^2 + onoise_n.xbiasn.xrbe.nr1^2 + onoise_n.xbiasn.xr1.nr1^2 + onoise_n.xbiasn.xmpcm1.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmpcm2.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmpa.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmpb.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmina.nsg13_hv_pmos^2 + onoise_n.xbiasn.xminb.nsg13_hv_pmos^2 + onoise_n.xbiasn.xmma.nsg13_hv_nmos^2 + onoise_n.xbiasn.xmmb.nsg13_hv_nmos^2 + onoise_n.xampn.xmazp.nsg13_hv_nmos^2
 let g_pixel = onoise_n.xpixn.xmtx.nsg13_hv_nmos^2 + onoise_n.xpixn.xmrst.nsg13_hv_pmos^2 + onoise_n.xpixn.xmdcg.nsg13_hv_pmos^2 + onoise_n.xpixn.xmsf.nsg13_hv_nmos^2 + onoise_n.xpixn.xmrs.nsg13_hv_nmos^2

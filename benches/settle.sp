@@ -1,22 +1,22 @@
 settle: settling of each CDS sample, HCG 0, 1, 10 ke- and LCG 1, 40 ke-, with long windows
-* Rows of 160 cycles from 0.8 us follow the row's timing with both windows held 6 us:
-* c0 rs, rst_n low, az | c10 rst_n up | c19 az down | c20 shr up | c79 shr down | c80 tx up, shs up
-* c90 tx down | c150 shs down | c151-157 flush | c158 rs down
+* Rows of 160 cycles from 0.8 us keep the row's order with both windows held 6 us: az 0-18, shr
+* 20-78, tx 80-89, shs 80-149, flush 151-157.
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/lib/pd_model.spice
 .param q_e = 1.602176634e-19
+* packets in 500 ns
 .param i_1k = '1000*q_e/500n'
 .param i_10k = '10000*q_e/500n'
 .param i_40k = '40000*q_e/500n'
 
+* supplies, reference behind 50 Ohm
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
-* reference buffer and bond wire, as in the cg bench
 VREF vref 0 2.5
 RREF vref vrst 50
 IBIAS vdda ibias 5u
 
-* phases at the VDDD level, 1 ns edges, each through 1 kOhm: one row from 0.8 us, repeated
+* phases at VDDD, one row repeated
 Vrs rs_s 0 pwl(0 0 0.8u 0 0.801u {vddd} 16.6u {vddd} 16.601u 0 16.8u 0) r=0.8u
 Vrstn rst_n_s 0 pwl(0 0 0.5u 0 0.501u {vddd} 0.8u {vddd} 0.801u 0 1.8u 0 1.801u {vddd}
 + 15.9u {vddd} 15.901u 0 16.5u 0 16.501u {vddd} 16.8u {vddd}) r=0.8u
@@ -25,8 +25,9 @@ Vtx tx_s 0 pwl(0 0 0.05u 0 0.051u {vddd} 0.4u {vddd} 0.401u 0 0.8u 0 8.8u 0 8.80
 Vaz az_s 0 pwl(0 0 0.8u 0 0.801u {vddd} 2.7u {vddd} 2.701u 0 16.8u 0) r=0.8u
 Vshr shr_s 0 pwl(0 0 0.8u 0 2.8u 0 2.801u {vddd} 8.7u {vddd} 8.701u 0 16.8u 0) r=0.8u
 Vshs shs_s 0 pwl(0 0 0.8u 0 8.8u 0 8.801u {vddd} 15.8u {vddd} 15.801u 0 16.8u 0) r=0.8u
-* mode: HCG for rows 0-2, LCG from row 3's cycle 1
+* HCG rows 0-2, LCG rows 3-4
 Vdcg dcg_s 0 pwl(0 {vddd} 48.9u {vddd} 48.901u 0)
+* 1 kOhm source impedance
 Rrs rs_s rs_in 1k
 Rrstn rst_n_s rst_n_in 1k
 Rtx tx_s tx_in 1k
@@ -35,13 +36,17 @@ Rshr shr_s shr_in 1k
 Rshs shs_s shs_in 1k
 Rdcg dcg_s dcg_in 1k
 
-* packets at c2-c7: 1 ke- in row 1, 10 ke- in row 2, 1 ke- in row 3, 40 ke- in row 4
+* photodiode emptied in cycle 151
+Vrestore restore 0 pwl(0 0 0.8u 0 15.92u 0 15.925u 1 15.975u 1 15.98u 0 16.8u 0) r=0.8u
+
+* packets: 1, 10, 1, 40 ke- in rows 1-4
 Iq 0 qin pwl(0 0 17.0u 0 17.01u {i_1k} 17.5u {i_1k} 17.51u 0
 + 33.0u 0 33.01u {i_10k} 33.5u {i_10k} 33.51u 0
 + 49.0u 0 49.01u {i_1k} 49.5u {i_1k} 49.51u 0
 + 65.0u 0 65.01u {i_40k} 65.5u {i_40k} 65.51u 0)
 
-Xpd pd 0 qin 0 pd_model
+* photodiode, column, next stage
+Xpd pd 0 qin restore pd_model
 XCOL vdda vddd 0 vrst ibias pd rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in outr outs column
 Cnextr outr 0 1p
 Cnexts outs 0 1p
