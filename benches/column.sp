@@ -14,26 +14,27 @@ column: the whole column read by its own sequencer in both modes
 * The sampled nodes float while their switches are open, so the operating point starts them at VCM.
 .ic v(xcol.xcore.vg)=0.95 v(xcol.xcore.vp)=0.95 v(outr)=0.95 v(outs)=0.95
 
+* supplies, reference behind 50 Ohm
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
-* reference buffer and bond wire, as in the cg bench
 VREF vref 0 2.5
 RREF vref vrst 50
 IBIAS vdda ibias 5u
 VCLK clk 0 PULSE(0 {vddd} 50n 1n 1n 49n 100n)
-* RESET_N released after the first rising edge, so a whole row starts on the fourth (0.35 us)
-* and flushes the photodiode before the first listed row
+* RESET_N released after the first edge
 VRESET reset_src 0 PWL(0 0 120n 0 121n {vddd})
 RRESET reset_src reset_n 1k
 
+* sequencer, column, photodiode, next stage
 XSEQ vddd 0 clk reset_n mode rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in seq_cosim
 XCOL vdda vddd 0 vrst ibias pd rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in outr outs column
 XPD pd 0 qin restore pd_model
 CNEXT_R outr 0 1p
 CNEXT_S outs 0 1p
 
-* Replicas give the headroom figures: a DCG device whose fd is ramped over the LCG swing, and
-* an OTA with its own bias held at VCM on both inputs by a slow loop while its output is ramped.
+* The OTA replica's inputs are held at VCM by a slow loop while its output is ramped.
+
+* headroom replicas
 VREPFD repfd 0 pwl(0 1.6 {t_end + 1u} 2.8)
 XREPDCG repfd 0 repfd vdda sg13_hv_pmos w=0.3u l=6.4u ng=1
 IREP vdda repibias 5u

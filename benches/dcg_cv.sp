@@ -1,16 +1,13 @@
 dcg_cv: C-V of the DCG device and the floating-diffusion capacitance in each mode
-* Part 1 sweeps fd over 1.9-2.7 V at 1 MHz for the device alone, gate at 0 and at VDDA. Part 2
-* reads C_FD of the whole pixel from an AC current into fd at 1 kHz with RS on, so the follower
-* bootstraps its gate as in operation; 10 TOhm holds fd at 2.5 V for the operating point.
+* C_FD of the whole pixel is read with RS on, so the follower bootstraps its gate as in operation.
 .param vrst = 2.5
-* part 1: the device alone (keep its size equal to XMDCG in cells/pixel.spice)
-* one copy with its gate at 0 (LCG), one at VDDA (HCG); each on its own fd source
+* device alone, LCG and HCG copies
 Vfdl fdl 0 dc 2.5 ac 1
 Vfdh fdh 0 dc 2.5 ac 1
 Vwell well 0 dc {vdd}
 XMDCGL fdl 0 fdl well sg13_hv_pmos w=0.3u l=6.4u ng=1
 XMDCGH fdh well fdh well sg13_hv_pmos w=0.3u l=6.4u ng=1
-* part 2: the pixel with its load; photodiode terminal held at its 0.8 V pin, TX and reset off
+* pixel with its load
 Vdda vdda 0 {vdd}
 Vrst vrst 0 {vrst}
 Vtx tx 0 0
@@ -23,6 +20,7 @@ XMREF vbn_load vbn_load 0 0 sg13_hv_nmos w=5.0u l=4.0u ng=1
 Xpix vdda 0 vrst pd tx rst_n dcgp rs col fd pixel
 Xload col vbn_load 0 col_load
 Ccol col 0 3p
+* fd held at 2.5 V, AC current in
 Ranchor fd fdref 1e13
 Vfdref fdref 0 {vrst}
 Iac 0 fd dc 0 ac 1
@@ -31,9 +29,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* part 1: fd swept 1.9-2.7 V in each mode at 1 MHz, one row a bias in dcg_cv_device.txt:
-* fd_bias, and the imaginary parts of the currents through the LCG and the HCG copy's source.
 * Each analysis starts from no plot, so one that fails leaves no vector behind to be written.
+
+* device C-V, fd 1.9-2.7 V
 foreach dv 19 21 23 25 27
   let vf = $dv/10
   set vfs = "$&vf"
@@ -50,9 +48,7 @@ foreach dv 19 21 23 25 27
 end
 unset appendwrite
 set wr_vecnames
-* part 2: the pixel in HCG, then in LCG, one row a mode in dcg_cv_pixel.txt: the operating point
-* (DCG gate, VDDA, fd) and V(fd), V(COL) at 1 kHz for 1 A into fd
-* (hcg 1: DCG at VDDA; 0: DCG at 0, LCG)
+* pixel C_FD, HCG then LCG
 foreach hcg 1 0
   if $hcg = 0
     alter vdcgp dc=0
@@ -60,7 +56,7 @@ foreach hcg 1 0
   destroy all
   op
   ac lin 1 1k 1k
-* the operating point from the op plot (op1: the only one after destroy all)
+* operating point from op1
   let dcg_dc = op1.v(dcgp)
   let vdda_dc = op1.v(vdda)
   let fd_dc = op1.v(fd)

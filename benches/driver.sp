@@ -1,26 +1,25 @@
 driver: delay and energy of each edge of the row drivers and the switch level shifter
-* DCG driver into 3 pF, TX driver into 0.5 pF on VRST, level shifter into 50 fF a side, each on
-* supplies of its own so that each edge has its own energy.
+* each device on supplies of its own
 .param vrst=2.5
 .option method=gear reltol=1e-4
 
-* IN: low from the start (the latches start from a defined input), up at 0.2 us, down at 1.2 us
+* IN starts low, so the latches start defined
 Vin in 0 PWL(0 0 200n 0 201n {vddd} 1200n {vddd} 1201n 0)
 
-* DCG row driver into 3 pF, last stage on VDDA
+* DCG driver into 3 pF
 Vdda_dcg vdda_dcg 0 {vdd}
 Vddd_dcg vddd_dcg 0 {vddd}
 Xdcg vdda_dcg vddd_dcg 0 vdda_dcg in dcg row_driver
 Cdcg dcg 0 3p
 
-* TX row driver into 0.5 pF, last stage on VRST
+* TX driver into 0.5 pF, on VRST
 Vdda_tx vdda_tx 0 {vdd}
 Vddd_tx vddd_tx 0 {vddd}
 Vrst_tx vrst_tx 0 {vrst}
 Xtx vdda_tx vddd_tx 0 vrst_tx in tx row_driver
 Ctx tx 0 0.5p
 
-* switch level shifter into 50 fF on each output
+* level shifter into 50 fF a side
 Vdda_ls vdda_ls 0 {vdd}
 Vddd_ls vddd_ls 0 {vddd}
 Xls vdda_ls vddd_ls 0 in sw sw_n level_shifter
@@ -31,14 +30,10 @@ Csw_n sw_n 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* 9 digits: 1 fs of time resolution at 2.2 us, far under the delays' last printed digit
+* 1 fs resolution at 2.2 us
 option numdgt=9
 save in dcg tx sw sw_n vdda_dcg vddd_dcg vdda_tx vddd_tx vrst_tx vdda_ls vddd_ls i(vdda_dcg) i(vddd_dcg) i(vdda_tx) i(vddd_tx) i(vrst_tx) i(vdda_ls) i(vddd_ls)
 tran 0.1n 2.2u
-* the deck only simulates and writes; benches/post/driver.py measures (measure.crossing_delay,
-* measure.energy) and prints every figure. Thresholds are half of each supply as simulated; each
-* device's power is the sum of v * i over its own supplies (a source's current flows into its +
-* node, so the power drawn is -v i).
 wrdata driver_wave.txt v(in) v(dcg) v(tx) v(sw) v(sw_n) v(vdda_dcg) v(vddd_dcg) v(vdda_tx) v(vddd_tx) v(vrst_tx) v(vdda_ls) v(vddd_ls) i(vdda_dcg) i(vddd_dcg) i(vdda_tx) i(vddd_tx) i(vrst_tx) i(vdda_ls) i(vddd_ls)
 .endc
 .end

@@ -1,21 +1,20 @@
 ota_pm: loop gain of the CDS amplifier in its reset and amplify phases
-* The loop is broken between the OTA's output (vota) and the node it drives (vo) by a 0 V source,
-* once with a series voltage injection and once, in an identical copy, with a shunt current
-* injection (Middlebrook's general feedback theorem). Both copies keep the whole network and its
-* operating point, and each has its own bias block.
-* The column line is its 2 pF without the pixel, the lightest load on vg, so the loop gain is highest.
+* The loop is broken between the OTA's output (vota) and vo, once with a series voltage and once, in
+* an identical copy, with a shunt current injection (Middlebrook's general feedback theorem). The
+* column line is its 2 pF without the pixel, the lightest load on vg, so the loop gain is highest.
 
+* supply and phase levels
 VDDA vdda 0 {vdd}
 
-* reset phase: AZ on, SHR and SHS open
+* reset phase levels
 VAZR azr 0 {vdd}
 VAZNR aznr 0 0
-* amplify phase: AZ open, SHS closed
+* amplify phase levels
 VAZA aza 0 0
 VAZNA azna 0 {vdd}
 VON on 0 {vdd}
 VOFF off 0 0
-* The column line and the open hold outputs get a DC level through 1 GOhm.
+* DC level through 1 GOhm
 VCOLDC coldc 0 1.6
 
 * reset phase, voltage injection

@@ -89,7 +89,7 @@ def save(fig, path, source):
 
 def transfer(spec, out):
     folder = bench_run(spec, "column", "tt")
-    _, plan, _, cds = column.read_run(folder)
+    _, plan, _, cds, moved = column.read_run(folder)
     gains = post_figures(column.main, folder)
     lcg = column.lcg_sweep(plan)
     top = max(plan[k][1] for k in lcg)
@@ -102,16 +102,17 @@ def transfer(spec, out):
                              gridspec_kw={"width_ratios": [3, 2]})
     shown = {"full_well_ke": gains["lcg_full_well_ke"][0], "over_full_v": []}
     for ax, mode, rows, color in ((axes[0], "lcg", lcg, "C1"), (axes[1], "hcg", hcg, "C0")):
-        n = np.array([plan[k][1] for k in rows]) / 1e3
-        dark = np.mean([cds[k] for k in rows if plan[k][1] == 0])
+        n = moved[rows] / 1e3
+        dark_rows = [k for k in rows if plan[k][1] == 0]
+        dark, dark_n = np.mean(cds[dark_rows]), np.mean(moved[dark_rows]) / 1e3
         gain = gains[f"{mode}_out_uv_per_e"][0]
         shown[f"{mode}_uv_per_e"] = gain
         shown[f"{mode}_reads"] = len(rows)
         span = np.array([0.0, n.max()])
         ax.plot(n, cds[rows], "o", ms=3, color=color, label=f"{mode.upper()} reads")
-        ax.plot(span, dark + gain * 1e-3 * span, "--", lw=0.8, color=color,
+        ax.plot(span, dark + gain * 1e-3 * (span - dark_n), "--", lw=0.8, color=color,
                 label=f"{gain:.1f} uV/e-")
-        ax.set_xlabel(f"{mode.upper()} packet (ke-)")
+        ax.set_xlabel(f"{mode.upper()} electrons moved (ke-)")
         ax.grid(True, alpha=0.3)
 
     # LCG full well, and the over-full HCG read off the HCG axis

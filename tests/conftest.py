@@ -1,4 +1,4 @@
-"""pytest set-up: the measurement module lives beside the post scripts that import it."""
+"""Measurement module on the path."""
 import os
 import sys
 

@@ -1,5 +1,4 @@
-"""Each measurement three ways: a synthetic ramp with a known slope, both mode orders, and a
-truncated waveform, which must raise MeasureError and never return a number."""
+"""Measurement functions on known ramps, both mode orders and cut records."""
 import math
 
 import numpy as np

@@ -1,6 +1,4 @@
-"""The measurement functions of the cg and dcg_cv posts, three ways each: a synthetic ramp with a
-known slope, both mode orders, and a truncated record, which must raise MeasureError and never
-return a number."""
+"""Measurements of the cg, dcg_cv and pd_model posts."""
 import math
 
 import numpy as np

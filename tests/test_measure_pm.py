@@ -1,7 +1,4 @@
-"""The loop-gain, delay and energy measurements (ota_pm and driver benches) three ways each: a
-synthetic case of known answer (a loop whose magnitude falls at a known slope, a ramp of known
-slope), both mode orders (the two phases, or the rise and the fall, in either order), and a
-truncated sweep or waveform, which must raise MeasureError and never return a number."""
+"""Loop-gain, delay and energy measurements."""
 import math
 
 import numpy as np

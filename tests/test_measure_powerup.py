@@ -1,5 +1,4 @@
-"""Power-up measurements three ways: a ramp of known slope, both orders of two unequal events,
-and a truncated record, which must raise MeasureError."""
+"""Power-up measurements."""
 import numpy as np
 import pytest
 

@@ -1,5 +1,4 @@
-"""The datasheet's plots on synthetic runs: the figures they show come out as built in, each mode
-and corner in its own place whatever their order, and a missing or cut input makes no plot."""
+"""Datasheet plots on synthetic runs."""
 import math
 import pathlib
 import subprocess
@@ -56,7 +55,7 @@ def test_transfer_known_slopes(tmp_path):
     assert shown["hcg_uv_per_e"] == pytest.approx(108.0, rel=1e-3)
     assert shown["full_well_ke"] == 35.0
     assert shown["lcg_reads"] == 13 and shown["hcg_reads"] == 5
-    assert shown["over_full_v"] == pytest.approx([108e-6 * 90000], rel=1e-6)
+    assert shown["over_full_v"] == pytest.approx([108e-6 * (0.97 * 90000 + 40)], rel=1e-6)
 
 
 def test_transfer_truncated_fails(tmp_path):

@@ -1,6 +1,4 @@
-"""The benches' post scripts on synthetic runs, three ways each: a ramp of known slope (the figures
-come out as built in), both mode orders, and a truncated waveform, on which the script must exit
-non-zero and print no figure."""
+"""Post scripts on synthetic runs: column, settle, noise and power."""
 import math
 import os
 import pathlib

@@ -1,6 +1,4 @@
-"""The cg, dcg_cv and pd_model posts on synthetic runs: known slopes (the figures come out as built
-in), both mode orders where the bench has modes (pd_model runs in LCG only), and a truncated
-record, on which the post must exit non-zero and print no figure."""
+"""Post scripts of the cg, dcg_cv, pd_model, core_cfd and dcg_switch benches."""
 import math
 
 import numpy as np

@@ -1,7 +1,4 @@
-"""The ota_pm and driver post scripts on synthetic runs: a case of known answer (loops whose
-magnitude falls at a known slope, ramps of known slope), both mode orders (the two phases' columns,
-or the rise and fall, in either order), and a truncated sweep or waveform, on which the script must
-exit non-zero and print no figure."""
+"""Post scripts of the ota_pm and driver benches."""
 import math
 
 import numpy as np

@@ -1,6 +1,4 @@
-"""The power-up post on synthetic runs: figures as built in, each order's figures from its own
-copy whichever copy carries the larger one, and a truncated or out-of-order run that prints no
-figure."""
+"""Post script of the power-up bench."""
 import math
 
 import numpy as np
