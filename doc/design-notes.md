@@ -389,3 +389,34 @@ lcg_order 4.5-4.9 e-. No miss.
   from the first row, and the figures are within 0.4 e- of before (signoff sim column at ss_cold
   on d027f05). The column post now refuses a run whose VCM moves by more than 1 % over the listed
   rows.
+
+## Photodiode model: the flush sets where each exposure starts
+- Symptom: the column bench's HCG 5 ke- read came out 5 % higher after a 5 ke- read than after a
+  dark one (569.3 against 598.8 mV at tt), and the pd_model bench's small packets read about 30 e-
+  short. A first restore of the model to a fixed "empty" level (1.3 V) after the flush made it
+  worse: in the cg bench only about 2 ke- of a 5 ke- packet reached fd.
+- Cause: the photodiode's terminal floats, and on the extracted core it carries about 1.5 fF of the
+  transfer gate's source diffusion and wiring. When TX falls its coupling pushes the terminal down
+  to one level (1.16 V at tt on the extraction, 1.30 V on the schematic pixel) whatever it held
+  before, so a read moves what the terminal held above that level. A read that starts from where the
+  last TX left it depends on how long TX ran over an empty photodiode; a read that starts above
+  that level cannot move its whole packet.
+- Fix: the model empties its state to zero electrons (uncounted) in cycle 71, after the SHS sample
+  and before the flush opens TX. The flush then drains that charge through the gate and leaves
+  the terminal where the gate's fall puts it, the same in every row. The benches count the
+  electrons moved as the state at the exposure's start plus what was gathered until TX opens, less
+  the state after TX closes: the state alone misses the share of a packet that sits on the gate's
+  overlap. A dark read then moves 165-170 e- in the column bench at tt (counted, so the gains and
+  INL do not see it).
+- Runs on commit 3d3ef10 (`signoff sim`): pd_model at the five corners, transfer error -0.22 to
+  -0.32 % at 1 ke- and -0.056 to -0.070 % at 5 ke-, so both rows are now met; the 30 e- was the
+  same history. Column at tt: rows 16 and 17 (HCG 5 ke- after a dark and after a 5 ke- read)
+  632.362 and 632.367 mV (hcg_history_pct -0.0008 %), lag 0.82 e-, flush 2.44 e-, history -0.04
+  e-, HCG order 1.7 e-, LCG order -0.08 e-.
+
+## DCG switched over a held charge
+The dcg_switch bench holds 5 ke- on fd in HCG and takes DCG low with the reset off, then resets in
+LCG and takes DCG high (`signoff sim signoff/powdcg.toml dcg_switch`, commit 8f57359). At tt fd
+falls from 2.313 to 1.563 V with 0.248 V of DCG overdrive left, and rises from 2.521 to 3.495 V,
+0.195 V over VDDA (ss_cold: 1.571 V with 0.255 V of overdrive; 3.317 V, 0.317 V over VDDA). The
+channel's holes come from fd, so the gain can change only while the reset holds fd.
