@@ -193,8 +193,9 @@ from its pin to where the gate stops conducting either flows through the kit tra
 signal, or history) or comes from an uncounted source (a packet-dependent error), because the
 gate's own source-side capacitance (0.10 fF off, 0.12-0.36 fF on, measured at tt) takes part.
 The best model stays the first one, with 20 e- smooth corners instead of 5 (the 5 e- corners
-stopped with "timestep too small" once the pixel lost its estimated wire load). The row stays in
-signoff/pending with its best figure.
+stopped with "timestep too small" once the pixel lost its estimated wire load). A fourth change,
+an uncounted restore before each flush ("the flush sets where each exposure starts" below), meets
+both rows: the shortfall was the photodiode's history, not the model's transfer.
 
 ## signoff's extraction of the DCG device
 - Symptom: the extracted pixel gave MDCG a source junction of 1.6154 um^2 and 20.18 um, 1.6 fF
