@@ -1,18 +1,4 @@
-# powdcg: the designer's verbs.
-#   make sim BENCH=cg CORNER=tt   one bench at one corner (signoff sim), while designing
-#   make column                   the main job: the whole column reading packets in both modes at tt
-#   make model CORNER=tt          the column's real-number model: block runs, fit, model reads
-#   make test                     pytest, then the whole sign-off (signoff run, core and column)
-#   make signoff                  the whole sign-off alone
-#   make layout                   the drawn core, build/layout/core.gds and its picture core.png
-#   make logic                    the sequencer's bench around the column's model and its reset test
-#   make flow                     the sequencer through the kit's OpenROAD flow (route, slack)
-#   make crossings                each block's short benches at the crossings, outside CI
-#   make mismatch                 settle and column at ss_cold over 10 samples, outside CI
-#   make tables                   the gm/ID tables from benches/gmid.sp
-#   make plots SPEC=...           the datasheet's plots from a sign-off run's spec folder into doc/
-# Every target sets up what it needs first under build/: a Python venv, the sequencer's
-# co-simulation library and standard-cell netlist, and the core's layout.
+# powdcg: the designer's verbs
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
@@ -45,6 +31,7 @@ build/seq/ok: rtl/powdcg_seq.sv scripts/synth_seq.sh scripts/seq_cells_spice.py
 	bash scripts/synth_seq.sh
 	touch $@
 
+# venv, co-simulation library, standard cells, layout
 setup: $(VENV)/ok cosim synth layout
 
 sim: setup
