@@ -20,6 +20,7 @@ module powdcg_seq (
   logic [6:0] count;
   logic [6:0] count_next;
   logic       mode_latched;
+  logic       exposed;
 
   // RESET_N clears every flip-flop at once, and its release reaches the row logic two clock
   // edges later, through this synchroniser.
@@ -49,8 +50,9 @@ module powdcg_seq (
   end
 
   // DCG takes the latched MODE on the edge that starts cycle 1, while rst_n is low (cycles 0-9),
-  // and holds it for the rest of the row. In reset it rests low (LCG), and the next row sets it
-  // at cycle 1 as usual.
+  // and holds it for the rest of the row. A reset clears it to LCG at once, even mid-row with fd
+  // floating, since nothing else gives it a known level while the reset holds the sequencer
+  // before the clock runs. The row it cuts, and the next, are never flagged valid.
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) dcg <= 1'b0;
     else if (count_next == 7'd1) dcg <= mode_latched;
@@ -77,13 +79,21 @@ module powdcg_seq (
     end
   end
 
+  // The first row after a release reads whatever the photodiode gathered during the reset, so
+  // its pair is not flagged. A pair counts once a flush since the release (tx falling with fd
+  // held, entering cycle 76) has started the exposure it reads.
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) exposed <= 1'b0;
+    else if (count_next == 7'd76) exposed <= 1'b1;
+  end
+
   // The held pair is valid from the SHS sample (entering cycle 70) until the next SHR window
   // opens (entering cycle 19), and held_mode gives the mode it was read in.
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
       valid     <= 1'b0;
       held_mode <= 1'b0;
-    end else if (count_next == 7'd70) begin
+    end else if (count_next == 7'd70 && exposed) begin
       valid     <= 1'b1;
       held_mode <= mode_latched;
     end else if (count_next == 7'd19) begin

@@ -64,15 +64,16 @@ def test_dcg_changes_only_in_reset(bench_image):
 
 def test_power_up_reset(bench_image):
     """RESET_N low from power-up holds every output idle; after its release the third rising edge
-    starts cycle 0, and valid stays low until the first SHS sample."""
+    starts cycle 0, and valid stays low until the second row's SHS sample, the first after a
+    flush."""
     code, output = run_case(bench_image, "+power_up")
     assert code == 0 and "PASS power_up" in output and "ERROR" not in output, output
 
 
 @pytest.mark.parametrize("cycle", RESET_CYCLES)
 def test_reset_mid_row(bench_image, cycle):
-    """RESET_N in mid-row: every output idle at once (valid low), then a clean row after the
-    release, with valid low until its SHS sample."""
+    """RESET_N in mid-row: every output idle at once (valid and dcg low), then clean rows after the
+    release, with valid low until the second row's SHS sample."""
     code, output = run_case(bench_image, "+reset_mid_row", f"+cycle={cycle}")
     assert code == 0 and f"PASS reset_mid_row {cycle}" in output and "ERROR" not in output, output
 
@@ -186,8 +187,9 @@ def test_synthesis_to_standard_cells():
         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
     instances = [line.split() for line in text.splitlines() if line.startswith("X")]
     flops = [words for words in instances if words[-1].startswith("sg13g2_dfrbpq")]
-    assert len(flops) == 2 + 7 + 1 + 1 + 6 + 2, \
-        "the reset synchroniser, 7 counter bits, the MODE latch, dcg, six phases, valid, held_mode"
+    assert len(flops) == 2 + 7 + 1 + 1 + 6 + 1 + 2, \
+        "the reset synchroniser, 7 counter bits, the MODE latch, dcg, six phases, the flush flag, " \
+        "valid, held_mode"
     for words in instances:
         header = re.search(rf"(?m)^\.subckt {words[-1]} (.*)$", kit)
         assert header, f"{words[-1]} is not a cell of the kit"

@@ -237,7 +237,7 @@ def test_gates_keep_the_sequencers_pins(sequencer_gates):
     text = pathlib.Path(gates).read_text()
     assert "module powdcg_seq_cells (clk, reset_n, mode, rs, rst_n, dcg, tx, az, shr, shs, valid, " \
            "held_mode);" in text
-    assert text.count("sg13g2_dfrbpq_1 ") == 19
+    assert text.count("sg13g2_dfrbpq_1 ") == 20
 
 
 # ---- the flow's reports ----
@@ -281,3 +281,45 @@ def test_read_worst_slacks_in_either_order_and_sign():
 def test_read_worst_slacks_refuses_a_broken_report(text):
     with pytest.raises(logic.LogicError):
         logic.read_worst_slacks(text)
+
+
+def test_read_check_setup_passes_a_clean_report():
+    logic.read_check_setup("OpenSTA 3.1.0\ncheck_setup 1\nworst slack max 48.2\n")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Warning: There are 9 unconstrained endpoints.\n  az\ncheck_setup 0\n", "unconstrained"),
+    ("Warning: There is 1 input port missing set_input_delay.\n  mode\ncheck_setup 0\n",
+     "missing set_input_delay"),
+    ("worst slack max 48.2\n", "0 check_setup lines"),                # never ran
+    ("check_setup 1\ncheck_setup 1\n", "2 check_setup lines"),
+    ("check_setup\n", "0 check_setup lines"),                        # cut short
+])
+def test_read_check_setup_refuses_warnings_and_broken_reports(text, message):
+    with pytest.raises(logic.LogicError, match=message):
+        logic.read_check_setup(text)
+
+
+def test_read_worst_hold_path_known_answer():
+    text = "worst slack min 0.2184\nworst hold path X094/Q to X097/D slack 0.2184\n"
+    assert logic.read_worst_hold_path(text) == ("X094/Q", "X097/D", 0.2184)
+
+
+@pytest.mark.parametrize("text", [
+    "worst slack min 0.2184\n",                                        # missing
+    "worst hold path X094/Q to X097/D slack 0.2\nworst hold path X1/Q to X2/D slack 0.3\n",
+    "worst hold path X094/Q to X097/D slack INF\n",
+    "worst hold path X094/Q to X097/D slack\n",
+])
+def test_read_worst_hold_path_refuses_a_broken_report(text):
+    with pytest.raises(logic.LogicError):
+        logic.read_worst_hold_path(text)
+
+
+def test_held_net_names_the_flip_flops_net():
+    gates = ("  sg13g2_dfrbpq_1 X081 (.Q(held_mode), .CLK(clk), .D(n98), .RESET_B(run));\n"
+             "  sg13g2_inv_1 X3 (.Y(q_n), .A(q));\n")
+    assert logic.held_net(gates, "X081/D") == "held_mode"
+    assert logic.held_net(gates, "X081/Q") == "held_mode"
+    assert logic.held_net(gates, "hold12/A") == "hold12/A"             # added by the flow
+    assert logic.held_net(gates, "valid") == "valid"                   # a port

@@ -58,11 +58,13 @@ module tb_seq_model;
   endfunction
 
   // The held pair is valid from the SHS sample (entering cycle 70) until the next SHR window
-  // opens (entering cycle 19), and dcg takes the row's mode at cycle 1. The packet sits on the
+  // opens (entering cycle 19), once a flush since the release (ending as cycle 76 is entered)
+  // has started its exposure. dcg takes the row's mode at cycle 1. The packet sits on the
   // photodiode from cycle 20 to 59, across the read's transfer (cycles 40-49) and clear of the
   // flush (72-75).
   localparam int ValidRise = 70;
   localparam int ValidFall = 19;
+  localparam int FlushEnd = 76;
   localparam int DcgCycle = 1;
   localparam int PacketOn = 20;
   localparam int PacketOff = 60;
@@ -133,6 +135,7 @@ module tb_seq_model;
   logic want_dcg = 1'b0;
   logic want_valid = 1'b0;
   logic want_held = 1'b0;
+  bit want_flushed = 1'b0;
   real want_cds = 0.0;
   real want_tolerance = 0.0;
   real held_packet = 0.0;
@@ -204,7 +207,8 @@ module tb_seq_model;
       end
       if (cycle == DcgCycle) want_dcg = latched;
       if (cycle == ValidFall) want_valid = 1'b0;
-      if (cycle == ValidRise) begin
+      if (cycle == FlushEnd) want_flushed = 1'b1;
+      if (cycle == ValidRise && want_flushed) begin
         want_valid = 1'b1;
         want_held = row_mode;
         held_packet = row_packet;
@@ -221,6 +225,7 @@ module tb_seq_model;
       cycle = RowCycles - 1;
       want_dcg = 1'b0;
       want_valid = 1'b0;
+      want_flushed = 1'b0;
       #1.0;
       check_outputs("1 ns after RESET_N fell");
     end else if (action == Release) begin
@@ -231,6 +236,104 @@ module tb_seq_model;
     @(negedge clk);
     check_outputs($sformatf("row %s %0.0f e-", row_mode ? "HCG" : "LCG", row_packet));
   endtask
+
+  // ---- the analog rules, from the outputs alone ----
+  // Read at the middle of every cycle against the cycle before, without the event table. A
+  // reset restarts them: the windows it cuts are abandoned, and a dcg move across it is
+  // reported, not counted, because the reset clears dcg wherever the row stood.
+  localparam int MinWindow = 20;
+  typedef enum {AzShrApart, DcgFdHeld, TxAfterShr, ShrWindow, ShsWindow, ValidAfterFlush,
+                RuleCount} rule_t;
+  int rule_failures[RuleCount];
+
+  task automatic rule(rule_t which, bit ok, string what);
+    check(ok, {"rule: ", what});
+    if (!ok) rule_failures[which]++;
+  endtask
+
+  bit rules_on = 1'b0;
+  bit reset_seen = 1'b0;
+  logic last_az, last_shr, last_shs, last_tx, last_rst_n, last_dcg, last_valid;
+  int sample = 0;
+  int az_fell = -1;
+  int tx_fell = -1;
+  bit flushed = 1'b0;
+  bit reset_sampled = 1'b0;
+
+  // what each reset did, for the log
+  int resets = 0;
+  int dcg_drops = 0;
+  int shs_since_release = 0;
+  bit reset_reported = 1'b0;
+  real reset_time = 0.0;
+  real tracked_reset = 0.0;
+
+  always @(negedge reset_n) begin
+    reset_seen = 1'b1;
+    reset_time = $realtime;
+  end
+
+  always @(negedge clk) begin
+    sample++;
+    if (rules_on && reset_seen) begin
+      resets++;
+      if (!reset_reported)
+        $display("reset at %0.2f us: no pair flagged in %0d SHS samples before the next reset",
+                 tracked_reset / 1000.0, shs_since_release);
+      if (dcg !== last_dcg) begin
+        dcg_drops++;
+        $display("reset at %0.2f us: dcg %b -> %b with rst_n %b -> %b (fd floating)",
+                 reset_time / 1000.0, last_dcg, dcg, last_rst_n, rst_n);
+      end
+      tracked_reset = reset_time;
+      shs_since_release = 0;
+      reset_reported = 1'b0;
+      az_fell = -1;
+      tx_fell = -1;
+      flushed = 1'b0;
+      reset_sampled = 1'b0;
+    end else if (rules_on) begin
+      rule(AzShrApart, !(az && shr) && !(last_az && shr) && !(az && last_shr),
+           $sformatf("az %b -> %b and shr %b -> %b in adjacent cycles", last_az, az, last_shr,
+                     shr));
+      if (dcg !== last_dcg)
+        rule(DcgFdHeld, last_rst_n === 1'b0 && rst_n === 1'b0,
+             $sformatf("dcg %b -> %b with rst_n %b -> %b, fd not held", last_dcg, dcg,
+                       last_rst_n, rst_n));
+      if (tx && !last_tx && rst_n)
+        rule(TxAfterShr, reset_sampled && !last_shr && !shr,
+             "tx rose onto a floating fd before the SHR sample");
+      if (!shr && last_shr)
+        rule(ShrWindow, az_fell >= 0 && sample - az_fell >= MinWindow,
+             $sformatf("SHR sample %0d cycles after az fell", sample - az_fell));
+      if (!shs && last_shs) begin
+        rule(ShsWindow, tx_fell >= 0 && sample - tx_fell >= MinWindow,
+             $sformatf("SHS sample %0d cycles after tx fell", sample - tx_fell));
+        shs_since_release++;
+      end
+      if (valid && !last_valid) begin
+        rule(ValidAfterFlush, flushed && !shs && last_shs,
+             "valid rose other than at an SHS sample after a flush since the reset");
+        if (!reset_reported) begin
+          $display("reset at %0.2f us: first pair flagged at SHS sample %0d after the release",
+                   tracked_reset / 1000.0, shs_since_release);
+          reset_reported = 1'b1;
+        end
+      end
+    end
+
+    if (!az && last_az) az_fell = sample;
+    if (!tx && last_tx) begin
+      tx_fell = sample;
+      if (!rst_n && !last_rst_n) flushed = 1'b1;
+    end
+    if (!rst_n) reset_sampled = 1'b0;
+    else if (!shr && last_shr) reset_sampled = 1'b1;
+    {last_az, last_shr, last_shs, last_tx, last_rst_n, last_dcg, last_valid} =
+        {az, shr, shs, tx, rst_n, dcg, valid};
+    reset_seen = 1'b0;
+    rules_on = 1'b1;
+  end
 
   // ---- the reference reads: the model's own offset and gain in each mode ----
   real reference_cds;
@@ -324,6 +427,9 @@ module tb_seq_model;
     read_row(1'b1, 3200.0);
     read_row(1'b0, 2000.0);
 
+    $display("resets %0d, dcg moved at %0d of them", resets, dcg_drops);
+    for (rule_t k = AzShrApart; k < RuleCount; k = k.next())
+      $display("rule %s failures %0d", k.name(), rule_failures[k]);
     $display("tally checks %0d failures %0d", checks, failures);
     $finish;
   end

@@ -49,9 +49,11 @@ module tb_powdcg_seq;
     return p;
   endfunction
 
-  // valid rises with the SHS sample (cycle 70) and falls as the next SHR window opens (cycle 19)
+  // valid rises with the SHS sample (cycle 70) and falls as the next SHR window opens (cycle 19);
+  // it rises only once a flush since the release (ending as cycle 76 is entered) has run
   localparam int ValidRise = 70;
   localparam int ValidFall = 19;
+  localparam int FlushEnd = 76;
 
   initial begin
     phases_t p;
@@ -90,18 +92,17 @@ module tb_powdcg_seq;
                            when, phases_now(), dcg, valid, held_mode, Idle));
   endtask
 
-  // How the row before row 0 of run_rows left the held pair.
-  typedef enum {AfterReset, AfterRow, Unknown} history_t;
-
-  // Run `rows` rows from cycle 0; modes[r] is MODE at the edge that starts row r. When
-  // toggle_mode is set, MODE is also driven to the opposite level at every other edge and
-  // mid-cycle, so only a sequencer that samples it at cycle 0 alone passes.
-  task automatic run_rows(string name, int rows, logic modes[], bit toggle_mode, history_t history,
-                          logic last_mode);
+  // Run `rows` rows from cycle 0 after a reset, with valid low; modes[r] is MODE at the edge that
+  // starts row r, and `flushed` says whether a flush has run since the release. When toggle_mode
+  // is set, MODE is also driven to the opposite level at every other edge and mid-cycle, so only
+  // a sequencer that samples it at cycle 0 alone passes.
+  task automatic run_rows(string name, int rows, logic modes[], bit toggle_mode, bit flushed);
     logic latched;
     logic want_valid;
     logic want_held;
     latched = 1'bx;
+    want_valid = 1'b0;
+    want_held = 1'bx;
     for (int r = 0; r < rows; r++) begin
       for (int c = 0; c < RowCycles; c++) begin
         // MODE settles 10 ns before the rising edge that starts cycle c
@@ -124,27 +125,17 @@ module tb_powdcg_seq;
         if (c == 0 && r > 0 && dcg !== modes[r-1])
           fail(name, $sformatf("row %0d cycle 0: dcg = %b, expected the last row's %b", r, dcg,
                                modes[r-1]));
-        if (c == 0 && r == 0 && history == AfterReset && dcg !== 1'b0)
+        if (c == 0 && r == 0 && dcg !== 1'b0)
           fail(name, $sformatf("row 0 cycle 0: dcg = %b, expected its reset level 0", dcg));
 
         // valid and held_mode against the held pair
-        if (c >= ValidRise) begin
+        if (c == ValidFall) want_valid = 1'b0;
+        if (c == ValidRise && flushed) begin
           want_valid = 1'b1;
           want_held = modes[r];
-        end else if (c < ValidFall && r > 0) begin
-          want_valid = 1'b1;
-          want_held = modes[r-1];
-        end else if (c < ValidFall && history == AfterRow) begin
-          want_valid = 1'b1;
-          want_held = last_mode;
-        end else if (c < ValidFall && history == Unknown) begin
-          want_valid = 1'bx;
-          want_held = 1'bx;
-        end else begin
-          want_valid = 1'b0;
-          want_held = 1'bx;
         end
-        if (want_valid !== 1'bx && valid !== want_valid)
+        if (c == FlushEnd) flushed = 1'b1;
+        if (valid !== want_valid)
           fail(name, $sformatf("row %0d cycle %0d: valid = %b, expected %b", r, c, valid,
                                want_valid));
         if (want_valid === 1'b1 && held_mode !== want_held)
@@ -202,7 +193,7 @@ module tb_powdcg_seq;
     logic modes[];
     modes = '{1'b1};
     reset_and_release(name, 3, 20.0);
-    if (cycle > 0) run_rows(name, 1, modes, 0, AfterReset, 1'b0);
+    if (cycle > 0) run_rows(name, 1, modes, 0, 1'b0);
     // from the middle of cycle 79 (or just after the release) on to the chosen cycle
     repeat (cycle + 1) @(posedge clk);
     #(offset);
@@ -211,7 +202,7 @@ module tb_powdcg_seq;
     check_idle(name, $sformatf("1 ns after RESET_N fell in cycle %0d", cycle));
     modes = '{1'b0, 1'b1};
     reset_and_release(name, 4, 70.0);
-    run_rows(name, 2, modes, 0, AfterReset, 1'b0);
+    run_rows(name, 2, modes, 0, 1'b0);
   endtask
 
   initial begin
@@ -222,35 +213,35 @@ module tb_powdcg_seq;
     if ($test$plusargs("events_hcg")) begin
       modes = '{1'b1, 1'b1, 1'b1};
       reset_and_release("events_hcg", 3, 20.0);
-      run_rows("events_hcg", 3, modes, 0, AfterReset, 1'b0);
+      run_rows("events_hcg", 3, modes, 0, 1'b0);
       finish_case("events_hcg");
     end else if ($test$plusargs("events_lcg")) begin
       modes = '{1'b0, 1'b0, 1'b0};
       reset_and_release("events_lcg", 3, 20.0);
-      run_rows("events_lcg", 3, modes, 0, AfterReset, 1'b0);
+      run_rows("events_lcg", 3, modes, 0, 1'b0);
       finish_case("events_lcg");
     end else if ($test$plusargs("events_alternating")) begin
       modes = '{1'b1, 1'b0, 1'b1, 1'b0};
       reset_and_release("events_alternating", 3, 20.0);
-      run_rows("events_alternating", 4, modes, 0, AfterReset, 1'b0);
+      run_rows("events_alternating", 4, modes, 0, 1'b0);
       finish_case("events_alternating");
     end else if ($test$plusargs("mode_sampling")) begin
       modes = '{1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0};
       reset_and_release("mode_sampling", 3, 20.0);
-      run_rows("mode_sampling", 6, modes, 1, AfterReset, 1'b0);
+      run_rows("mode_sampling", 6, modes, 1, 1'b0);
       finish_case("mode_sampling");
     end else if ($test$plusargs("dcg_in_reset")) begin
       modes = '{1'b0, 1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0};
       reset_and_release("dcg_in_reset", 3, 20.0);
       dcg_watch = 1'b1;
-      run_rows("dcg_in_reset", 7, modes, 1, AfterReset, 1'b0);
+      run_rows("dcg_in_reset", 7, modes, 1, 1'b0);
       dcg_watch = 1'b0;
       finish_case("dcg_in_reset");
     end else if ($test$plusargs("power_up")) begin
       // RESET_N low from power-up for 100 cycles, released 1 ns before a rising edge
       modes = '{1'b1, 1'b0};
       reset_and_release("power_up", 100, 99.0);
-      run_rows("power_up", 2, modes, 0, AfterReset, 1'b0);
+      run_rows("power_up", 2, modes, 0, 1'b0);
       finish_case("power_up");
     end else if ($test$plusargs("reset_mid_row")) begin
       if (!$value$plusargs("cycle=%d", cycle)) begin
@@ -272,8 +263,9 @@ module tb_powdcg_seq;
       edges_to_row = start >= RowCycles - 1 ? 1 : RowCycles - start;
       // wait until just before the edge that should start the first clean row
       repeat (edges_to_row - 1) @(posedge clk);
+      // the forced count passes cycle 76, and so runs a flush, only from below it
       modes = '{1'b0, 1'b1};
-      run_rows("self_start", 2, modes, 0, Unknown, 1'b0);
+      run_rows("self_start", 2, modes, 0, start < FlushEnd);
       finish_case($sformatf("self_start %0d", start));
     end else begin
       $display("FAIL: no known case given");
