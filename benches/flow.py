@@ -65,6 +65,8 @@ def main():
     with open(os.path.join(work, "logs", "ihp-sg13g2", DESIGN, "base", "5_2_route.json")) as metrics:
         violations = logic.read_route_violations(metrics.read())
 
+    with open(gates) as netlist_file:
+        gate_text = netlist_file.read()
     slacks = {}
     for corner, lib in CORNERS.items():
         corner_env = dict(os.environ, SEQ_LIB=os.path.join(platform, "lib", lib), SEQ_ROUTED=routed,
@@ -72,7 +74,11 @@ def main():
                           SEQ_SDC=os.path.join(FLOW, "seq.sdc"))
         text = run(["sta", "-no_init", "-exit", os.path.join(FLOW, "sta.tcl")],
                    os.path.join(out, f"sta_{corner}.log"), corner_env)
+        logic.read_check_setup(text)
         slacks[corner] = logic.read_worst_slacks(text)
+        start, end, slack = logic.read_worst_hold_path(text)
+        sys.stderr.write(f"{corner}: worst hold path from {start} ({logic.held_net(gate_text, start)}) "
+                         f"to {end} ({logic.held_net(gate_text, end)}), slack {slack:.4f} ns\n")
 
     typical = os.path.join(platform, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
     run(["yosys", "-q", "-p", proof_script(typical, gates, routed)], os.path.join(out, "equiv.log"))

@@ -234,3 +234,40 @@ def read_worst_slacks(text):
     if sorted(slacks) != ["max", "min"]:
         raise LogicError(f"OpenSTA gave worst slacks for {sorted(slacks)}, not max and min")
     return slacks
+
+
+def read_check_setup(text):
+    """Passes when OpenSTA's check_setup, printed as the one line 'check_setup N', gave 1;
+    LogicError when the line is missing or repeated, or when it found anything (its warnings go in
+    the message)."""
+    verdicts = re.findall(r"(?m)^check_setup (\S+)\s*$", text)
+    if len(verdicts) != 1:
+        raise LogicError(f"{len(verdicts)} check_setup lines where OpenSTA must print one")
+    if verdicts[0] != "1":
+        warnings = [line.strip() for line in text.splitlines() if line.startswith("Warning")]
+        raise LogicError(f"check_setup gave {verdicts[0]}: {'; '.join(warnings) or 'no reason'}")
+
+
+def read_worst_hold_path(text):
+    """(start pin, end pin, slack in ns) from the one line 'worst hold path A to B slack X'."""
+    paths = re.findall(r"(?m)^worst hold path (\S+) to (\S+) slack (\S+)\s*$", text)
+    if len(paths) != 1:
+        raise LogicError(f"{len(paths)} worst hold path lines where OpenSTA must print one")
+    start, end, slack = paths[0]
+    try:
+        value = float(slack)
+    except ValueError as exc:
+        raise LogicError(f"worst hold path slack is {slack!r}") from exc
+    if value != value or value in (float("inf"), float("-inf")):
+        raise LogicError(f"worst hold path slack is {slack}")
+    return start, end, value
+
+
+def held_net(gates, pin):
+    """The net on the Q of the flip-flop that a pin belongs to, from a gate netlist's text; the pin
+    itself for a port or for a cell that the netlist does not hold (a buffer the flow added)."""
+    if "/" not in pin:
+        return pin
+    instance = pin.rsplit("/", 1)[0]
+    match = re.search(rf"(?m)^\s*\S+ {re.escape(instance)} \(.*\.Q\(([^)]+)\)", gates)
+    return match[1].strip() if match else pin
