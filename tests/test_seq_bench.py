@@ -323,3 +323,64 @@ def test_held_net_names_the_flip_flops_net():
     assert logic.held_net(gates, "X081/Q") == "held_mode"
     assert logic.held_net(gates, "hold12/A") == "hold12/A"             # added by the flow
     assert logic.held_net(gates, "valid") == "valid"                   # a port
+
+
+# ---- the flow's timing script on the unplaced gates ----
+
+SPEF = """\
+*SPEF "ieee 1481-1999"
+*DESIGN "powdcg_seq_cells"
+*DATE "0"
+*VENDOR "none"
+*PROGRAM "none"
+*VERSION "0"
+*DESIGN_FLOW "NAME_SCOPE LOCAL"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET clk 0.001
+*CONN
+*P clk I
+*END
+"""
+
+
+def timing(gates, out, sdc):
+    """benches/flow/sta.tcl at the fast corner on the gates, wired but not placed."""
+    assert shutil.which("sta"), "OpenSTA must be on PATH"
+    spef = out / "wires.spef"
+    spef.write_text(SPEF)
+    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    env = dict(os.environ, SEQ_ROUTED=str(gates), SEQ_SPEF=str(spef), SEQ_SDC=str(sdc),
+               SEQ_LIB=os.path.join(flow_home, "platforms", "ihp-sg13g2", "lib",
+                                    "sg13g2_stdcell_fast_1p32V_m40C.lib"))
+    done = subprocess.run(["sta", "-no_init", "-exit", str(ROOT / "benches" / "flow" / "sta.tcl")],
+                          capture_output=True, text=True, timeout=120, env=env)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout + done.stderr
+
+
+def test_timing_script_passes_the_constraints(sequencer_gates):
+    gates, out = sequencer_gates
+    text = timing(gates, out, ROOT / "benches" / "flow" / "seq.sdc")
+    logic.read_check_setup(text)
+    start, end, _ = logic.read_worst_hold_path(text)
+    assert start.startswith("X") and end.startswith("X")
+
+
+def test_timing_script_fails_outputs_without_a_delay(sequencer_gates, tmp_path):
+    """With the output delays left out of the constraints, check_setup finds the outputs
+    unconstrained and the flow's reading of it fails."""
+    gates, out = sequencer_gates
+    lines = (ROOT / "benches" / "flow" / "seq.sdc").read_text().splitlines()
+    cut = [line for line in lines if not line.startswith("set_output_delay")]
+    assert len(cut) == len(lines) - 2
+    sdc = tmp_path / "seq.sdc"
+    sdc.write_text("\n".join(cut) + "\n")
+    with pytest.raises(logic.LogicError, match="unconstrained endpoints"):
+        logic.read_check_setup(timing(gates, out, sdc))
