@@ -322,13 +322,16 @@ module tb_seq_model;
       end
     end
 
-    if (!az && last_az) az_fell = sample;
-    if (!tx && last_tx) begin
-      tx_fell = sample;
-      if (!rst_n && !last_rst_n) flushed = 1'b1;
+    // edges that the reset forced open no window and run no flush
+    if (!reset_seen) begin
+      if (!az && last_az) az_fell = sample;
+      if (!tx && last_tx) begin
+        tx_fell = sample;
+        if (!rst_n && !last_rst_n) flushed = 1'b1;
+      end
+      if (!rst_n) reset_sampled = 1'b0;
+      else if (!shr && last_shr) reset_sampled = 1'b1;
     end
-    if (!rst_n) reset_sampled = 1'b0;
-    else if (!shr && last_shr) reset_sampled = 1'b1;
     {last_az, last_shr, last_shs, last_tx, last_rst_n, last_dcg, last_valid} =
         {az, shr, shs, tx, rst_n, dcg, valid};
     reset_seen = 1'b0;
