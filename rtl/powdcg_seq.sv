@@ -1,4 +1,7 @@
-// Row sequencer of the powdcg column
+// Row sequencer of the powdcg column. A counter of 80 cycles, started two edges after RESET_N is
+// released, registers the pixel and CDS phases of each row from the cycle it enters. MODE is
+// latched at cycle 0 and set on DCG at cycle 1, while the reset holds fd. VALID flags the held
+// pair from its SHS sample to the next SHR window, once a flush has run since the release.
 module powdcg_seq (
     input  logic clk,
     input  logic reset_n,
