@@ -17,20 +17,42 @@ import model_fit as fit                               # noqa: E402
 import noise as noise_post                            # noqa: E402
 
 CYCLE = 100e-9
-T0 = 0.8e-6
-ROW = 80 * CYCLE
-SHR_AT, SHS_AT, HELD_AT = 39, 70, 75
-STEP_AT = 52                  # the charge deck's settling step, in cycles
+T0 = 0.8e-6                   # the first row's start, after the photodiode's flush
+ROW_CYCLES = 80
+ROW = ROW_CYCLES * CYCLE
 BEFORE_EDGE = 50e-9
 DT_CDS = 3.1e-6               # SHR instant to SHS instant
 F_AC = 10e3
 
-DECKS = ["fd_sf", "charge", "noise", "read"]
+# one row of the sequencer, in cycles from the row's start: each phase high over (on, off)
+ROW_PHASES = {"rs": [(0, 78)], "rst_n": [(10, 71), (77, 80)], "tx": [(40, 50), (72, 76)],
+              "az": [(0, 19)], "shr": [(20, 39)], "shs": [(40, 70)]}
+# before the first row: the reset holds fd while TX flushes the photodiode
+FLUSH_PHASES = {"rst_n": [(-3, 0)], "tx": [(-7.5, -4)]}
+DCG_AT = 1
+HELD_AT = 75
+SHR_AT, SHS_AT = 39, 70
+LIGHT = (2, 7)                # packet into the photodiode
+RESTORE = (71.2, 71.8)        # photodiode emptied, before the flush opens TX
+EXPOSED, BEFORE_TX, AFTER_TX = 1, 39.5, 60
+CHARGE_TAKEN = (42, 47)       # charge deck: N q off fd while TX is high
+STEP_AT = 52                  # charge deck: the settling step, after TX has fallen
+STEP_TIME = 20e-9
+
+# rows of the decks: (mode, electrons); the charge deck's last row is its settling step
+CHARGE_ROWS = [("hcg", 0), ("hcg", 4000), ("lcg", 0), ("lcg", 16000), ("hcg", 6000)]
+READ_ROWS = [("hcg", 0), ("hcg", 5000), ("hcg", 5000), ("hcg", 0)]
+# the two read orders: a dark read then 5 ke-, and 5 ke- (after 5 ke-) then a dark read
+ORDERS = {"dark_first": (0, 1), "lit_first": (2, 3)}
+# the column bench's LCG sweep
+COLUMN_SWEEP = list(range(0, 60001, 5000))
+
+DECKS = ["fd_sf", "fd_cap", "charge", "noise", "read"]
 SCHEMATICS = ["column", "bias", "level_shifter", "row_driver", "ota"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-CHARGE_PACKETS = [0, 4000, 0, 16000, 6000]
-READ_PACKETS = [0, 0, 5000, 5000]
 OVERDRIVE_MIN = 1.0           # V of DCG overdrive that fd keeps in LCG
+REPLICA_LOOP = 0.01           # fd_sf: the OTA replica's input per volt of output error
+FD_GRID = np.arange(1.2, 2.8 + 1e-9, 0.02)
 OTA_DEVICES = {"xmtail": "pmos", "xminp": "pmos", "xminn": "pmos", "xmsinkd": "nmos",
                "xmsinko": "nmos", "xmcasnd": "nmos", "xmcasno": "nmos", "xmcaspd": "pmos",
                "xmcaspo": "pmos", "xmloadd": "pmos", "xmloado": "pmos"}
@@ -39,15 +61,18 @@ LOG_TROUBLE = re.compile(r"error|warning|fail|abort|too small|singular|\bnan\b",
 # as the bias block's do at VDDA 3.6 V in every bench; those lines are counted, not failed.
 KIT_NOTE = re.compile(r"voltage is greater than specified by vmax")
 
-# the model's reads: known packets up to 1.5 times each mode's full well as its parameters give
-# it, dark reads, and photon-transfer levels from a thousandth of it to 1.3 times it
+# the model's reads: the transistor read's rows repeated, known packets up to 1.5 times each
+# mode's output range, the column bench's LCG sweep, dark reads, and photon-transfer levels from
+# a thousandth of the output range to 1.3 times it
 SEED = 1
+READ_REPEATS = 16
 READS_PER_PACKET = 8
 TRANSFER_POINTS = 121
 DARK_READS = 10000
 PTC_READS = 2000
 PTC_POINTS = 16
-PTC_LINEAR_SHARE = 0.8        # photon-transfer fit up to this share of the mode's full well
+PTC_LINEAR_SHARE = 0.8        # photon-transfer fit up to this share of the mode's linear range
+PD_FULL = 100e3
 
 
 class SimulationError(RuntimeError):
@@ -112,7 +137,7 @@ def simulate(run, deck):
                               + "; ".join(trouble[:5]))
 
 
-# ---------------------------------------------------------------- fits
+# ---------------------------------------------------------------- stimulus from the row table
 
 def row_start(r):
     return T0 + r * ROW
@@ -122,11 +147,103 @@ def at_cycles(r, cycles):
     return row_start(r) + cycles * CYCLE
 
 
+def pwl(spans):
+    """An ngspice PWL list from (start, end, level, edge) spans in seconds, 0 between them: each
+    span ramps up over its edge from its start and back down over its edge to its end."""
+    points = [(0.0, "0")]
+    for start, end, level, edge in sorted(spans):
+        if start <= points[-1][0] or end - start <= 2 * edge:
+            raise m.MeasureError("spans of a stimulus must be apart and longer than their edges")
+        points += [(start, "0"), (start + edge, level), (end - edge, level), (end, "0")]
+    points.append((points[-1][0] + 1e-9, "0"))
+    return "pwl(" + " ".join(f"{t * 1e6:.6g}u {v}" for t, v in points) + ")"
+
+
+def phase_sources(rows):
+    """The sequencer's phases and the DCG row line for the rows, at the VDDD level, with 1 ns
+    edges after each phase's cycle."""
+    lines = []
+    for phase, spans in ROW_PHASES.items():
+        cycles = [(0, a, b) for a, b in FLUSH_PHASES.get(phase, [])]
+        cycles += [(r, a, b) for r in range(len(rows)) for a, b in spans]
+        levels = [(at_cycles(r, a), at_cycles(r, b) + 1e-9, "{vddd}", 1e-9) for r, a, b in cycles]
+        lines.append(f"V{phase.replace('_', '')} {phase}_s 0 {pwl(levels)}")
+    level = {"hcg": "{vddd}", "lcg": "0"}
+    points = [f"0 {level[rows[0][0]]}"]
+    for r in range(1, len(rows)):
+        if rows[r][0] != rows[r - 1][0]:
+            t = at_cycles(r, DCG_AT)
+            points += [f"{t * 1e6:.6g}u {level[rows[r - 1][0]]}", f"{(t + 1e-9) * 1e6:.6g}u {level[rows[r][0]]}"]
+    points.append(f"{row_start(len(rows)) * 1e6:.6g}u {level[rows[-1][0]]}")
+    lines.append("Vdcg dcg_s 0 pwl(" + " ".join(points) + ")")
+    return lines
+
+
+def charge_spans(spans, edge):
+    """Trapezoids of current whose areas are the charges, from (start, end, coulombs)."""
+    return [(a, b, f"{q / (b - a - edge):.9g}", edge) for a, b, q in spans]
+
+
+def stimulus(rows, packets_into):
+    """The include file of a deck: its phases, the photodiode's restore, the light into the
+    photodiode ("pd") or the charge taken off fd ("fd"), and the run's length (t_stop)."""
+    lines = ["* written by benches/model.py from its row table", *phase_sources(rows)]
+    if packets_into == "pd":
+        restore = [(at_cycles(r, RESTORE[0]), at_cycles(r, RESTORE[1]), "1", 5e-9) for r in range(len(rows))]
+        lines.append(f"Vrestore restore 0 {pwl(restore)}")
+        light = [(at_cycles(r, LIGHT[0]), at_cycles(r, LIGHT[1]), n * m.Q_E)
+                 for r, (_, n) in enumerate(rows) if n > 0]
+        lines.append(f"Iq 0 qin {pwl(charge_spans(light, 10e-9))}")
+    else:
+        # Left depleted, the photodiode gives fd nothing while TX is high. Emptied before each
+        # flush, it put fd's fitted capacitance 5 % low at tt, so the restore stays off here.
+        lines.append("Vrestore restore 0 0")
+        taken = [(at_cycles(r, CHARGE_TAKEN[0]), at_cycles(r, CHARGE_TAKEN[1]), n * m.Q_E)
+                 for r, (_, n) in enumerate(rows[:-1]) if n > 0]
+        step = at_cycles(len(rows) - 1, STEP_AT)
+        spans = charge_spans(taken, 10e-9) + charge_spans([(step, step + STEP_TIME, rows[-1][1] * m.Q_E)], 5e-9)
+        lines.append(f"Iref xcol.xcore.fd 0 {pwl(spans)}")
+    lines.append(f".csparam t_stop = {row_start(len(rows)):.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def row_header():
+    """model_row.svh for the model's testbench: the same row table as SystemVerilog."""
+    bits = []
+    for phase in ("rs", "rst_n", "tx", "az", "shr", "shs"):
+        spans = " || ".join(f"(cycle >= {a} && cycle < {b})" for a, b in ROW_PHASES[phase])
+        bits.append(f"      {spans}")
+    return ("// written by benches/model.py from its row table\n"
+            f"localparam int RowCycles = {ROW_CYCLES};\n"
+            f"localparam int DcgAt = {DCG_AT};\n"
+            f"localparam int HeldAt = {HELD_AT};\n\n"
+            "// {rs, rst_n, tx, az, shr, shs} in each cycle of the row\n"
+            "function automatic logic [5:0] row_phases(input int cycle);\n"
+            "  return {\n" + ",\n".join(bits) + "\n  };\nendfunction\n")
+
+
+def write_stimulus(run):
+    with open(os.path.join(run, "charge_stimulus.spice"), "w") as f:
+        f.write(stimulus(CHARGE_ROWS, "fd"))
+    with open(os.path.join(run, "read_stimulus.spice"), "w") as f:
+        f.write(stimulus(READ_ROWS, "pd"))
+    with open(os.path.join(run, "model_row.svh"), "w") as f:
+        f.write(row_header())
+
+
+# ---------------------------------------------------------------- fits
+
+def row_modes(w, t, rows):
+    at = [at_cycles(r, SHR_AT) for r in range(len(rows))]
+    return m.modes_from_level(m.row_samples(t, w["v(xcol.dcg)"], at), m.row_samples(t, w["v(vdda)"], at))
+
+
 def fit_charge(run):
     """fd's reset levels and capacitances, the CDS stage's gain, settling and output level."""
     w = m.load_wrdata(os.path.join(run, "charge_wave.txt"))
     t = w["time"]
-    rows = range(len(CHARGE_PACKETS))
+    rows = range(len(CHARGE_ROWS))
+    packets = [n for _, n in CHARGE_ROWS]
     fd = w["v(xcol.xcore.fd)"]
     col = w["v(xcol.col)"]
     fd_shr = m.row_samples(t, fd, [at_cycles(r, SHR_AT) for r in rows])
@@ -135,35 +252,36 @@ def fit_charge(run):
     col_shs = m.row_samples(t, col, [at_cycles(r, SHS_AT) for r in rows])
     outr = m.row_samples(t, w["v(outr)"], [at_cycles(r, HELD_AT) for r in rows])
     outs = m.row_samples(t, w["v(outs)"], [at_cycles(r, HELD_AT) for r in rows])
-    modes = m.modes_from_level(m.row_samples(t, w["v(xcol.dcg)"], [at_cycles(r, SHR_AT) for r in rows]),
-                               m.row_samples(t, w["v(vdda)"], [at_cycles(r, SHR_AT) for r in rows]))
-    if modes != ["hcg", "hcg", "lcg", "lcg", "hcg"]:
+    modes = row_modes(w, t, CHARGE_ROWS)
+    if modes != [mode for mode, _ in CHARGE_ROWS]:
         raise m.MeasureError(f"charge deck: the DCG row line gave modes {modes}")
 
     # The step row's charge arrives after TX has fallen, so it is left out of fd's capacitance.
-    transfer = slice(0, 4)
-    cfd = fit.fd_capacitances(modes[transfer], CHARGE_PACKETS[transfer], fd_shr[transfer],
-                              fd_shs[transfer])
-    reset = fit.dark_levels(modes[transfer], CHARGE_PACKETS[transfer], fd_shr[transfer])
-    vcm = fit.dark_levels(modes[transfer], CHARGE_PACKETS[transfer], outr[transfer])["hcg"]
+    transfer = slice(0, len(CHARGE_ROWS) - 1)
+    cfd = fit.fd_capacitances(modes[transfer], packets[transfer], fd_shr[transfer], fd_shs[transfer])
+    reset = fit.dark_levels(modes[transfer], packets[transfer], fd_shr[transfer])
+    vcm = fit.dark_levels(modes[transfer], packets[transfer], outr[transfer])["hcg"]
     gain = fit.cds_gain(col_shr - col_shs, outs - outr)
-    t_step = at_cycles(4, STEP_AT)
-    t_end = at_cycles(4, SHS_AT) - BEFORE_EDGE
+    step = len(CHARGE_ROWS) - 1
+    t_step = at_cycles(step, STEP_AT)
+    t_end = at_cycles(step, SHS_AT) - BEFORE_EDGE
     tau = fit.time_constant(t, w["v(outs)"], t_step, t_end)
     slew = fit.slew_rate(t, w["v(outs)"], t_step, t_end)
+    spans = {}
     for r in rows:
-        say(f"charge row {r} {modes[r]} {CHARGE_PACKETS[r]:6d} e-: fd {fd_shr[r]:.6f} -> "
+        say(f"charge row {r} {modes[r]} {packets[r]:6d} e-: fd {fd_shr[r]:.6f} -> "
             f"{fd_shs[r]:.6f} V, COL {col_shr[r]:.6f} -> {col_shs[r]:.6f} V, "
             f"OUTR {outr[r]:.6f} V, OUTS {outs[r]:.6f} V")
-    sf_chord = ((col_shr[1] - col_shs[1]) - (col_shr[0] - col_shs[0])) / \
-               ((fd_shr[1] - fd_shs[1]) - (fd_shr[0] - fd_shs[0]))
+        if r < step and packets[r] > 0:
+            spans[modes[r]] = (fd_shs[r], fd_shr[r])
     return {"cfd": cfd, "reset": reset, "vcm": vcm, "gain": gain, "tau": tau, "slew": slew,
-            "sf_chord": sf_chord, "col_reset": col_shr[0]}
+            "spans": spans}
 
 
 def fit_follower(run, fd_reset):
-    """The source follower at fd's HCG reset level, fd's lowest linear level in each mode, fd's
-    capacitance with the transfer gate off, and the amplifier's saturated output range."""
+    """The source follower's transfer over fd, its level and slope at fd's HCG reset level, fd's
+    lowest level at 1 V of DCG overdrive in LCG, fd's capacitance with the transfer gate off at
+    one level, and the amplifier replica's saturated range and settled output over its target."""
     out = {}
     for mode in ("hcg", "lcg"):
         w = m.load_wrdata(os.path.join(run, f"fd_sf_{mode}.txt"))
@@ -175,18 +293,36 @@ def fit_follower(run, fd_reset):
         out[f"cfd_ac_{mode}"] = m.capacitance_from_voltage(a["frequency"], a["frequency"],
                                                            a["fd_im"], F_AC)
     h = out["sweep_hcg"]
+    out["col_table"] = fit.resampled(h["v(xcol.xcore.fd)"], h["v(xcol.col)"], FD_GRID)
     out["sf_col"], out["sf_gain"] = fit.follower(h["v(xcol.xcore.fd)"], h["v(xcol.col)"], fd_reset)
     lo = out["sweep_lcg"]
     overdrive = lo["v-sweep"] - lo["v(xcol.dcg)"] - lo["@n.xrepdcg.nsg13_hv_pmos[vth]"]
-    out["fd_min_hcg"] = fit.follower_floor(h["v(xcol.xcore.fd)"], h["v(xcol.col)"], fd_reset)
     out["fd_min_lcg"] = fit.level_where(lo["v-sweep"], overdrive, OVERDRIVE_MIN)
 
     r = m.load_wrdata(os.path.join(run, "ota_range.txt"))
     margin = np.min([np.abs(r[f"@n.xrepota.{d}.nsg13_hv_{kind}[vds]"])
                      - np.abs(r[f"@n.xrepota.{d}.nsg13_hv_{kind}[vdss]"])
                      for d, kind in OTA_DEVICES.items()], axis=0)
-    out["vo_low"], out["vo_high"] = fit.saturated_range(r["v(repout)"], margin,
-                                                        float(np.mean(r["v(repvcm)"])))
+    out["vcm_replica"] = float(np.mean(r["v(repvcm)"]))
+    out["vo_low"], out["vo_high"] = fit.saturated_range(r["v(repout)"], margin, out["vcm_replica"])
+    out["replica"] = r
+    return out
+
+
+def fit_capacitance(run, charge):
+    """fd's capacitance against fd in each mode on FD_GRID, from the ramps with the transfer gate
+    off, scaled so that each mode's charge deck transfer reads its own capacitance."""
+    out = {}
+    for mode in ("hcg", "lcg"):
+        w = m.load_wrdata(os.path.join(run, f"fd_cap_{mode}.txt"))
+        got = set(m.modes_from_level(w["v(xcol.dcg)"], w["v(vdda)"]))
+        if got != {mode}:
+            raise m.MeasureError(f"fd_cap: the {mode} ramp ran with the DCG row line in {got}")
+        caps = fit.ramp_capacitance(w["time"], w["v(xcol.xcore.fd)"], w["i(vfd)"], FD_GRID)
+        low, high = charge["spans"][mode]
+        scale = charge["cfd"][mode] / fit.mean_capacitance(FD_GRID, caps, low, high)
+        out[mode] = caps * scale
+        out[f"scale_{mode}"] = scale
     return out
 
 
@@ -202,82 +338,98 @@ def fit_noise(run):
 
 
 def transistor_read(run):
-    """HCG conversion gain of the transistors in uV/e-: each packet read after one of its own
-    size, and (for comparison) the 5 ke- read after a dark read."""
+    """The read deck's rows: electrons moved, the column line at SHR and SHS, and OUTS - OUTR."""
     w = m.load_wrdata(os.path.join(run, "read_wave.txt"))
     t = w["time"]
-    rows = range(len(READ_PACKETS))
+    rows = range(len(READ_ROWS))
+    modes = row_modes(w, t, READ_ROWS)
+    if modes != [mode for mode, _ in READ_ROWS]:
+        raise m.MeasureError(f"read deck: the DCG row line gave modes {modes}")
+    moved = m.electrons_moved(t, w["v(xpd.ne)"], w["v(xpd.gathered)"],
+                              [at_cycles(r, EXPOSED) for r in rows],
+                              [at_cycles(r, BEFORE_TX) for r in rows],
+                              [at_cycles(r, AFTER_TX) for r in rows])
     rst = m.row_samples(t, w["v(xcol.col)"], [at_cycles(r, SHR_AT) for r in rows])
     sig = m.row_samples(t, w["v(xcol.col)"], [at_cycles(r, SHS_AT) for r in rows])
-    modes = m.modes_from_level(m.row_samples(t, w["v(xcol.dcg)"], [at_cycles(r, SHR_AT) for r in rows]),
-                               m.row_samples(t, w["v(vdda)"], [at_cycles(r, SHR_AT) for r in rows]))
-    if set(modes) != {"hcg"}:
-        raise m.MeasureError(f"read deck: the DCG row line gave modes {modes}")
+    cds = (m.row_samples(t, w["v(outs)"], [at_cycles(r, HELD_AT) for r in rows])
+           - m.row_samples(t, w["v(outr)"], [at_cycles(r, HELD_AT) for r in rows]))
     for r in rows:
-        say(f"read row {r} {READ_PACKETS[r]:5d} e-: V_SHR {rst[r]:.6f} V, V_SHS {sig[r]:.6f} V")
-    steady = m.conversion_gain([READ_PACKETS[1], READ_PACKETS[3]], rst[[1, 3]], sig[[1, 3]])
-    after_dark = m.conversion_gain([READ_PACKETS[1], READ_PACKETS[2]], rst[[1, 2]], sig[[1, 2]])
-    return steady, after_dark
+        say(f"read row {r} {READ_ROWS[r][1]:5d} e- set, {moved[r]:9.2f} e- moved: "
+            f"V_SHR {rst[r]:.6f} V, V_SHS {sig[r]:.6f} V, OUTS - OUTR {cds[r]:.6f} V")
+    return {"moved": moved, "rst": rst, "sig": sig, "cds": cds}
+
+
+def order_gains(moved, fall):
+    """Gain in uV/e- of each read order: the slope of the fall against the electrons moved."""
+    gains = {}
+    for order, ks in ORDERS.items():
+        ks = list(ks)
+        gains[order] = m.conversion_gain(np.asarray(moved)[ks], np.asarray(fall)[ks], np.zeros(len(ks)))
+    return gains
 
 
 # ---------------------------------------------------------------- the model in Icarus
 
-def model_parameters(charge, follower, noise, temp_c):
+def model_parameters(charge, noise, temp_c, tables):
     return {
         "VRST": 2.5,
         "FD_RESET_HCG": charge["reset"]["hcg"],
         "FD_RESET_LCG": charge["reset"]["lcg"],
-        "CFD_HCG": charge["cfd"]["hcg"],
-        "CFD_LCG": charge["cfd"]["lcg"],
-        "FD_MIN_HCG": follower["fd_min_hcg"],
-        "FD_MIN_LCG": follower["fd_min_lcg"],
-        "SF_FD": charge["reset"]["hcg"],
-        "SF_COL": follower["sf_col"],
-        "SF_GAIN": follower["sf_gain"],
+        "PD_FULL": PD_FULL,
         "VCM": charge["vcm"],
         "CDS_GAIN": charge["gain"],
         "TAU": charge["tau"],
         "SLEW": charge["slew"],
-        "VO_LOW": follower["vo_low"],
-        "VO_HIGH": follower["vo_high"],
         "NOISE_HCG": noise["hcg"][0],
         "NOISE_LCG": noise["lcg"][0],
         "TEMPERATURE": temp_c + 273.15,
+        "TABLES": tables,
     }
 
 
-def full_well_estimate(p, hcg):
-    """Electrons to the first of fd's linear limit and the output's clip, from the parameters."""
-    mode = "HCG" if hcg else "LCG"
-    c_fd = p[f"CFD_{mode}"]
-    at_fd = (p[f"FD_RESET_{mode}"] - p[f"FD_MIN_{mode}"]) * c_fd / m.Q_E
-    at_output = (p["VO_HIGH"] - p["VCM"]) * c_fd / (p["CDS_GAIN"] * p["SF_GAIN"] * m.Q_E)
-    return min(at_fd, at_output)
+def write_tables(path, col, caps, output):
+    """The model's table file: fd, column line and capacitance in each mode, then the output."""
+    target, vo = output
+    with open(path, "w") as f:
+        f.write(f"{len(FD_GRID)} {len(target)}\n")
+        for v, c, ch, cl in zip(FD_GRID, col, caps["hcg"], caps["lcg"]):
+            f.write(f"{v:.6f} {c:.9f} {ch:.6e} {cl:.6e}\n")
+        for a, b in zip(target, vo):
+            f.write(f"{a:.9f} {b:.9f}\n")
 
 
-def model_reads(parameters):
-    """Rows for the model's bench: (mode, packet, what, level). Known packets, dark reads, and
-    seeded Poisson packets at each photon-transfer level."""
+def sweep_top(caps, col, reset, vcm, vo_high, cds_gain):
+    """1.5 times the electrons that bring the output to the replica's saturated top, at most the
+    photodiode's capacity."""
+    reach = fit.electrons_to_output(FD_GRID, caps, col, reset, vo_high - vcm, cds_gain)
+    return min(PD_FULL, 1.5 * reach)
+
+
+def model_reads(read_moved, tops):
+    """Rows for the model's testbench: (mode, packet, what, level). The transistor read's rows,
+    known packets, the column bench's LCG sweep, dark reads, and seeded Poisson packets at each
+    photon-transfer level."""
     rng = np.random.default_rng(SEED)
     rows = []
-    for mode in (1, 0):
-        full_well = full_well_estimate(parameters, mode == 1)
-        if not full_well > 0:
-            raise m.MeasureError(f"the parameters leave mode {mode} no range")
-        packets = np.unique(np.round(np.linspace(0, 1.5 * full_well, TRANSFER_POINTS)))
+    for repeat in range(READ_REPEATS):
+        rows += [(1 if mode == "hcg" else 0, max(0.0, float(n)), "read", float(r))
+                 for r, ((mode, _), n) in enumerate(zip(READ_ROWS, read_moved))]
+    for mode, name in ((1, "hcg"), (0, "lcg")):
+        packets = np.unique(np.round(np.linspace(0, tops[name], TRANSFER_POINTS)))
         rows += [(mode, float(n), "transfer", float(n)) for n in packets for _ in range(READS_PER_PACKET)]
         rows += [(mode, 0.0, "dark", 0.0)] * DARK_READS
-        for level in np.geomspace(full_well / 1000, 1.3 * full_well, PTC_POINTS):
+        for level in np.geomspace(tops[name] / 1500, tops[name] / 1.5 * 1.3, PTC_POINTS):
             rows += [(mode, float(n), "ptc", float(level)) for n in rng.poisson(level, PTC_READS)]
+    rows += [(0, float(n), "column", float(n)) for n in COLUMN_SWEEP for _ in range(READS_PER_PACKET)]
     return rows
 
 
 def run_model(run, parameters, rows):
     with open(os.path.join(run, "model_parameters.svh"), "w") as f:
-        f.write(",\n".join(f"    .{k}({v:.9g})" for k, v in parameters.items())
-                + f",\n    .SEED({SEED})\n")
+        f.write(",\n".join(f'    .{k}("{v}")' if isinstance(v, str) else f"    .{k}({v:.9g})"
+                           for k, v in parameters.items()) + f",\n    .SEED({SEED})\n")
     with open(os.path.join(run, "model_reads.txt"), "w") as f:
-        f.writelines(f"{mode} {packet:.0f}\n" for mode, packet, _, _ in rows)
+        f.writelines(f"{mode} {packet:.3f}\n" for mode, packet, _, _ in rows)
     image = os.path.join(run, "model_tb.vvp")
     for command in (["iverilog", "-g2012", "-Wall", "-I", run, "-o", image,
                      os.path.join(ROOT, "rtl", "powdcg_model.sv"),
@@ -291,27 +443,33 @@ def run_model(run, parameters, rows):
     return fit.read_model_rows(os.path.join(run, "model_rows.txt"), len(rows))
 
 
-def model_figures(run, rows, outr, outs):
-    """The model's transfer curves, read noise, full well, photon-transfer curve and dynamic range,
-    from its own outputs; writes model_transfer.csv and model_ptc.csv."""
+def model_figures(run, rows, outr, outs, cds_gain):
+    """The model's own reads: its HCG gain in each read order, transfer curves, linear ranges,
+    read noise and photon-transfer curve; writes model_transfer.csv and model_ptc.csv."""
     mode = np.array([r[0] for r in rows])
     what = np.array([r[2] for r in rows])
     level = np.array([r[3] for r in rows])
     packet = np.array([r[1] for r in rows])
     cds = outs - outr
     figs = {}
+
+    sel = what == "read"
+    gains = {}
+    for order, ks in ORDERS.items():
+        mine = sel & np.isin(level, ks)
+        gains[order] = m.conversion_gain(packet[mine], cds[mine], np.zeros(np.count_nonzero(mine))) / cds_gain
+    figs["read"] = gains
+
     transfer_rows, ptc_rows = [], []
     for k, name in ((1, "hcg"), (0, "lcg")):
         sel = (mode == k) & (what == "transfer")
         packets, means, _, counts = fit.level_statistics(packet[sel], cds[sel])
         transfer_rows += [(name, int(n), v, c) for n, v, c in zip(packets, means, counts)]
-        full_well, at_top = m.linear_range(packets, means)
-        if at_top:
-            raise m.MeasureError(f"the model's {name} transfer sweep never left 2 % INL")
-        low = packets <= full_well / 2
+        linear, at_top = m.linear_range(packets, means)
+        low = packets <= linear / 2
         out_gain = m.conversion_gain(packets[low], means[low], np.zeros(np.count_nonzero(low))) * 1e-6
         dark = cds[(mode == k) & (what == "dark")]
-        figs[name] = {"full_well": full_well, "out_gain": out_gain,
+        figs[name] = {"linear": linear, "at_top": at_top, "out_gain": out_gain,
                       "e_rms": fit.read_noise_e(dark, out_gain)}
 
         sel = (mode == k) & (what == "ptc")
@@ -319,9 +477,13 @@ def model_figures(run, rows, outr, outs):
         drawn = np.array([packet[sel][level[sel] == lv].mean() for lv in levels])
         ptc_rows += [(name, lv, d, mv, vv, c) for lv, d, mv, vv, c in
                      zip(levels, drawn, means, variances, counts)]
-        linear = levels <= PTC_LINEAR_SHARE * full_well
+        fitted = levels <= PTC_LINEAR_SHARE * linear
         figs[name]["ptc_gain"], figs[name]["ptc_intercept"] = \
-            fit.photon_transfer_gain(means[linear], variances[linear])
+            fit.photon_transfer_gain(means[fitted], variances[fitted])
+
+    sel = what == "column"
+    packets, means, _, _ = fit.level_statistics(packet[sel], cds[sel])
+    figs["column"] = {"range": m.linear_range(packets, means), "inl": float(m.inl(packets, means)[-1])}
 
     with open(os.path.join(run, "model_transfer.csv"), "w", newline="") as f:
         out = csv.writer(f)
@@ -344,66 +506,106 @@ def main():
     temp_c = float(setting("SIGNOFF_TEMP"))
     write_circuit(run, header, netlist)
     write_spiceinit(run)
+    write_stimulus(run)
     for deck in DECKS:
         say(f"model: {deck}")
         simulate(run, deck)
 
     charge = fit_charge(run)
     follower = fit_follower(run, charge["reset"]["hcg"])
+    caps = fit_capacitance(run, charge)
     noise = fit_noise(run)
-    parameters = model_parameters(charge, follower, noise, temp_c)
+    replica = follower["replica"]
+    output = fit.output_curve(replica["v(repout)"], REPLICA_LOOP * (replica["v(repout)"] - replica["v-sweep"]),
+                              charge["vcm"], charge["gain"])
+    write_tables(os.path.join(run, "model_tables.txt"), follower["col_table"], caps, output)
+    parameters = model_parameters(charge, noise, temp_c, "model_tables.txt")
     with open(os.path.join(run, "model_parameters.csv"), "w", newline="") as f:
         out = csv.writer(f)
         out.writerow(["name", "value"])
-        out.writerows((k, f"{v:.9g}") for k, v in parameters.items())
-    for k, v in parameters.items():
-        say(f"parameter {k} = {v:.6g}")
+        out.writerows((k, v if isinstance(v, str) else f"{v:.9g}") for k, v in parameters.items())
 
-    hcg_cg = m.Q_E * parameters["SF_GAIN"] / parameters["CFD_HCG"] * 1e6
-    lcg_cg = m.Q_E * parameters["SF_GAIN"] / parameters["CFD_LCG"] * 1e6
-    steady, after_dark = transistor_read(run)
-    error = (hcg_cg / steady - 1) * 100
+    # the fitted product over the HCG 5 ke- read
+    col = follower["col_table"]
+    reset_hcg = charge["reset"]["hcg"]
+    after = fit.level_after(FD_GRID, caps["hcg"], reset_hcg, max(n for _, n in READ_ROWS))
+    chord = (np.interp(reset_hcg, FD_GRID, col) - np.interp(after, FD_GRID, col)) / (reset_hcg - after)
+    fitted = {mode: m.Q_E * chord / charge["cfd"][mode] * 1e6 for mode in ("hcg", "lcg")}
+    full_well = fit.charge_between(FD_GRID, caps["lcg"], follower["fd_min_lcg"], charge["reset"]["lcg"]) / m.Q_E
+    output_well = {mode: fit.electrons_to_output(FD_GRID, caps[mode], col, charge["reset"][mode],
+                                                 follower["vo_high"] - charge["vcm"], charge["gain"])
+                   for mode in ("hcg", "lcg")}
 
-    rows = model_reads(parameters)
+    read = transistor_read(run)
+    transistor = order_gains(read["moved"], read["rst"] - read["sig"])
+    transistor_out = order_gains(read["moved"], read["cds"])
+
+    tops = {mode: sweep_top(caps[mode], col, charge["reset"][mode], charge["vcm"], follower["vo_high"],
+                            charge["gain"]) for mode in ("hcg", "lcg")}
+    rows = model_reads(read["moved"], tops)
     _, _, outr, outs = run_model(run, parameters, rows)
-    model = model_figures(run, rows, outr, outs)
+    model = model_figures(run, rows, outr, outs, charge["gain"])
     hcg, lcg = model["hcg"], model["lcg"]
+    errors = {order: (model["read"][order] / transistor[order] - 1) * 100 for order in ORDERS}
+    for order in ORDERS:
+        say(f"HCG read, {order.replace('_', ' ')}: model {model['read'][order]:.4f} uV/e-, "
+            f"transistors {transistor[order]:.4f} uV/e-, {errors[order]:+.3f} %")
+    if lcg["at_top"]:
+        say("lcg_linear_range_ke: the model's sweep never left 2 % INL, so the range is its top or more")
+    say("dr_db: the LCG linear range within 2 % INL over the HCG read noise; dr_full_well_db: "
+        "the LCG full well at 1 V of DCG overdrive over the HCG read noise")
 
     figures = [
-        ("hcg_cg_error_pct", abs(error), ".4f"),
-        ("hcg_cg_signed_error_pct", error, ".4f"),
-        ("hcg_uv_per_e", hcg_cg, ".4f"),
-        ("lcg_uv_per_e", lcg_cg, ".4f"),
-        ("gain_ratio", hcg_cg / lcg_cg, ".4f"),
-        ("transistor_hcg_uv_per_e", steady, ".4f"),
-        ("transistor_after_dark_hcg_uv_per_e", after_dark, ".4f"),
-        ("hcg_e_rms", hcg["e_rms"], ".4f"),
-        ("lcg_e_rms", lcg["e_rms"], ".4f"),
-        ("lcg_full_well_ke", lcg["full_well"] / 1e3, ".2f"),
-        ("hcg_full_well_ke", hcg["full_well"] / 1e3, ".2f"),
-        ("dr_db", fit.dynamic_range_db(lcg["full_well"], hcg["e_rms"]), ".3f"),
+        ("hcg_cg_error_pct", max(abs(e) for e in errors.values()), ".4f"),
+        ("hcg_cg_dark_first_error_pct", errors["dark_first"], ".4f"),
+        ("hcg_cg_lit_first_error_pct", errors["lit_first"], ".4f"),
+        ("hcg_uv_per_e", min(model["read"].values()), ".4f"),
+        ("hcg_dark_first_uv_per_e", model["read"]["dark_first"], ".4f"),
+        ("hcg_lit_first_uv_per_e", model["read"]["lit_first"], ".4f"),
+        ("transistor_hcg_dark_first_uv_per_e", transistor["dark_first"], ".4f"),
+        ("transistor_hcg_lit_first_uv_per_e", transistor["lit_first"], ".4f"),
+        ("transistor_hcg_out_dark_first_uv_per_e", transistor_out["dark_first"], ".4f"),
+        ("transistor_hcg_out_lit_first_uv_per_e", transistor_out["lit_first"], ".4f"),
+        ("transistor_moved_5ke_e", float(read["moved"][ORDERS["dark_first"][1]]), ".2f"),
+        ("fitted_hcg_uv_per_e", fitted["hcg"], ".4f"),
+        ("fitted_lcg_uv_per_e", fitted["lcg"], ".4f"),
         ("hcg_out_uv_per_e", hcg["out_gain"] * 1e6, ".4f"),
         ("lcg_out_uv_per_e", lcg["out_gain"] * 1e6, ".4f"),
+        ("gain_ratio", hcg["out_gain"] / lcg["out_gain"], ".4f"),
         ("hcg_ptc_uv_per_e", hcg["ptc_gain"] * 1e6, ".4f"),
         ("lcg_ptc_uv_per_e", lcg["ptc_gain"] * 1e6, ".4f"),
-        ("cfd_hcg_ff", parameters["CFD_HCG"] * 1e15, ".4f"),
-        ("cfd_lcg_ff", parameters["CFD_LCG"] * 1e15, ".4f"),
+        ("hcg_e_rms", hcg["e_rms"], ".4f"),
+        ("lcg_e_rms", lcg["e_rms"], ".4f"),
+        ("lcg_linear_range_ke", lcg["linear"] / 1e3, ".2f"),
+        ("lcg_linear_range_at_sweep_top", int(lcg["at_top"]), "d"),
+        ("hcg_linear_range_ke", hcg["linear"] / 1e3, ".2f"),
+        ("lcg_range_column_sweep_ke", model["column"]["range"][0] / 1e3, ".2f"),
+        ("lcg_range_column_sweep_at_top", int(model["column"]["range"][1]), "d"),
+        ("lcg_inl_column_top_pct", model["column"]["inl"] * 100, ".3f"),
+        ("lcg_full_well_overdrive_ke", full_well / 1e3, ".2f"),
+        ("lcg_full_well_output_ke", output_well["lcg"] / 1e3, ".2f"),
+        ("hcg_full_well_output_ke", output_well["hcg"] / 1e3, ".2f"),
+        ("dr_db", fit.dynamic_range_db(lcg["linear"], hcg["e_rms"]), ".3f"),
+        ("dr_full_well_db", fit.dynamic_range_db(full_well, hcg["e_rms"]), ".3f"),
+        ("cfd_hcg_ff", charge["cfd"]["hcg"] * 1e15, ".4f"),
+        ("cfd_lcg_ff", charge["cfd"]["lcg"] * 1e15, ".4f"),
         ("cfd_tx_off_hcg_ff", follower["cfd_ac_hcg"] * 1e15, ".4f"),
         ("cfd_tx_off_lcg_ff", follower["cfd_ac_lcg"] * 1e15, ".4f"),
-        ("fd_reset_hcg_v", parameters["FD_RESET_HCG"], ".4f"),
-        ("fd_reset_lcg_v", parameters["FD_RESET_LCG"], ".4f"),
-        ("fd_min_hcg_v", parameters["FD_MIN_HCG"], ".4f"),
-        ("fd_min_lcg_v", parameters["FD_MIN_LCG"], ".4f"),
-        ("sf_gain", parameters["SF_GAIN"], ".5f"),
-        ("sf_chord_gain", charge["sf_chord"], ".5f"),
-        ("col_reset_v", parameters["SF_COL"], ".4f"),
-        ("cds_gain", parameters["CDS_GAIN"], ".5f"),
-        ("tau_ns", parameters["TAU"] * 1e9, ".3f"),
-        ("slew_v_per_us", parameters["SLEW"] * 1e-6, ".4f"),
-        ("vo_low_v", parameters["VO_LOW"], ".4f"),
-        ("vo_high_v", parameters["VO_HIGH"], ".4f"),
-        ("noise_hcg_uv", parameters["NOISE_HCG"] * 1e6, ".3f"),
-        ("noise_lcg_uv", parameters["NOISE_LCG"] * 1e6, ".3f"),
+        ("cfd_table_scale_hcg", caps["scale_hcg"], ".5f"),
+        ("cfd_table_scale_lcg", caps["scale_lcg"], ".5f"),
+        ("fd_reset_hcg_v", charge["reset"]["hcg"], ".4f"),
+        ("fd_reset_lcg_v", charge["reset"]["lcg"], ".4f"),
+        ("fd_overdrive_lcg_v", follower["fd_min_lcg"], ".4f"),
+        ("sf_gain", follower["sf_gain"], ".5f"),
+        ("sf_chord_gain", chord, ".5f"),
+        ("col_reset_v", follower["sf_col"], ".4f"),
+        ("cds_gain", charge["gain"], ".5f"),
+        ("tau_ns", charge["tau"] * 1e9, ".3f"),
+        ("slew_v_per_us", charge["slew"] * 1e-6, ".4f"),
+        ("vo_low_v", follower["vo_low"], ".4f"),
+        ("vo_high_v", follower["vo_high"], ".4f"),
+        ("noise_hcg_uv", noise["hcg"][0] * 1e6, ".3f"),
+        ("noise_lcg_uv", noise["lcg"][0] * 1e6, ".3f"),
         ("noise_bench_hcg_e_rms", noise["hcg"][1], ".4f"),
         ("noise_bench_lcg_e_rms", noise["lcg"][1], ".4f"),
     ]

@@ -1,7 +1,10 @@
-// Test bench of the column's model: one row of the sequencer's timing for each line of +reads
+// Testbench of the column's model: one row of the sequencer's timing for each line of +reads
 `timescale 1ns / 1ps
 module model_tb;
   localparam real Cycle = 100.0;
+
+  // RowCycles, DcgAt, HeldAt and row_phases(): the model bench's row table
+`include "model_row.svh"
 
   logic rs = 1'b0, rst_n = 1'b1, dcg = 1'b1, tx = 1'b0, az = 1'b0, shr = 1'b0, shs = 1'b0;
   real packet_e = 0.0;
@@ -12,33 +15,18 @@ module model_tb;
   ) dut (.rs(rs), .rst_n(rst_n), .dcg(dcg), .tx(tx), .az(az), .shr(shr), .shs(shs),
          .packet_e(packet_e), .outr(outr), .outs(outs));
 
-  // one row from cycle 0; the held samples are read at cycle 71
+  // The packet is in place from cycle 0, before the transfer gate opens.
   task automatic read_row(input int mode, input real packet, output real v_r, output real v_s);
     packet_e = packet;
-    rs = 1'b1;
-    rst_n = 1'b0;
-    az = 1'b1;
-    #(Cycle) dcg = mode[0];
-    #(9 * Cycle) rst_n = 1'b1;
-    #(9 * Cycle) az = 1'b0;
-    #(Cycle) shr = 1'b1;
-    #(19 * Cycle) shr = 1'b0;
-    #(Cycle);
-    tx = 1'b1;
-    shs = 1'b1;
-    #(10 * Cycle) tx = 1'b0;
-    #(20 * Cycle) shs = 1'b0;
-    #(Cycle);
-    v_r = outr;
-    v_s = outs;
-
-    // flush
-    rst_n = 1'b0;
-    #(Cycle) tx = 1'b1;
-    #(4 * Cycle) tx = 1'b0;
-    #(Cycle) rst_n = 1'b1;
-    #(Cycle) rs = 1'b0;
-    #(2 * Cycle);
+    for (int c = 0; c < RowCycles; c++) begin
+      {rs, rst_n, tx, az, shr, shs} = row_phases(c);
+      if (c == DcgAt) dcg = mode[0];
+      if (c == HeldAt) begin
+        v_r = outr;
+        v_s = outs;
+      end
+      #(Cycle);
+    end
   endtask
 
   initial begin

@@ -63,25 +63,6 @@ def follower(fd, col, fd_at, half_span=0.05):
     return float(curve[2]), float(curve[1])
 
 
-def follower_floor(fd, col, fd_at, share=0.02, half_span=0.05):
-    """The highest fd below fd_at at which the source follower's small-signal gain (as follower
-    gives it) has fallen by share from its value at fd_at, interpolated between sweep points.
-    MeasureError when it never falls that far within the sweep (truncated?)."""
-    fd = np.asarray(fd, dtype=float)
-    col = np.asarray(col, dtype=float)
-    _, gain_at = follower(fd, col, fd_at, half_span)
-    below = np.sort(fd[(fd < fd_at) & (fd - half_span >= fd.min())])[::-1]
-    previous = (fd_at, -share)
-    for level in below:
-        drop = 1.0 - follower(fd, col, level, half_span)[1] / gain_at - share
-        if drop >= 0:
-            x0, d0 = previous
-            return float(level + (x0 - level) * drop / (drop - d0)) if drop != d0 else float(level)
-        previous = (level, drop)
-    raise m.MeasureError(f"the follower's gain stays within {share:.0%} of its value down to "
-                         f"{fd.min() + half_span:.4g} V (truncated?)")
-
-
 def level_where(x, y, y_at):
     """The x at which y, rising with x over the sweep, passes y_at (linear interpolation); a
     MeasureError when the sweep does not reach y_at on both sides or y does not rise."""
@@ -125,6 +106,148 @@ def saturated_range(vo, margin, inside):
         return float(vo[j] + (vo[k] - vo[j]) * margin[j] / (margin[j] - margin[k]))
 
     return crossing(int(below[-1]), int(below[-1]) + 1), crossing(int(above[0]), int(above[0]) - 1)
+
+
+def resampled(x, y, grid):
+    """y of a sweep over x at each point of grid (linear interpolation), in any order of x;
+    MeasureError when the sweep does not cover the grid (truncated?) or repeats an x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    grid = np.asarray(grid, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 2:
+        raise m.MeasureError("a sweep needs two or more points, one y a point")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if np.any(np.diff(x) <= 0):
+        raise m.MeasureError("the sweep repeats a level")
+    if grid.min() < x[0] - 1e-9 or grid.max() > x[-1] + 1e-9:
+        raise m.MeasureError(f"the sweep spans {x[0]:.4g}-{x[-1]:.4g}, the grid "
+                             f"{grid.min():.4g}-{grid.max():.4g} (truncated?)")
+    return np.interp(grid, x, y)
+
+
+def ramp_capacitance(t, v, i, levels):
+    """A node's capacitance at each of levels from a source that ramps it down and back up: the
+    source's current is i = -C dv/dt + I_dc, so at one level C = (i_down - i_up) / (s_up - s_down)
+    with s the ramps' slopes there. MeasureError when the record holds no falling and rising ramp
+    that both cross every level (truncated?), or a capacitance is not positive."""
+    t = m._check_time(t)
+    v = np.asarray(v, dtype=float)
+    i = np.asarray(i, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if v.shape != t.shape or i.shape != t.shape:
+        raise m.MeasureError("one level and one current a time point")
+    slope = np.gradient(v, t)
+    steep = 0.5 * np.max(np.abs(slope))
+    if steep <= 0:
+        raise m.MeasureError("the node is never ramped")
+
+    def ramp(sign):
+        inside = np.nonzero(sign * slope > steep)[0]
+        if len(inside) == 0:
+            raise m.MeasureError("no falling or no rising ramp (truncated?)")
+        gaps = np.nonzero(np.diff(inside) > 1)[0]
+        first = inside[:gaps[0] + 1] if len(gaps) else inside
+        # one point in from each end, where the gradient mixes the ramp with its flat ends
+        part = slice(first[0] + 1, first[-1])
+        vx, ix, sx = v[part], i[part], slope[part]
+        order = np.argsort(vx)
+        vx, ix, sx = vx[order], ix[order], sx[order]
+        if len(vx) < 2 or levels.min() < vx[0] or levels.max() > vx[-1]:
+            raise m.MeasureError(f"a ramp spans {vx[0] if len(vx) else 0:.4g}-"
+                                 f"{vx[-1] if len(vx) else 0:.4g} V, short of the levels (truncated?)")
+        return np.interp(levels, vx, ix), np.interp(levels, vx, sx)
+
+    i_down, s_down = ramp(-1)
+    i_up, s_up = ramp(1)
+    caps = (i_down - i_up) / (s_up - s_down)
+    if np.any(caps <= 0):
+        raise m.MeasureError("a capacitance from the ramps is not positive")
+    return caps
+
+
+def charge_between(levels, caps, low, high):
+    """The charge in C that takes a node from high down to low over its capacitance curve."""
+    levels = np.asarray(levels, dtype=float)
+    caps = np.asarray(caps, dtype=float)
+    if not (levels[0] <= low < high <= levels[-1]):
+        raise m.MeasureError(f"{low:.4g}-{high:.4g} V lies outside the curve's "
+                             f"{levels[0]:.4g}-{levels[-1]:.4g} V")
+    inside = (levels > low) & (levels < high)
+    x = np.concatenate(([low], levels[inside], [high]))
+    return float(np.trapezoid(np.interp(x, levels, caps), x))
+
+
+def mean_capacitance(levels, caps, low, high):
+    """The capacitance curve's mean between low and high."""
+    return charge_between(levels, caps, low, high) / (high - low)
+
+
+def level_after(levels, caps, start, electrons):
+    """The level a node falls to from start when the electrons are put on it; MeasureError when
+    it would leave the curve."""
+    levels = np.asarray(levels, dtype=float)
+    inside = levels[levels < start]
+    charges = np.array([charge_between(levels, caps, x, start) for x in inside[::-1]])
+    target = electrons * m.Q_E
+    if len(charges) == 0 or target > charges[-1]:
+        raise m.MeasureError(f"{electrons:.0f} e- take the node below its curve")
+    x = np.concatenate(([start], inside[::-1]))
+    return float(np.interp(target, np.concatenate(([0.0], charges)), x))
+
+
+def electrons_to_output(levels, caps, col, reset, swing, cds_gain):
+    """Electrons that move the CDS output by swing, from fd's reset level, through fd's
+    capacitance and the column line's curve (col on levels); MeasureError when fd would leave
+    the curves first."""
+    levels = np.asarray(levels, dtype=float)
+    col = np.asarray(col, dtype=float)
+    fall = cds_gain * (np.interp(reset, levels, col) - col)
+    below = (levels < reset) & (fall >= swing)
+    if not np.any(below):
+        raise m.MeasureError(f"fd's curves end before the output moves {swing:.4g} V")
+    order = np.argsort(fall[levels < reset])
+    at = float(np.interp(swing, fall[levels < reset][order], levels[levels < reset][order]))
+    return charge_between(levels, caps, at, reset) / m.Q_E
+
+
+def output_curve(vo, vin, vcm, cds_gain):
+    """The CDS stage's settled output against its unlimited target, from an amplifier replica's
+    output vo against its input vin: with A = -dvo/dvin and the loop gain L = A / (1 + cds_gain),
+    target = vcm + (vo - vcm) (1 + 1/L) / (1 + 1/L(vcm)), so the fitted gain holds at vcm. Returns
+    (target, vo) over the stretch around vcm where A is positive and the target rises; MeasureError
+    when vcm lies outside it or the stretch is too short."""
+    vo = np.asarray(vo, dtype=float)
+    vin = np.asarray(vin, dtype=float)
+    if vo.ndim != 1 or vo.shape != vin.shape or len(vo) < 5:
+        raise m.MeasureError("the replica's sweep needs five or more points")
+    order = np.argsort(vo)
+    vo, vin = vo[order], vin[order]
+    if np.any(np.diff(vo) <= 0) or not (vo[0] < vcm < vo[-1]):
+        raise m.MeasureError(f"the replica's output spans {vo[0]:.4g}-{vo[-1]:.4g} V, not "
+                             f"around {vcm:.4g} V, or repeats a level (truncated?)")
+    gain = -np.gradient(vo, vin)
+    loop = gain / (1 + cds_gain)
+    centre = int(np.searchsorted(vo, vcm))
+    good = loop > 0
+    low, high = centre, centre
+    while low > 0 and good[low - 1]:
+        low -= 1
+    while high < len(vo) - 1 and good[high + 1]:
+        high += 1
+    if not good[centre] or high - low < 4:
+        raise m.MeasureError("the replica's gain is not positive around vcm")
+    vo, loop = vo[low:high + 1], loop[low:high + 1]
+    loop_vcm = float(np.interp(vcm, vo, loop))
+    target = vcm + (vo - vcm) * (1 + 1 / loop) / (1 + 1 / loop_vcm)
+    rising = np.diff(target) > 0
+    k = int(np.searchsorted(vo, vcm)) - 1
+    first, last = k, k
+    while first > 0 and rising[first - 1]:
+        first -= 1
+    while last < len(rising) - 1 and rising[last + 1]:
+        last += 1
+    return target[first:last + 2], vo[first:last + 2]
 
 
 # ---------------------------------------------------------------- CDS stage
