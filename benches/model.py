@@ -48,6 +48,7 @@ ORDERS = {"dark_first": (0, 1), "lit_first": (2, 3)}
 COLUMN_SWEEP = list(range(0, 60001, 5000))
 
 DECKS = ["fd_sf", "fd_cap", "charge", "noise", "read"]
+MODEL_SOURCE = os.path.join(ROOT, "rtl", "powdcg_model.sv")
 SCHEMATICS = ["column", "bias", "level_shifter", "row_driver", "ota"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OVERDRIVE_MIN = 1.0           # V of DCG overdrive that fd keeps in LCG
@@ -411,7 +412,7 @@ def model_reads(read_moved, tops):
     photon-transfer level."""
     rng = np.random.default_rng(SEED)
     rows = []
-    for repeat in range(READ_REPEATS):
+    for _ in range(READ_REPEATS):
         rows += [(1 if mode == "hcg" else 0, max(0.0, float(n)), "read", float(r))
                  for r, ((mode, _), n) in enumerate(zip(READ_ROWS, read_moved))]
     for mode, name in ((1, "hcg"), (0, "lcg")):
@@ -432,7 +433,7 @@ def run_model(run, parameters, rows):
         f.writelines(f"{mode} {packet:.3f}\n" for mode, packet, _, _ in rows)
     image = os.path.join(run, "model_tb.vvp")
     for command in (["iverilog", "-g2012", "-Wall", "-I", run, "-o", image,
-                     os.path.join(ROOT, "rtl", "powdcg_model.sv"),
+                     MODEL_SOURCE,
                      os.path.join(ROOT, "benches", "model", "model_tb.sv")],
                     ["vvp", "-n", image, "+reads=model_reads.txt", "+out=model_rows.txt"]):
         done = subprocess.run(command, cwd=run, capture_output=True, text=True, timeout=900)

@@ -4,7 +4,7 @@
 // in the current mode, the column line follows fd through the follower's transfer curve, and the
 // amplifier slews and settles towards CDS_GAIN times the column's fall since its reset opened,
 // compressed where its open-loop gain falls near the rails. The curves come from a table file
-// (TABLES) that the model bench writes from the block runs; without one the model is linear.
+// (TABLES) that the model bench writes from the block runs, and without one the model is linear.
 `timescale 1ns / 1ps
 module powdcg_model #(
     // Defaults are hand-analysis values; the model bench overrides them with each corner's fit.

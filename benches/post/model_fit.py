@@ -213,10 +213,11 @@ def electrons_to_output(levels, caps, col, reset, swing, cds_gain):
 
 def output_curve(vo, vin, vcm, cds_gain):
     """The CDS stage's settled output against its unlimited target, from an amplifier replica's
-    output vo against its input vin: with A = -dvo/dvin and the loop gain L = A / (1 + cds_gain),
-    target = vcm + (vo - vcm) (1 + 1/L) / (1 + 1/L(vcm)), so the fitted gain holds at vcm. Returns
-    (target, vo) over the stretch around vcm where A is positive and the target rises; MeasureError
-    when vcm lies outside it or the stretch is too short."""
+    static transfer (its output vo against its input vin, falling): with the feedback factor
+    beta = 1 / (1 + cds_gain), the amplify phase settles where the input is beta (target - vo),
+    so target = vo - (vin(vo) - vin(vcm)) / beta, scaled by the gain at vcm so that the fitted
+    CDS gain holds there. Returns (target, vo) over the stretch around vcm where vin falls;
+    MeasureError when vcm lies outside the sweep or the stretch is too short (truncated?)."""
     vo = np.asarray(vo, dtype=float)
     vin = np.asarray(vin, dtype=float)
     if vo.ndim != 1 or vo.shape != vin.shape or len(vo) < 5:
@@ -226,28 +227,25 @@ def output_curve(vo, vin, vcm, cds_gain):
     if np.any(np.diff(vo) <= 0) or not (vo[0] < vcm < vo[-1]):
         raise m.MeasureError(f"the replica's output spans {vo[0]:.4g}-{vo[-1]:.4g} V, not "
                              f"around {vcm:.4g} V, or repeats a level (truncated?)")
-    gain = -np.gradient(vo, vin)
-    loop = gain / (1 + cds_gain)
-    centre = int(np.searchsorted(vo, vcm))
-    good = loop > 0
-    low, high = centre, centre
-    while low > 0 and good[low - 1]:
-        low -= 1
-    while high < len(vo) - 1 and good[high + 1]:
-        high += 1
-    if not good[centre] or high - low < 4:
-        raise m.MeasureError("the replica's gain is not positive around vcm")
-    vo, loop = vo[low:high + 1], loop[low:high + 1]
-    loop_vcm = float(np.interp(vcm, vo, loop))
-    target = vcm + (vo - vcm) * (1 + 1 / loop) / (1 + 1 / loop_vcm)
-    rising = np.diff(target) > 0
+    falling = np.diff(vin) < 0
     k = int(np.searchsorted(vo, vcm)) - 1
     first, last = k, k
-    while first > 0 and rising[first - 1]:
+    if not falling[k]:
+        raise m.MeasureError("the replica's gain is not positive at vcm")
+    while first > 0 and falling[first - 1]:
         first -= 1
-    while last < len(rising) - 1 and rising[last + 1]:
+    while last < len(falling) - 1 and falling[last + 1]:
         last += 1
-    return target[first:last + 2], vo[first:last + 2]
+    if last - first < 4:
+        raise m.MeasureError("the replica's gain is positive over too short a stretch")
+    vo, vin = vo[first:last + 2], vin[first:last + 2]
+    beta = 1.0 / (1.0 + cds_gain)
+    # the slope at vcm from a parabola through the five points nearest to it
+    near = np.argsort(np.abs(vo - vcm))[:5]
+    curve = np.polyfit(vo[near] - vcm, vin[near], 2)
+    gain_vcm = -1.0 / curve[1]
+    target = vo - (vin - np.interp(vcm, vo, vin)) / beta
+    return vcm + (target - vcm) / (1.0 + 1.0 / (beta * gain_vcm)), vo
 
 
 # ---------------------------------------------------------------- CDS stage
