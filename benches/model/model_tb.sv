@@ -15,17 +15,34 @@ module model_tb;
   ) dut (.rs(rs), .rst_n(rst_n), .dcg(dcg), .tx(tx), .az(az), .shr(shr), .shs(shs),
          .packet_e(packet_e), .outr(outr), .outs(outs));
 
+  // the row's phases, and the cycles at which anything changes
+  logic [5:0] phases[0:RowCycles-1];
+  int changes[0:RowCycles-1];
+  int change_count = 0;
+
+  initial
+    for (int c = 0; c < RowCycles; c++) begin
+      phases[c] = row_phases(c);
+      if (c == 0 || c == DcgAt || c == HeldAt || phases[c] != phases[c - 1]) begin
+        changes[change_count] = c;
+        change_count++;
+      end
+    end
+
   // The packet is in place from cycle 0, before the transfer gate opens.
   task automatic read_row(input int mode, input real packet, output real v_r, output real v_s);
+    int c, next;
     packet_e = packet;
-    for (int c = 0; c < RowCycles; c++) begin
-      {rs, rst_n, tx, az, shr, shs} = row_phases(c);
+    for (int k = 0; k < change_count; k++) begin
+      c = changes[k];
+      next = k + 1 < change_count ? changes[k + 1] : RowCycles;
+      {rs, rst_n, tx, az, shr, shs} = phases[c];
       if (c == DcgAt) dcg = mode[0];
       if (c == HeldAt) begin
         v_r = outr;
         v_s = outs;
       end
-      #(Cycle);
+      #((next - c) * Cycle);
     end
   endtask
 
