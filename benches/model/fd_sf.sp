@@ -27,7 +27,8 @@ Iqfd 0 xcol.xcore.fd DC 0 AC 1
 * the pixel's DCG device on the swept level, its gate on the DCG row line
 XREPDCG fdset xcol.dcg fdset vdda sg13_hv_pmos w=0.3u l=6.4u ng=1
 
-* an OTA with its own bias, both inputs near VCM, its output pulled to the swept target by a slow loop
+* an OTA with its own bias, both inputs near VCM, its output pulled to the swept target by a slow
+* loop. The target runs past both rails, so the output meets its limits inside the sweep.
 IREP vdda repibias 5u
 XREPBIAS vdda 0 repibias repvbnl repvbn repvbnc repvbp repvbpc repvcm bias
 XREPOTA vdda 0 repvcm repinn repout repvbp repvbn repvbnc repvbpc ota
@@ -71,7 +72,7 @@ save v(repout) v(repvcm)
 + @n.xrepota.xmcaspo.nsg13_hv_pmos[vds] @n.xrepota.xmcaspo.nsg13_hv_pmos[vdss]
 + @n.xrepota.xmloadd.nsg13_hv_pmos[vds] @n.xrepota.xmloadd.nsg13_hv_pmos[vdss]
 + @n.xrepota.xmloado.nsg13_hv_pmos[vds] @n.xrepota.xmloado.nsg13_hv_pmos[vdss]
-dc vreptarget 0.2 3.6 0.02
+dc vreptarget -0.4 4.4 0.02
 wrdata ota_range.txt v(repout) v(repvcm)
 + @n.xrepota.xmtail.nsg13_hv_pmos[vds] @n.xrepota.xmtail.nsg13_hv_pmos[vdss]
 + @n.xrepota.xminp.nsg13_hv_pmos[vds] @n.xrepota.xminp.nsg13_hv_pmos[vdss]
