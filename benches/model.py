@@ -12,9 +12,12 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import measure as m                                   # noqa: E402
 import model_fit as fit                               # noqa: E402
 import noise as noise_post                            # noqa: E402
+import column as column_post                          # noqa: E402
+from column_stimulus import read_plan                 # noqa: E402
 
 CYCLE = 100e-9
 T0 = 0.8e-6                   # the first row's start, after the photodiode's flush
@@ -39,13 +42,11 @@ CHARGE_TAKEN = (42, 47)       # charge deck: N q off fd while TX is high
 STEP_AT = 52                  # charge deck: the settling step, after TX has fallen
 STEP_TIME = 20e-9
 
-# rows of the decks: (mode, electrons); the charge deck's last row is its settling step
+# rows of the decks as (mode, electrons), the charge deck's last row being its settling step
 CHARGE_ROWS = [("hcg", 0), ("hcg", 4000), ("lcg", 0), ("lcg", 16000), ("hcg", 6000)]
 READ_ROWS = [("hcg", 0), ("hcg", 5000), ("hcg", 5000), ("hcg", 0)]
 # the two read orders: a dark read then 5 ke-, and 5 ke- (after 5 ke-) then a dark read
 ORDERS = {"dark_first": (0, 1), "lit_first": (2, 3)}
-# the column bench's LCG sweep
-COLUMN_SWEEP = list(range(0, 60001, 5000))
 
 DECKS = ["fd_sf", "fd_cap", "charge", "noise", "read"]
 MODEL_SOURCE = os.path.join(ROOT, "rtl", "powdcg_model.sv")
@@ -406,6 +407,12 @@ def sweep_top(caps, col, reset, vcm, vo_high, cds_gain):
     return min(PD_FULL, 1.5 * reach)
 
 
+def column_sweep():
+    """The packets of the column bench's LCG sweep, from its row list."""
+    _, plan = read_plan()
+    return [plan[k][1] for k in column_post.lcg_sweep(plan)]
+
+
 def model_reads(read_moved, tops):
     """Rows for the model's testbench: (mode, packet, what, level). The transistor read's rows,
     known packets, the column bench's LCG sweep, dark reads, and seeded Poisson packets at each
@@ -421,7 +428,7 @@ def model_reads(read_moved, tops):
         rows += [(mode, 0.0, "dark", 0.0)] * DARK_READS
         for level in np.geomspace(tops[name] / 1500, tops[name] / 1.5 * 1.3, PTC_POINTS):
             rows += [(mode, float(n), "ptc", float(level)) for n in rng.poisson(level, PTC_READS)]
-    rows += [(0, float(n), "column", float(n)) for n in COLUMN_SWEEP for _ in range(READS_PER_PACKET)]
+    rows += [(0, float(n), "column", float(n)) for n in column_sweep() for _ in range(READS_PER_PACKET)]
     return rows
 
 
