@@ -10,8 +10,8 @@ XMINN foldo INN tail VDDA sg13_hv_pmos w=96u l=1u ng=8
 
 * folding sinks: gm/ID 5, L 8u, 18 uA
 * Low gm/ID keeps their noise under the pair's.
-XMSINKD foldd VBN VSS VSS sg13_hv_nmos w=16u l=8u ng=2
-XMSINKO foldo VBN VSS VSS sg13_hv_nmos w=16u l=8u ng=2
+XMSINKD foldd VBN VSS VSS sg13_hv_nmos w=16u l=8u ng=4
+XMSINKO foldo VBN VSS VSS sg13_hv_nmos w=16u l=8u ng=4
 
 * NMOS cascodes: gm/ID 12, L 0.7u, small source node
 XMCASND mird VBNC foldd VSS sg13_hv_nmos w=6u l=0.7u ng=1
@@ -22,10 +22,11 @@ XMCASPD mird VBPC mirs VDDA sg13_hv_pmos w=14u l=0.7u ng=2
 XMCASPO OUT VBPC outs VDDA sg13_hv_pmos w=14u l=0.7u ng=2
 
 * mirror load: gm/ID 6, L 1u, low-voltage cascode
-XMLOADD mirs mird VDDA VDDA sg13_hv_pmos w=6u l=1u ng=1
-XMLOADO outs mird VDDA VDDA sg13_hv_pmos w=6u l=1u ng=1
+XMLOADD mirs mird VDDA VDDA sg13_hv_pmos w=6u l=1u ng=4
+XMLOADO outs mird VDDA VDDA sg13_hv_pmos w=6u l=1u ng=4
 
-* dummies
-XMDUMPAIR tail tail tail VDDA sg13_hv_pmos w=24u l=1u ng=2
-XMDUMLOAD VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=1u ng=2
+* dummies, two at each end of the pair and the load, two in each sink row
+XMDUMPAIR tail tail tail VDDA sg13_hv_pmos w=48u l=1u ng=4
+XMDUMLOAD VDDA VDDA VDDA VDDA sg13_hv_pmos w=6u l=1u ng=4
+XMDUMSINK VSS VSS VSS VSS sg13_hv_nmos w=32u l=8u ng=8
 .ends

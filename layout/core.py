@@ -31,7 +31,7 @@ def core():
     # CDS network on the bottom strap, OTA to its left with the inputs facing it
     network = cds.cds_network()
     network_width, network_height = network.bounding_box()[1]
-    x0, y0 = 56.5, 2.5
+    x0, y0 = ota.HEIGHT + 4.15, 2.5
     amp = ports(kit.place(cell, network, x0, y0))
     vg, vo, vp, vcm = (amp[name][0] for name in ("vg", "VO", "vp", "VCM"))
     frame = y0 + network_height - 0.28
@@ -50,7 +50,7 @@ def core():
     sink = pixel.col_load()
     load_x = pixel_x + drawn.bounding_box()[1][0] + 1.4
     load = ports(kit.place(cell, sink, load_x, band))
-    top = band + sink.bounding_box()[1][1] + 0.8 + STRAP
+    top = band + max(drawn.bounding_box()[1][1], sink.bounding_box()[1][1]) + 0.8 + STRAP
 
     # vg up and vp down one column between OTA and network, clear of the AZ line inside it
     inn, inp = amplifier["INN"][0], amplifier["INP"][0]
@@ -72,29 +72,29 @@ def core():
     rail = band - 1.3
     riser = load_x - 0.7
     x, y = pix["COL"][0]
-    wire(cell, 1, [(x, y), (x, rail)])
-    stack(cell, x, rail, 1, 3)
-    wire(cell, 3, [col, (x, rail), (riser, rail), (riser, top - 0.15)], 0.3)
+    wire(cell, 3, [col, (x, y + 0.1)], 0.3)
+    wire(cell, 3, [(x, rail), (riser, rail), (riser, top - 0.15)], 0.3)
     x, y = load["COL"][0]
     wire(cell, 1, [(x, y), (riser, y)])
     stack(cell, riser, y, 1, 3)
     label(cell, 3, "COL", riser, top - 0.1)
 
-    # Pixel lines to the top edge. RS turns under the pixel on Metal3, where it couples to fd's
-    # Metal2 run a fifth as much as on Metal2.
-    for name, turn in (("VRST", 0.8), ("PD", 1.6), ("TX", 2.4)):
+    # Row lines from the pixel's left edge up to the top edge, as a row of pixels would carry them
+    for name, turn in (("RST_N", 0.8), ("DCG", 1.6), ("TX", 2.4), ("RS", 3.2)):
         x, y = pix[name][0]
-        wire(cell, 1, [(x, y), (pixel_x - turn, y), (pixel_x - turn, top - 0.08)])
-        label(cell, 1, name, pixel_x - turn, top - 0.1)
-    for name in ("RST_N", "DCG"):
-        x, y = pix[name][0]
-        wire(cell, 1, [(x, y), (x, top - 0.08)])
-        label(cell, 1, name, x, top - 0.1)
-    x, y = pix["RS"][0]
-    wire(cell, 1, [(x, y), (x, band - 0.6)])
-    stack(cell, x, band - 0.6, 1, 3)
-    wire(cell, 3, [(x, band - 0.6), (pixel_x - 3.2, band - 0.6), (pixel_x - 3.2, top - 0.15)], 0.3)
-    label(cell, 3, "RS", pixel_x - 3.2, top - 0.1)
+        wire(cell, 2, [(x, y), (pixel_x - turn, y)], 0.3)
+        stack(cell, pixel_x - turn, y, 2, 3)
+        wire(cell, 3, [(pixel_x - turn, y), (pixel_x - turn, top - 0.15)], 0.3)
+        label(cell, 3, name, pixel_x - turn, top - 0.1)
+
+    # VRST on its column line, the photodiode out beside it for the bench's model
+    x, y = pix["VRST"][0]
+    wire(cell, 3, [(x, y), (x, top - 0.15)], 0.3)
+    label(cell, 3, "VRST", x, top - 0.1)
+    x, y = pix["PD"][0]
+    stack(cell, x + 0.1, y, 1, 3)
+    wire(cell, 3, [(x + 0.1, y), (x + 0.1, top - 0.15)], 0.3)
+    label(cell, 3, "PD", x + 0.1, top - 0.1)
 
     # load bias up past the load's right side
     x, y = load["VBN_LOAD"][0]
@@ -124,12 +124,10 @@ def core():
     label(cell, 2, "VCM", drop, 0.1)
     for name in ("VBP", "VBN", "VBNC"):
         x, y = amplifier[name][0]
-        wire(cell, 1, [(x, y), (x, 0.15)], 0.3)
-        label(cell, 1, name, x, 0.1)
+        wire(cell, 2, [(x, y), (x, 0.15)], 0.3)
+        label(cell, 2, name, x, 0.1)
     x, y = amplifier["VBPC"][0]
-    wire(cell, 1, [(x, y), (x, y + 1.2)], 0.3)
-    stack(cell, x, y + 1.2, 1, 2)
-    wire(cell, 2, [(x, y + 1.2), (0.15, y + 1.2)], 0.3)
+    wire(cell, 2, [(x, y), (x, y + 1.2), (0.15, y + 1.2)], 0.3)
     label(cell, 2, "VBPC", 0.1, y + 1.2)
 
     # VSS: bottom strap, up the right side, over the network's top frame
@@ -146,7 +144,8 @@ def core():
     wire(cell, 1, [(x, y), (x, STRAP / 2)], 0.84)
     via(cell, x, STRAP / 2, 1, 4, 0.6, 0.6)
     x, y = pix["VSS"][0]
-    wire(cell, 1, [(x, y), (x, frame)])
+    wire(cell, 2, [(x, y), (pixel_x - 4.0, y), (pixel_x - 4.0, frame - 0.5)], 0.3)
+    via(cell, pixel_x - 4.0, frame - 0.5, 2, 4, 0.6, 0.6)
     x, y = load["VSS"][0]
     wire(cell, 1, [(x, y), (x + 0.6, y), (x + 0.6, frame)])
 
@@ -154,12 +153,12 @@ def core():
     supply = top - STRAP / 2
     kit.rect(cell, kit.METAL[4], 0, top - STRAP, right, top)
     label(cell, 4, "VDDA", 0.5, top - 0.1)
-    well = ota_y + ota.WIDTH - 1.2
+    well = ota_y + ota.STRAPS[1]
     wire(cell, 4, [(6.0, well), (6.0, supply)], STRAP)
     via(cell, 6.0, well, 3, 4, 0.6, 0.6)
     x, y = pix["VDDA"][0]
-    wire(cell, 1, [(x, y), (x, supply)])
-    via(cell, x, supply, 1, 4, 0.6, 0.6)
+    wire(cell, 3, [(x, y), (x, supply)], 0.3)
+    via(cell, x, supply, 3, 4, 0.6, 0.6)
     x, y = max(amp["VDDA"], key=lambda point: point[1])
     wire(cell, 3, [(x, y), (x, supply)], 0.4)
     via(cell, x, supply, 3, 4, 0.6, 0.6)

@@ -15,8 +15,10 @@ NWELL = (31, 0)
 THICKGATEOX = (44, 0)
 MIM = (36, 0)
 VMIM = (129, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
+# fill blockage, datatype 23 of every layer that the fill generator draws on
+NO_FILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
 TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
 
 # cut size, cut space, enclosure by the metal below and above
@@ -27,10 +29,11 @@ CUT = {
     3: (0.19, 0.22, 0.05, 0.05),
     4: (0.19, 0.22, 0.05, 0.05),
     5: (0.42, 0.42, 0.1, 0.42),
+    6: (0.9, 1.06, 0.5, 0.5),
 }
 # least width of each metal (6 is TopMetal1)
-MIN_WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64}
-MIN_SPACE = {1: 0.18, 2: 0.21, 3: 0.21, 4: 0.21, 5: 0.21, 6: 1.64}
+MIN_WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64, 7: 2.0}
+MIN_SPACE = {1: 0.18, 2: 0.21, 3: 0.21, 4: 0.21, 5: 0.21, 6: 1.64, 7: 2.0}
 
 GRID = 0.005
 
@@ -178,6 +181,41 @@ def tap(cell, x0, y0, x1, y1, p_type):
         rect(cell, PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
     cuts(cell, 0, x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07)
     rect(cell, METAL[1], x0 + 0.02, y0 + 0.02, x1 - 0.02, y1 - 0.02)
+
+
+def ring(cell, x0, y0, x1, y1, width, p_type):
+    """A closed tie ring of WIDTH whose outer edge is the box: Activ, contacts and Metal1.
+
+    The rows' contacts stop short of the columns, so that no two cuts meet at a corner."""
+    inner = (x0 + width, y0 + width, x1 - width, y1 - width)
+    sides = [(x0, y0, inner[0], y1), (inner[2], y0, x1, y1),
+             (inner[0], y0, inner[2], inner[1]), (inner[0], inner[3], inner[2], y1)]
+    for index, (a, b, c, d) in enumerate(sides):
+        rect(cell, ACTIV, a, b, c, d)
+        rect(cell, METAL[1], a, b, c, d)
+        if p_type:
+            rect(cell, PSD, a - 0.03, b - 0.03, c + 0.03, d + 0.03)
+        if index < 2:
+            cuts(cell, 0, a + 0.07, b + 0.07, c - 0.07, d - 0.07)
+        else:
+            cuts(cell, 0, a + 0.3, b + 0.07, c - 0.3, d - 0.07)
+
+
+def no_fill(cell, boxes):
+    """Fill blockage over the boxes on every layer that the fill generator draws on.
+
+    Activ's and GatPoly's blockage leaves out the cell's own Activ and GatPoly: Magic reads those
+    two as obstructions on its active plane and paints them over poly and diffusion, which cuts
+    every gate off its contact."""
+    areas = [gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1))) for x0, y0, x1, y1 in boxes]
+    drawn = cell.get_polygons(layer=ACTIV[0], datatype=ACTIV[1]) + \
+        cell.get_polygons(layer=GATPOLY[0], datatype=GATPOLY[1])
+    for layer, datatype in NO_FILL:
+        if layer in (ACTIV[0], GATPOLY[0]):
+            cell.add(*gdstk.boolean(areas, drawn, "not", layer=layer, datatype=datatype))
+        else:
+            for x0, y0, x1, y1 in boxes:
+                rect(cell, (layer, datatype), x0, y0, x1, y1)
 
 
 def label(cell, metal, text, x, y):

@@ -11,20 +11,21 @@ from kit import gate_pad, label, place, rect, stack, tap, wire  # noqa: E402
 
 def pixel():
     cell = gdstk.Cell("pixel")
-    top, bottom, left, right = 0.92, -3.8, -0.62, 9.72
+    top, bottom, left, right = 2.55, -6.05, -5.4, 9.72
+    open_area = (left + 0.3, -3.6, -0.7, -1.0)
 
-    # reset and DCG PMOS on one p+ strip
+    # reset and DCG PMOS on one p+ strip; the well runs edge to edge, so neighbours share it
     # MDCG's left diffusion is MRST's drain, so fd has one shared p+ region and MDCG's far end.
     place(cell, kit.device("pmosHV", w="0.3u", l="0.4u", ng="1"), 0, 0)
     place(cell, kit.device("pmosHV", w="0.3u", l="6.4u", ng="1"), 0.78, 0)
     tap(cell, 8.1, 0, 9.1, 0.3, p_type=False)
-    rect(cell, kit.NWELL, left, -0.62, right, top)
+    rect(cell, kit.NWELL, left, -0.62, right, 0.92)
 
-    # transfer gate, source follower, row select
+    # transfer gate beside the photodiode's open area, source follower, row select
     place(cell, kit.device("nmosHV", w="0.3u", l="0.5u", ng="1"), -0.1, -1.54)
     place(cell, kit.device("nmosHV", w="2u", l="1u", ng="1"), 5.5, -3.24)
     place(cell, kit.device("nmosHV", w="1u", l="0.45u", ng="1"), 4.1, -3.24)
-    tap(cell, 0.5, -3.4, 1.5, -3.1, p_type=True)
+    tap(cell, 1.6, -3.4, 2.6, -3.1, p_type=True)
     rect(cell, kit.THICKGATEOX, left, bottom, right, top)
 
     # gate contacts
@@ -38,7 +39,7 @@ def pixel():
     # MDCG's two ends are 6.8 um apart, so one Metal2 run below the strip joins them, with the
     # transfer gate's drain under the shared end and the follower's gate pad on the run. Metal1
     # stays at the contacts: Magic gives MDCG, whose source and drain are both fd, a source
-    # junction as large as fd's Metal1. Every gate line leaves from the far side of its device.
+    # junction as large as fd's Metal1.
     for x, y in ((0.93, -1.3), (0.93, 0.05), (7.71, 0.05), (6.34, -1.02)):
         stack(cell, x, y, 1, 2)
     wire(cell, 2, [(0.93, -1.3), (0.93, 0.05)], 0.3)
@@ -48,30 +49,28 @@ def pixel():
     # src
     wire(cell, 1, [(5.08, -2.74), (5.65, -2.74)])
 
-    # ports at the edges
-    wire(cell, 1, [(0.15, 0.15), (left + 0.08, 0.15)])
-    wire(cell, 1, [(0.54, 0.6), (0.54, top - 0.08)])
-    wire(cell, 1, [(4.3, 0.6), (4.3, top - 0.08)])
-    wire(cell, 1, [(7.03, -2.24), (8.9, -2.24), (8.9, top - 0.08)])
-    wire(cell, 1, [(0.05, -1.39), (left + 0.08, -1.39)])
-    wire(cell, 1, [(0.49, -1.8), (0.49, -2.3), (left + 0.08, -2.3)])
-    wire(cell, 1, [(4.665, -3.55), (4.665, bottom + 0.08)])
-    wire(cell, 1, [(4.25, -2.74), (3.6, -2.74), (3.6, bottom + 0.08)])
-    wire(cell, 1, [(1.0, -3.25), (1.0, bottom + 0.08)])
+    # row lines across on Metal2: RST_N and DCG above the well, TX, RS and VSS below the devices
+    rows = {"RST_N": 1.35, "DCG": 2.05, "TX": -4.2, "RS": -4.9, "VSS": -5.6}
+    for name, y in rows.items():
+        wire(cell, 2, [(left + 0.15, y), (right - 0.15, y)], 0.3)
+        label(cell, 2, name, left + 0.1, y)
+    for x, y0, name in ((0.54, 0.6, "RST_N"), (4.3, 0.6, "DCG"), (0.49, -1.8, "TX"),
+                        (4.665, -3.55, "RS"), (2.1, -3.25, "VSS")):
+        wire(cell, 1, [(x, y0), (x, rows[name])])
+        stack(cell, x, rows[name], 1, 2)
 
-    ports = {
-        "VRST": (left + 0.1, 0.15),
-        "RST_N": (0.54, top - 0.1),
-        "DCG": (4.3, top - 0.1),
-        "VDDA": (8.9, top - 0.1),
-        "PD": (left + 0.1, -1.39),
-        "TX": (left + 0.1, -2.3),
-        "RS": (4.665, bottom + 0.1),
-        "COL": (3.6, bottom + 0.1),
-        "VSS": (1.0, bottom + 0.1),
-    }
-    for text, (x, y) in ports.items():
-        label(cell, 1, text, x, y)
+    # column lines along on Metal3: VRST, COL and VDDA
+    columns = {"VRST": (0.15, 0.05), "COL": (3.6, -2.74), "VDDA": (8.9, -1.0)}
+    wire(cell, 1, [(4.25, -2.74), (3.6, -2.74)])
+    wire(cell, 1, [(7.03, -2.24), (8.9, -2.24), (8.9, 0.15)])
+    for name, (x, y) in columns.items():
+        stack(cell, x, y, 1, 3)
+        wire(cell, 3, [(x, bottom + 0.15), (x, top - 0.15)], 0.3)
+        label(cell, 3, name, x, top - 0.1 if name != "COL" else bottom + 0.1)
+
+    # photodiode at the edge of its open area
+    wire(cell, 1, [(0.05, -1.39), (open_area[2] + 0.1, -1.39)])
+    label(cell, 1, "PD", open_area[2] + 0.15, -1.39)
     return kit.at_origin(cell)
 
 
