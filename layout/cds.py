@@ -14,9 +14,14 @@ GAP = 1.0
 PITCH = FOOT + GAP
 ARRAY = 3 * FOOT + 2 * GAP
 
+# dummy border around the array: strips of cap_cmim one gap away, split at the middle of each side
+STRIP = 2.5
+BAND = GAP + STRIP + 2 * BORDER
+SPLIT = 3.2
+
 # array origin, the lower-left corner of its Metal5
-AX = 5.8
-AY = 31.2
+AX = 5.8 + BAND
+AY = 31.2 + BAND
 # VO line, also the mirror axis of the hold gates. We run it 4.5 um below the middle row's centre,
 # clear of the vg straps, so that the Metal5 plates shield it from vg everywhere but in two gaps.
 AXIS = AY + PITCH + FOOT / 2 - 4.5
@@ -39,6 +44,12 @@ def capacitor(cell, size, x, y):
     kit.place(cell, child, x + BORDER, y + BORDER)
     x0, y0, x1, y1 = plate(child)
     return x + BORDER + x0, y + BORDER + y0, x + BORDER + x1, y + BORDER + y1
+
+
+def capacitor_strip(cell, x, y, width, height):
+    """A dummy cmim whose Metal5 covers the box from (x, y), WIDTH by HEIGHT."""
+    child = kit.device("cmim", w=f"{kit.snap(width - 2 * BORDER):.3f}u", l=f"{kit.snap(height - 2 * BORDER):.3f}u")
+    kit.place(cell, child, x + BORDER, y + BORDER)
 
 
 def transistor(cell, kind, width, x, y):
@@ -120,21 +131,42 @@ def cds_network():
     for x, y in ((middle, AY + 0.3), (middle, top_edge - 0.3), (AX + 0.3, centre), (right_edge - 0.3, centre)):
         kit.stack(cell, x, y, 3, 5)
 
-    # dummy plates to VSS through tabs on the array's outer side
+    # Border strips give every Cs and Cf unit a plate one gap away on each side. Each side is
+    # split at its middle, where vg leaves on the west side, and all four are split alike.
+    half = ARRAY / 2 - SPLIT
+    for start in (0.0, ARRAY / 2 + SPLIT):
+        for y in (AY - BAND, top_edge + GAP):
+            capacitor_strip(cell, AX + start, y, half, STRIP + 2 * BORDER)
+        for x in (AX - BAND, right_edge + GAP):
+            capacitor_strip(cell, x, AY + start, STRIP + 2 * BORDER, half)
+
+    # Dummy plates to VSS: the corner units through tabs across the border to ties beyond it, the
+    # side strips through tabs from the corner units.
+    ties = []
     for column, row in ((0, 0), (2, 0), (0, 2), (2, 2)):
         x, y, top = units[column, row]
         xm = x + FOOT / 2
+        ym = y + FOOT / 2
         if row == 2:
-            kit.rect(cell, kit.METAL[5], xm - 0.82, top_edge - 0.1, xm + 0.82, top_edge + 1.5)
-            kit.rect(cell, kit.METAL[6], xm - 0.82, top[3] - 0.1, xm + 0.82, top_edge + 1.5)
-            kit.stack(cell, xm, top_edge + 0.85, 1, 6)
+            tie = top_edge + BAND + 2.5
+            kit.rect(cell, kit.METAL[5], xm - 0.82, top_edge - 0.1, xm + 0.82, tie)
+            kit.rect(cell, kit.METAL[6], xm - 0.82, top[3] - 0.1, xm + 0.82, tie)
         else:
-            kit.rect(cell, kit.METAL[5], xm - 0.82, AY + 0.1, xm + 0.82, AY - 1.5)
-            kit.rect(cell, kit.METAL[6], xm - 0.82, top[1] + 0.1, xm + 0.82, AY - 1.5)
-            kit.stack(cell, xm, AY - 0.85, 1, 6)
+            tie = AY - BAND - 2.5
+            kit.rect(cell, kit.METAL[5], xm - 0.82, AY + 0.1, xm + 0.82, tie)
+            kit.rect(cell, kit.METAL[6], xm - 0.82, top[1] + 0.1, xm + 0.82, tie)
+        kit.stack(cell, xm, tie, 1, 6)
+        kit.via(cell, xm, tie, 6, 7)
+        ties.append((xm, tie))
+        if column == 0:
+            kit.rect(cell, kit.METAL[5], AX - BAND + 0.1, ym - 0.82, AX + 0.1, ym + 0.82)
+            kit.rect(cell, kit.METAL[6], AX - BAND + 0.7, ym - 0.82, top[0] + 0.1, ym + 0.82)
+        else:
+            kit.rect(cell, kit.METAL[5], right_edge - 0.1, ym - 0.82, right_edge + BAND - 0.1, ym + 0.82)
+            kit.rect(cell, kit.METAL[6], top[2] - 0.1, ym - 0.82, right_edge + BAND - 0.7, ym + 0.82)
 
     # C_P below the array, hold capacitors to the right of the hold gates
-    cp_top = AY - 2.5
+    cp_top = AY - BAND - 5.2
     cp = capacitor(cell, 26, AX, cp_top - 27.2)
     gates_x = right_edge + 5.1
     caps_x = gates_x + 3.8
@@ -143,7 +175,7 @@ def cds_network():
 
     # bottom plates of C_P, C_R and C_S to VSS
     kit.stack(cell, AX + 13.6, cp_top - 0.3, 1, 5)
-    kit.wire(cell, 1, [(AX + 13.6, cp_top - 0.3), (AX + 13.6, AY - 0.85)], 0.4)
+    kit.wire(cell, 1, [(AX + 13.6, cp_top - 0.3), (AX + 13.6, ties[0][1])], 0.4)
     for sign in (1, -1):
         for x in (caps_x + 0.3, caps_x + 32.5):
             kit.stack(cell, x, AXIS + sign * 10.5, 1, 5)
@@ -162,8 +194,8 @@ def cds_network():
     # dummy ties: top ones to the frame, bottom ones and C_P to a line under the array
     for column in (0, 2):
         xm = AX + column * PITCH + FOOT / 2
-        kit.wire(cell, 1, [(xm, top_edge + 0.85), (xm, top - 0.25)], 0.4)
-    kit.wire(cell, 1, [(left + 0.25, AY - 0.85), (AX + 2 * PITCH + FOOT / 2, AY - 0.85)], 0.4)
+        kit.wire(cell, 1, [(xm, ties[-1][1]), (xm, top - 0.25)], 0.4)
+    kit.wire(cell, 1, [(left + 0.25, ties[0][1]), (ties[1][0], ties[0][1])], 0.4)
 
     # amplifier reset XMAZ, vg to VO, beside the vg exit of the west Cs
     switch_x = 2.2
@@ -176,7 +208,7 @@ def cds_network():
 
     # vg from the west plate down to XMAZ and the port
     west = units[0, 1][2]
-    stack_x = AX - 1.0
+    stack_x = AX - BAND - 1.0
     kit.rect(cell, kit.METAL[6], stack_x - 0.82, vg_y - 0.82, west[0] + 0.1, vg_y + 0.82)
     kit.stack(cell, stack_x, vg_y, 1, 6)
     kit.wire(cell, 1, [(switch_x + 0.98, vg_y - 1.3), (switch_x + 0.98, vg_y), (stack_x, vg_y)], 0.2)
@@ -274,6 +306,16 @@ def cds_network():
     kit.label(cell, 3, "AZ", az_x, bottom + 0.2)
     kit.label(cell, 3, "AZ_N", az_x - 0.9, bottom + 0.2)
     kit.label(cell, 1, "VSS", left + 0.25, bottom + 0.25)
+    # VSS shield on TopMetal2 over vg, vp, OUTR and OUTS, held by the dummy ties. It is a comb
+    # because TopMetal2 wider than 30 um needs slits: its gaps lie over the gaps between units,
+    # between the array and the hold gates, and down the middle of the hold capacitors.
+    sheet = gdstk.rectangle((stack_x - 1.2, bottom + 0.8), (right - 0.8, top - 0.8))
+    gaps = [gdstk.rectangle((x - 1.0, bottom + 3.3), (x + 1.0, top)) for x in
+            (AX + FOOT + GAP / 2, AX + PITCH + FOOT + GAP / 2, caps_x - 1.5, caps_x + 16.4)]
+    cell.add(*gdstk.boolean(sheet, gaps, "not", layer=kit.METAL[7][0], datatype=kit.METAL[7][1]))
+
+    # no fill in or beside the array
+    kit.no_fill(cell, [(AX - BAND - 0.6, AY - BAND - 0.6, right_edge + BAND + 0.6, top_edge + BAND + 0.6)])
     return kit.at_origin(cell)
 
 

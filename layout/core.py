@@ -144,8 +144,7 @@ def core():
     wire(cell, 1, [(x, y), (x, STRAP / 2)], 0.84)
     via(cell, x, STRAP / 2, 1, 4, 0.6, 0.6)
     x, y = pix["VSS"][0]
-    wire(cell, 2, [(x, y), (pixel_x - 4.0, y), (pixel_x - 4.0, frame - 0.5)], 0.3)
-    via(cell, pixel_x - 4.0, frame - 0.5, 2, 4, 0.6, 0.6)
+    wire(cell, 2, [(x, y), (x0 + 20, y), (x0 + 20, frame)], 0.3)
     x, y = load["VSS"][0]
     wire(cell, 1, [(x, y), (x + 0.6, y), (x + 0.6, frame)])
 

@@ -1,11 +1,15 @@
-"""The drawn core: layout/core.py writes it, and the kit's own LVS deck matches it to its schematic."""
+"""The drawn core: layout/core.py writes it, the kit's own LVS and antenna decks pass on it, its
+density run is recorded, and the core_cfd post reads its capacitances."""
+import math
 import os
+import re
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +17,8 @@ FOLDER = ROOT / "build" / "layout"
 GDS = FOLDER / "core.gds"
 SCHEMATICS = [ROOT / "cells" / f"{name}.spice" for name in ("core", "pixel", "col_load", "cds_amp", "ota")]
 DECK = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
+DRC_DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+DENSITY = re.compile(r"(\w+)\s+Density % =\s*([\d.]+)%\s+\[(?:Min = ([\d.]+)%)?,?\s*(?:Max = ([\d.]+)%)?\]")
 # the element letter the deck reads for each kit device in the schematics
 LETTERS = {"sg13_hv_nmos": "M", "sg13_hv_pmos": "M", "cap_cmim": "C"}
 
@@ -67,3 +73,104 @@ def test_kit_lvs_matches_core(core_gds, tmp_path):
     assert logs, f"the deck wrote no log (exit {run.returncode}): {run.stdout[-2000:]}"
     text = logs[0].read_text()
     assert "Congratulations! Netlists match." in text, text[-3000:]
+
+
+def kit_drc(gds, folder, *options):
+    """The kit's DRC runner on the core with OPTIONS; returns the text of its log."""
+    deck = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / DRC_DECK
+    assert deck.is_file(), f"no DRC runner at {deck}"
+    python = os.environ.get("PYTHON_EXE") or shutil.which("python3")
+    run = subprocess.run([python, str(deck), f"--path={gds}", "--topcell=core", f"--run_dir={folder}",
+                          *options], capture_output=True, text=True, timeout=1800)
+    return run.stdout + run.stderr
+
+
+def test_kit_antenna_deck_passes(core_gds, tmp_path):
+    log = kit_drc(core_gds, tmp_path, "--antenna_only")
+    reports = list(tmp_path.glob("*antenna.lyrdb"))
+    assert reports, f"the antenna deck wrote no report: {log[-2000:]}"
+    text = reports[0].read_text()
+    assert "<name>Ant.a</name>" in text, "the report lists no antenna rule"
+    assert "<item>" not in text, log[-3000:]
+
+
+def test_kit_density_deck_recorded(core_gds, tmp_path):
+    """A block without fill misses the minimum densities by design; the chip's fill makes them up.
+    The run is recorded in build/layout/density.txt, and no layer may exceed its maximum, which
+    no fill can take back."""
+    log = kit_drc(core_gds, tmp_path, "--density_only", "--density_thr=1")
+    found = {mt.group(1): mt.groups()[1:] for mt in DENSITY.finditer(log)}
+    for layer in ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1",
+                  "TopMetal2"):
+        assert layer in found, f"no density figure for {layer}: {log[-2000:]}"
+    lines = [f"{layer} {value} % (min {low or '-'}, max {high or '-'})"
+             for layer, (value, low, high) in found.items()]
+    (FOLDER / "density.txt").write_text("\n".join(lines) + "\n")
+    over = [line for line, (value, low, high) in zip(lines, found.values())
+            if high and float(value) > float(high)]
+    assert not over, over
+
+
+# ---------------------------------------------------------------- the core_cfd post
+
+F_AC = 1e3
+
+
+def write_ac(path, name, freqs, values):
+    with open(path, "w") as f:
+        f.write(f" frequency {name}\n")
+        for freq, value in zip(freqs, values):
+            f.write(f" {freq:.9e} {value:.9e}\n")
+
+
+def cfd_run(folder, c_fd, c_s, c_f, freqs=(1e3, 1e4)):
+    """The three records of the core_cfd deck for the given capacitances: fd's voltage for 1 A, and
+    the negated current into vg's source for a volt on COL and on vo, each a ramp in frequency."""
+    freqs = np.array(freqs)
+    write_ac(folder / "core_cfd.txt", "fd_im", freqs, -1 / (2 * math.pi * freqs * c_fd))
+    write_ac(folder / "core_cs.txt", "cs_im", freqs, -2 * math.pi * freqs * c_s)
+    write_ac(folder / "core_cf.txt", "cf_im", freqs, -2 * math.pi * freqs * c_f)
+
+
+def run_cfd_post(folder):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "core_cfd.py")],
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)), cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        assert match, f"unparsed line {line!r}"
+        figures[match.group(1)] = float(match.group(2))
+    return done.returncode, figures
+
+
+def test_cfd_post_known_capacitances(tmp_path):
+    cfd_run(tmp_path, 4.4e-15, 1003e-15, 251e-15)
+    code, figures = run_cfd_post(tmp_path)
+    assert code == 0
+    assert figures["cfd_hcg_ff"] == pytest.approx(4.4, rel=1e-5)
+    assert figures["cs_ff"] == pytest.approx(1003, rel=1e-5)
+    assert figures["cf_ff"] == pytest.approx(251, rel=1e-5)
+    assert figures["cs_over_cf"] == pytest.approx(1003 / 251, rel=1e-5)
+
+
+@pytest.mark.parametrize("freqs", [(1e3, 1e4), (1e4, 1e3)])
+def test_cfd_post_either_sweep_order(tmp_path, freqs):
+    cfd_run(tmp_path, 5.1e-15, 1000e-15, 250e-15, freqs)
+    code, figures = run_cfd_post(tmp_path)
+    assert code == 0
+    assert figures["cs_over_cf"] == pytest.approx(4.0, rel=1e-5)
+
+
+def test_cfd_post_truncated_fails(tmp_path):
+    cfd_run(tmp_path, 4.4e-15, 1000e-15, 250e-15)
+    write_ac(tmp_path / "core_cf.txt", "cf_im", [1e4, 2e4], [-2 * math.pi * 1e4 * 250e-15] * 2)
+    code, figures = run_cfd_post(tmp_path)
+    assert code != 0 and not figures
+
+
+def test_cfd_post_missing_run_fails(tmp_path):
+    cfd_run(tmp_path, 4.4e-15, 1000e-15, 250e-15)
+    (tmp_path / "core_cf.txt").unlink()
+    code, figures = run_cfd_post(tmp_path)
+    assert code != 0 and not figures
