@@ -16,15 +16,11 @@ XCD1 VSS VSS cap_cmim w=12.9u l=12.9u
 XCD2 VSS VSS cap_cmim w=12.9u l=12.9u
 XCD3 VSS VSS cap_cmim w=12.9u l=12.9u
 XCD4 VSS VSS cap_cmim w=12.9u l=12.9u
-* border strips, two a side
-XCB1 VSS VSS cap_cmim w=17.75u l=2.5u
-XCB2 VSS VSS cap_cmim w=17.75u l=2.5u
-XCB3 VSS VSS cap_cmim w=17.75u l=2.5u
-XCB4 VSS VSS cap_cmim w=17.75u l=2.5u
-XCB5 VSS VSS cap_cmim w=2.5u l=17.75u
-XCB6 VSS VSS cap_cmim w=2.5u l=17.75u
-XCB7 VSS VSS cap_cmim w=2.5u l=17.75u
-XCB8 VSS VSS cap_cmim w=2.5u l=17.75u
+* border strips
+XCB1 VSS VSS cap_cmim w=43.1u l=2.5u
+XCB2 VSS VSS cap_cmim w=43.1u l=2.5u
+XCB3 VSS VSS cap_cmim w=2.5u l=43.1u
+XCB4 VSS VSS cap_cmim w=2.5u l=43.1u
 
 * amplifier reset, vg to VO: Ron about 10 kOhm at VCM, least injection
 XMAZ VG AZ VO VSS sg13_hv_nmos w=0.5u l=0.45u ng=1

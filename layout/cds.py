@@ -14,13 +14,12 @@ GAP = 1.0
 PITCH = FOOT + GAP
 ARRAY = 3 * FOOT + 2 * GAP
 
-# dummy border around the array: strips of cap_cmim one gap away, split at the middle of each side
+# dummy border around the array: a strip of cap_cmim one gap from each side
 STRIP = 2.5
 BAND = GAP + STRIP + 2 * BORDER
-SPLIT = 3.2
 
 # array origin, the lower-left corner of its Metal5
-AX = 5.8 + BAND
+AX = 6.8 + BAND
 AY = 31.2 + BAND
 # VO line, also the mirror axis of the hold gates. We run it 4.5 um below the middle row's centre,
 # clear of the vg straps, so that the Metal5 plates shield it from vg everywhere but in two gaps.
@@ -131,14 +130,11 @@ def cds_network():
     for x, y in ((middle, AY + 0.3), (middle, top_edge - 0.3), (AX + 0.3, centre), (right_edge - 0.3, centre)):
         kit.stack(cell, x, y, 3, 5)
 
-    # Border strips give every Cs and Cf unit a plate one gap away on each side. Each side is
-    # split at its middle, where vg leaves on the west side, and all four are split alike.
-    half = ARRAY / 2 - SPLIT
-    for start in (0.0, ARRAY / 2 + SPLIT):
-        for y in (AY - BAND, top_edge + GAP):
-            capacitor_strip(cell, AX + start, y, half, STRIP + 2 * BORDER)
-        for x in (AX - BAND, right_edge + GAP):
-            capacitor_strip(cell, x, AY + start, STRIP + 2 * BORDER, half)
+    # Border strips give every Cs and Cf unit a plate one gap away on each side.
+    for y in (AY - BAND, top_edge + GAP):
+        capacitor_strip(cell, AX, y, ARRAY, STRIP + 2 * BORDER)
+    for x in (AX - BAND, right_edge + GAP):
+        capacitor_strip(cell, x, AY, STRIP + 2 * BORDER, ARRAY)
 
     # Dummy plates to VSS: the corner units through tabs across the border to ties beyond it, the
     # side strips through tabs from the corner units.
@@ -206,11 +202,14 @@ def cds_network():
     xc, yc = gate(cell, switch_x, vg_y - 1.55, 0.5, above=False)
     kit.stack(cell, xc, yc, 1, 3)
 
-    # vg from the west plate down to XMAZ and the port
+    # vg from the west plate over the border on TopMetal2, then down to XMAZ and the port
     west = units[0, 1][2]
-    stack_x = AX - BAND - 1.0
-    kit.rect(cell, kit.METAL[6], stack_x - 0.82, vg_y - 0.82, west[0] + 0.1, vg_y + 0.82)
+    stack_x = AX - BAND - 2.0
+    jumper = west[0] + 1.2
     kit.stack(cell, stack_x, vg_y, 1, 6)
+    kit.via(cell, stack_x, vg_y, 6, 7)
+    kit.via(cell, jumper, vg_y, 6, 7)
+    kit.wire(cell, 7, [(stack_x, vg_y), (jumper, vg_y)], 2.0)
     kit.wire(cell, 1, [(switch_x + 0.98, vg_y - 1.3), (switch_x + 0.98, vg_y), (stack_x, vg_y)], 0.2)
     kit.wire(cell, 2, [(0.15, vg_y), (stack_x, vg_y)], 0.3)
 
@@ -306,12 +305,14 @@ def cds_network():
     kit.label(cell, 3, "AZ", az_x, bottom + 0.2)
     kit.label(cell, 3, "AZ_N", az_x - 0.9, bottom + 0.2)
     kit.label(cell, 1, "VSS", left + 0.25, bottom + 0.25)
-    # VSS shield on TopMetal2 over vg, vp, OUTR and OUTS, held by the dummy ties. It is a comb
+    # VSS shield on TopMetal2 over vg, vp, OUTR and OUTS, held by the dummy ties, parted around
+    # the vg jumper. It is a comb
     # because TopMetal2 wider than 30 um needs slits: its gaps lie over the gaps between units,
     # between the array and the hold gates, and down the middle of the hold capacitors.
     sheet = gdstk.rectangle((stack_x - 1.2, bottom + 0.8), (right - 0.8, top - 0.8))
     gaps = [gdstk.rectangle((x - 1.0, bottom + 3.3), (x + 1.0, top)) for x in
             (AX + FOOT + GAP / 2, AX + PITCH + FOOT + GAP / 2, caps_x - 1.5, caps_x + 16.4)]
+    gaps.append(gdstk.rectangle((stack_x - 3.0, vg_y - 3.0), (jumper + 3.0, vg_y + 3.0)))
     cell.add(*gdstk.boolean(sheet, gaps, "not", layer=kit.METAL[7][0], datatype=kit.METAL[7][1]))
 
     # no fill in or beside the array
