@@ -87,14 +87,14 @@ def core():
         wire(cell, 3, [(pixel_x - turn, y), (pixel_x - turn, top - 0.15)], 0.3)
         label(cell, 3, name, pixel_x - turn, top - 0.1)
 
-    # VRST on its column line, the photodiode out beside it for the bench's model
+    # VRST on its column line. The photodiode's port is labelled where it stands, on the transfer
+    # gate's source, with no wire out: the bench's model counts every charge on its node, and in an
+    # array that node has no wire.
     x, y = pix["VRST"][0]
     wire(cell, 3, [(x, y), (x, top - 0.15)], 0.3)
     label(cell, 3, "VRST", x, top - 0.1)
     x, y = pix["PD"][0]
-    stack(cell, x + 0.1, y, 1, 3)
-    wire(cell, 3, [(x + 0.1, y), (x + 0.1, top - 0.15)], 0.3)
-    label(cell, 3, "PD", x + 0.1, top - 0.1)
+    label(cell, 1, "PD", x, y)
 
     # load bias up past the load's right side
     x, y = load["VBN_LOAD"][0]

@@ -9,10 +9,15 @@ import kit  # noqa: E402
 from kit import gate_pad, label, place, rect, stack, tap, wire  # noqa: E402
 
 
+# pixel's edges before it is moved to the origin, and the photodiode's open area
+TOP, BOTTOM, LEFT, RIGHT = 2.55, -6.05, -5.4, 9.72
+OPEN_AREA = (LEFT + 0.3, -3.6, -0.7, -1.0)
+
+
 def pixel():
     cell = gdstk.Cell("pixel")
-    top, bottom, left, right = 2.55, -6.05, -5.4, 9.72
-    open_area = (left + 0.3, -3.6, -0.7, -1.0)
+    top, bottom, left, right = TOP, BOTTOM, LEFT, RIGHT
+    open_area = OPEN_AREA
 
     # reset and DCG PMOS on one p+ strip; the well runs edge to edge, so neighbours share it
     # MDCG's left diffusion is MRST's drain, so fd has one shared p+ region and MDCG's far end.
@@ -59,12 +64,16 @@ def pixel():
         wire(cell, 1, [(x, y0), (x, rows[name])])
         stack(cell, x, rows[name], 1, 2)
 
-    # column lines along on Metal3: VRST, COL and VDDA
-    columns = {"VRST": (0.15, 0.05), "COL": (3.6, -2.74), "VDDA": (8.9, -1.0)}
+    # Column lines along on Metal3: VRST, COL and VDDA. VRST steps right from the reset device, so
+    # that it runs clear of the photodiode's node.
+    columns = {"VRST": (2.4, 0.05), "COL": (3.6, -2.74), "VDDA": (8.9, -1.0)}
     wire(cell, 1, [(4.25, -2.74), (3.6, -2.74)])
     wire(cell, 1, [(7.03, -2.24), (8.9, -2.24), (8.9, 0.15)])
+    stack(cell, 0.15, 0.05, 1, 3)
+    wire(cell, 3, [(0.15, 0.05), (2.4, 0.05)], 0.3)
     for name, (x, y) in columns.items():
-        stack(cell, x, y, 1, 3)
+        if name != "VRST":
+            stack(cell, x, y, 1, 3)
         wire(cell, 3, [(x, bottom + 0.15), (x, top - 0.15)], 0.3)
         label(cell, 3, name, x, top - 0.1 if name != "COL" else bottom + 0.1)
 

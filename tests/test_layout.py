@@ -9,6 +9,7 @@ import sys
 import time
 from pathlib import Path
 
+import gdstk
 import numpy as np
 import pytest
 
@@ -83,6 +84,40 @@ def kit_drc(gds, folder, *options):
     run = subprocess.run([python, str(deck), f"--path={gds}", "--topcell=core", f"--run_dir={folder}",
                           *options], capture_output=True, text=True, timeout=1800)
     return run.stdout + run.stderr
+
+
+def test_pixel_open_area_is_empty():
+    sys.path.insert(0, str(ROOT / "layout"))
+    import pixel
+    cell = pixel.pixel()
+    x0, y0, x1, y1 = (value - offset for value, offset in
+                      zip(pixel.OPEN_AREA, (pixel.LEFT, pixel.BOTTOM) * 2))
+    markers = {(31, 0), (44, 0)}  # n-well and thick oxide, which cover whole regions
+    inside = [polygon for polygon in cell.get_polygons()
+              if (polygon.layer, polygon.datatype) not in markers
+              and gdstk.boolean(polygon, gdstk.rectangle((x0, y0), (x1, y1)), "and")]
+    assert not inside, [(p.layer, p.datatype, p.bounding_box()) for p in inside]
+
+
+def test_pixels_tile(tmp_path):
+    """Two by two pixels abutted at their pitch pass the kit's DRC deck."""
+    sys.path.insert(0, str(ROOT / "layout"))
+    import kit
+    import pixel
+    cell = pixel.pixel()
+    (_, _), (width, height) = cell.bounding_box()
+    assert (round(width, 3), round(height, 3)) == (round(pixel.RIGHT - pixel.LEFT, 3),
+                                                   round(pixel.TOP - pixel.BOTTOM, 3))
+    tile = gdstk.Cell("core")
+    for column in range(2):
+        for row in range(2):
+            kit.place(tile, cell, column * width, row * height)
+    gds = tmp_path / "tile.gds"
+    kit.write(tile, str(gds))
+    log = kit_drc(gds, tmp_path / "drc", "--no_density")
+    reports = list((tmp_path / "drc").glob("*.lyrdb"))
+    assert reports, f"the DRC deck wrote no report: {log[-2000:]}"
+    assert all("<item>" not in report.read_text() for report in reports), log[-3000:]
 
 
 def test_kit_antenna_deck_passes(core_gds, tmp_path):
