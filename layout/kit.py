@@ -17,8 +17,11 @@ MIM = (36, 0)
 VMIM = (129, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
-# fill blockage, datatype 23 of every layer that the fill generator draws on
-NO_FILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+# Fill blockage: datatype 23 for Activ and GatPoly, NoMetFiller (160/0) for every metal. The kit's
+# Magic reads the metals' own blockage (8/23 to 134/23) as obstructions and drops the wiring
+# capacitance under them, while its fill scripts honour 160/0 on every metal as well.
+NO_FILL_FRONT = [(1, 23), (5, 23)]
+NO_METAL_FILL = (160, 0)
 TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
 
 # cut size, cut space, enclosure by the metal below and above
@@ -202,20 +205,20 @@ def ring(cell, x0, y0, x1, y1, width, p_type):
 
 
 def no_fill(cell, boxes):
-    """Fill blockage over the boxes on every layer that the fill generator draws on.
+    """Fill blockage over the boxes, for Activ and GatPoly and for every metal.
 
-    Activ's and GatPoly's blockage leaves out the cell's own Activ and GatPoly: Magic reads those
-    two as obstructions on its active plane and paints them over poly and diffusion, which cuts
-    every gate off its contact."""
+    Activ's and GatPoly's blockage keeps 1 um from the cell's own Activ, GatPoly and metal. Magic
+    reads those two as obstructions on its active plane: painted over poly and diffusion they cut
+    every gate off its contact, and beside a wire they take its fringe capacitance."""
     areas = [gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1))) for x0, y0, x1, y1 in boxes]
-    drawn = cell.get_polygons(layer=ACTIV[0], datatype=ACTIV[1]) + \
-        cell.get_polygons(layer=GATPOLY[0], datatype=GATPOLY[1])
-    for layer, datatype in NO_FILL:
-        if layer in (ACTIV[0], GATPOLY[0]):
-            cell.add(*gdstk.boolean(areas, drawn, "not", layer=layer, datatype=datatype))
-        else:
-            for x0, y0, x1, y1 in boxes:
-                rect(cell, (layer, datatype), x0, y0, x1, y1)
+    drawn = []
+    for layer, datatype in [ACTIV, GATPOLY] + list(METAL.values()):
+        drawn += cell.get_polygons(layer=layer, datatype=datatype)
+    kept = gdstk.offset(drawn, 1.0)
+    for layer, datatype in NO_FILL_FRONT:
+        cell.add(*gdstk.boolean(areas, kept, "not", layer=layer, datatype=datatype))
+    for x0, y0, x1, y1 in boxes:
+        rect(cell, NO_METAL_FILL, x0, y0, x1, y1)
 
 
 def label(cell, metal, text, x, y):
