@@ -26,7 +26,9 @@ XMLOADD mirs mird VDDA VDDA sg13_hv_pmos w=6u l=1u ng=4
 XMLOADO outs mird VDDA VDDA sg13_hv_pmos w=6u l=1u ng=4
 
 * dummies, two at each end of the pair and the load, two in each sink row
-XMDUMPAIR tail tail tail VDDA sg13_hv_pmos w=48u l=1u ng=4
+* The pair's inner dummies share the end units' sources.
+XMDUMPAIR tail VDDA VDDA VDDA sg13_hv_pmos w=24u l=1u ng=2
+XMDUMPAIRO VDDA VDDA VDDA VDDA sg13_hv_pmos w=24u l=1u ng=2
 XMDUMLOAD VDDA VDDA VDDA VDDA sg13_hv_pmos w=6u l=1u ng=4
 XMDUMSINK VSS VSS VSS VSS sg13_hv_nmos w=32u l=8u ng=8
 .ends

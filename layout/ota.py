@@ -67,7 +67,7 @@ def ota():
     label(cell, 2, "VBP", 0.1, vbp_y)
 
     # pair sources and tail drains
-    tail_strips = [strip(pair_x, 1, k) for k in (0, 1, 19, 20)] + [strip(pair_x, 1, k) for k in range(2, 19, 2)]
+    tail_strips = [strip(pair_x, 1, k) for k in range(2, 19, 2)]
     tail_strips += [strip(tail_left, 2, 1), strip(tail_right, 2, 0)]
     wire(cell, 2, [(min(tail_strips), 5.6), (max(tail_strips), 5.6)], 0.4)
     for x in tail_strips:
@@ -84,15 +84,19 @@ def ota():
         for x in drains[side]:
             stack(cell, x, y, 1, 2)
 
-    # Fingers 0, 1, 18 and 19 are dummies with gate, source and drain on tail.
+    # Fingers 0, 1, 18 and 19 are dummies, off, with their gates and outer strips on the well tie
+    # (VDDA): dummy gates on tail would load the pair's common source.
     y = finger_bus["A"]
-    for ends in ((0, 1), (18, 19)):
-        strips = [strip(pair_x, 1, k) for k in (ends[0], ends[1], ends[1] + 1)]
+    for ends, outer, tie in (((0, 1), (0, 1), 0), ((18, 19), (19, 20), 20)):
         for k in ends:
             gate_pad(cell, finger(pair_x, 1, k), y, pair_y - 0.18, 1)
-        for x in strips:
+        for k in outer:
+            x = strip(pair_x, 1, k)
             rect(cell, METAL[1], x - 0.08, y, x + 0.08, pair_y)
-        rect(cell, METAL[1], strips[0] - 0.08, y - 0.15, strips[-1] + 0.08, y + 0.15)
+        xs = [strip(pair_x, 1, k) for k in outer] + [finger(pair_x, 1, k) for k in ends]
+        rect(cell, METAL[1], min(xs) - 0.15, y - 0.15, max(xs) + 0.15, y + 0.15)
+        x = strip(pair_x, 1, tie)
+        rect(cell, METAL[1], x - 0.08, 2.25, x + 0.08, y)
 
     # n-well ties to the tails' sources
     rect(cell, METAL[1], EDGE + 1.2, tail_y, strip(tail_left, 2, 0) + 0.08, tail_y + 14.0)

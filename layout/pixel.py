@@ -54,8 +54,10 @@ def pixel():
     # src
     wire(cell, 1, [(5.08, -2.74), (5.65, -2.74)])
 
-    # row lines across on Metal2: RST_N and DCG above the well, TX, RS and VSS below the devices
-    rows = {"RST_N": 1.35, "DCG": 2.05, "TX": -4.2, "RS": -4.9, "VSS": -5.6}
+    # Row lines across on Metal2, DCG and RST_N above the well, VSS, RS and TX below the devices.
+    # RST_N and TX switch in every row, so they run farthest from fd: next to its stubs they gave
+    # fd 0.18 and 0.12 fF, whose kicks lengthened the signal sample's settling.
+    rows = {"RST_N": 2.05, "DCG": 1.35, "TX": -5.6, "RS": -4.9, "VSS": -4.2}
     for name, y in rows.items():
         wire(cell, 2, [(left + 0.15, y), (right - 0.15, y)], 0.3)
         label(cell, 2, name, left + 0.1, y)
