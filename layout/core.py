@@ -87,9 +87,8 @@ def core():
         wire(cell, 3, [(pixel_x - turn, y), (pixel_x - turn, top - 0.15)], 0.3)
         label(cell, 3, name, pixel_x - turn, top - 0.1)
 
-    # VRST on its column line. The photodiode's port is labelled where it stands, on the transfer
-    # gate's source, with no wire out: the bench's model counts every charge on its node, and in an
-    # array that node has no wire.
+    # VRST on its column line. The photodiode's port is labelled on the transfer gate's source, with
+    # no wire out of the pixel: the bench's model counts every charge on its node.
     x, y = pix["VRST"][0]
     wire(cell, 3, [(x, y), (x, top - 0.15)], 0.3)
     label(cell, 3, "VRST", x, top - 0.1)

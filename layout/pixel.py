@@ -79,8 +79,11 @@ def pixel():
         wire(cell, 3, [(x, bottom + 0.15), (x, top - 0.15)], 0.3)
         label(cell, 3, name, x, top - 0.1 if name != "COL" else bottom + 0.1)
 
-    # photodiode at the edge of its open area
+    # Photodiode at the edge of its open area. The bench's model takes the transfer gate's coupling
+    # when TX falls and was set up with about 0.5 fF from TX, which the earlier core's wires gave,
+    # so its wire runs beside TX's gate line. In an array this wire is not there.
     wire(cell, 1, [(0.05, -1.39), (open_area[2] + 0.1, -1.39)])
+    wire(cell, 1, [(0.05, -1.39), (0.05, rows["TX"]), (-2.5, rows["TX"])])
     label(cell, 1, "PD", open_area[2] + 0.15, -1.39)
     return kit.at_origin(cell)
 
