@@ -55,8 +55,8 @@ def pixel():
     wire(cell, 1, [(5.08, -2.74), (5.65, -2.74)])
 
     # Row lines across on Metal2, DCG and RST_N above the well, VSS, RS and TX below the devices.
-    # RST_N and TX switch in every row, so they run farthest from fd: next to its stubs they gave
-    # fd 0.18 and 0.12 fF, whose kicks lengthened the signal sample's settling.
+    # RST_N and TX switch in every row, so they run farthest from fd: their kicks on fd lengthen
+    # the signal sample's settling.
     rows = {"RST_N": 2.05, "DCG": 1.35, "TX": -5.6, "RS": -4.9, "VSS": -4.2}
     for name, y in rows.items():
         wire(cell, 2, [(left + 0.15, y), (right - 0.15, y)], 0.3)
@@ -79,9 +79,9 @@ def pixel():
         wire(cell, 3, [(x, bottom + 0.15), (x, top - 0.15)], 0.3)
         label(cell, 3, name, x, top - 0.1 if name != "COL" else bottom + 0.1)
 
-    # Photodiode at the edge of its open area. The bench's model takes the transfer gate's coupling
-    # when TX falls and was set up with about 0.5 fF from TX, which the earlier core's wires gave,
-    # so its wire runs beside TX's gate line. In an array this wire is not there.
+    # Photodiode at the edge of its open area. The bench's model needs the transfer gate's coupling
+    # when TX falls to bring the flushed photodiode back under its step, so its wire runs beside
+    # TX's gate line. In an array this wire is not there.
     wire(cell, 1, [(0.05, -1.39), (open_area[2] + 0.1, -1.39)])
     wire(cell, 1, [(0.05, -1.39), (0.05, rows["TX"]), (-2.5, rows["TX"])])
     label(cell, 1, "PD", open_area[2] + 0.15, -1.39)
