@@ -49,8 +49,8 @@ XCOL vdda vddd 0 vrst ibias pd rs_in rst_n_in dcg_in tx_in az_in shr_in shs_in o
 Cnextr outr 0 1p
 Cnexts outs 0 1p
 
-* A relative tolerance of 1e-3 moves the gains by 0.2 % at most against 1e-4 and runs 1.5 times faster.
-.option method=gear reltol=1e-3
+* At reltol 1e-3 a mismatch sample stopped with 'timestep too small' in the bias block's pnp.
+.option method=gear reltol=1e-4
 * The sampled nodes float while their switches are open, so the operating point starts them at VCM.
 .ic v(xcol.xcore.vg)=0.95 v(xcol.xcore.vp)=0.95 v(outr)=0.95 v(outs)=0.95
 .control

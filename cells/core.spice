@@ -1,4 +1,4 @@
-* core: the drawn part of the column, pixel, column load and CDS amplifier
+* core: the drawn part of the column
 .subckt core VDDA VSS VRST PD TX RST_N DCG RS COL VBN_LOAD VCM VBP VBN VBNC VBPC AZ AZ_N SHR SHR_N
 + SHS SHS_N OUTR OUTS
 XPIX VDDA VSS VRST PD TX RST_N DCG RS COL fd pixel
