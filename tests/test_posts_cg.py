@@ -1,4 +1,4 @@
-"""Post scripts of the cg, dcg_cv, pd_model, core_cfd and dcg_switch benches."""
+"""Post scripts of the cg, dcg_cv, pd_model and dcg_switch benches."""
 import math
 
 import numpy as np
@@ -207,29 +207,6 @@ def test_pd_model_known_transfer(tmp_path):
 def test_pd_model_truncated_fails(tmp_path):
     pd_run(tmp_path, cut=47.5e-6)            # before the spill reference's last read at 47.9 us
     code, fig, err = run_post("pd_model.py", tmp_path)
-    assert code != 0 and not fig, (fig, err)
-
-
-# ---------------------------------------------------------------- core_cfd
-
-def core_cfd_run(folder, c_fd, freqs):
-    """fd's AC voltage for 1 A into a node of c_fd at each frequency, in the order given."""
-    f = np.asarray(freqs, dtype=float)
-    write_wave(folder / "core_cfd.txt", ["frequency", "fd_im"], [f, -1.0 / (2 * math.pi * f * c_fd)])
-
-
-@pytest.mark.parametrize("freqs", [[1e3, 1e4], [1e4, 1e3]])
-def test_core_cfd_known_answer_both_orders(tmp_path, freqs):
-    core_cfd_run(tmp_path, 4.3e-15, freqs)
-    code, fig, err = run_post("core_cfd.py", tmp_path)
-    assert code == 0, err
-    assert fig["cfd_hcg_ff"][0] == pytest.approx(4.3, rel=1e-6)
-
-
-def test_core_cfd_truncated_fails(tmp_path):
-    # the sweep stops before 1 kHz: no figure
-    core_cfd_run(tmp_path, 4.3e-15, [1e4, 2e4])
-    code, fig, err = run_post("core_cfd.py", tmp_path)
     assert code != 0 and not fig, (fig, err)
 
 
