@@ -421,3 +421,82 @@ LCG and takes DCG high (`signoff sim signoff/powdcg.toml dcg_switch`, commit 8f5
 falls from 2.313 to 1.563 V with 0.248 V of DCG overdrive left, and rises from 2.521 to 3.495 V,
 0.195 V over VDDA (ss_cold: 1.571 V with 0.255 V of overdrive; 3.317 V, 0.317 V over VDDA). The
 channel's holes come from fd, so the gain can change only while the reset holds fd.
+
+## VALID on the first pair after a reset
+- Symptom: after RESET_N was held for eight rows, VALID rose at the first row's SHS sample, whose
+  photodiode had gathered everything since the hold began.
+- Cause: VALID was set at every cycle-70 SHS sample, whether or not a flush had run since the
+  release.
+- Fix: a flag set as the flush's TX falls (cycle 76) gates VALID's rise, so the first pair after a
+  release is read but not flagged and VALID first rises at the second row's SHS sample. The model
+  bench (tb_seq_model) checks six rules from the outputs alone: AZ and SHR never high in the same
+  or adjacent cycles, DCG moves only while RST holds fd, TX rises only after the SHR sample, the
+  SHR and SHS windows last at least 20 cycles, and VALID rises only at an SHS sample after a flush.
+  Each rule catches its own mutant (tests/test_seq_mutants.py). A reset asserted mid-row still
+  clears DCG at once with fd floating: nothing else gives DCG a known level while the sequencer is
+  held before the clock runs, and the power-up bench expects every phase idle. The bench logs it,
+  no pair is flagged until the next flush, and the datasheet says so.
+
+## The sequencer's timing constraints
+The SDC now carries 1.0 ns of setup and 0.2 ns of hold clock uncertainty, MODE's input delay of
+5-50 ns after the clock edge and an output budget of 80 ns; the flow bench fails unless
+check_setup reports nothing unconstrained, and prints the worst hold path's ends. On commit
+5052c9c (`signoff sim signoff/powdcg.toml flow`): 0 route violations, slack after the uncertainty
+48.27 ns setup and 0.806 ns hold at the slow corner, 48.70 and 0.218 ns at the fast one. The worst
+hold path runs from count bit 6 (X094/Q) to tx (X097/D) at both corners.
+
+## Fill blockage read as obstructions
+- Symptom: with the kit's no-fill layers (datatype 23) over the devices, LVS found 40 PMOS in the
+  layout against 11; under the metals' no-fill layers the extracted wiring fell (foldd 13.0 to 1.4
+  fF, vg 56.6 to 24.9 fF, COL 46.7 to 12.1 fF).
+- Cause: signoff's extraction reads Activ and GatPoly no-fill as obstructions painted over poly,
+  and the metals' as obstructions that shadow the wiring.
+- Fix: Activ and GatPoly no-fill kept 1 um clear of every drawn shape, and metal fill blocked by
+  NoMetFiller (160/0), which the kit's fill scripts honour. The extraction's wiring (409.38 fF)
+  then equals that of the same geometry with no blockage. Listed in signoff/pending as a tool row.
+
+## The TopMetal2 shield
+A solid TopMetal2 sheet over the capacitor array fails the kit's slot rule (Slt.c.TM2, TopMetal2
+wider than 30 um). The shield is a VSS comb whose 2 um gaps lie over the unit gaps, where they
+cross the vg straps, and down the middle of C_R and C_S, each exposing a 2 um strip of plate, with a
+6 um channel around the vg jumper.
+
+## The photodiode's node in the drawn pixel
+- Symptom: with the first tiling pixel the cg bench read 18.9 uV/e- at tt (28.3 before); with the
+  photodiode port labelled on the transfer gate's source and no wire, HCG spread 22.1-28.4 uV/e-
+  over mismatch and the gain ratio fell to 2.66.
+- Cause: the bench photodiode's terminal floats, so what it holds after a transfer depends on its
+  node's capacitance and its coupling to TX (see "the flush sets where each exposure starts").
+  A Metal3 run beside VRST put 1.7 fF on it and left it over-depleted after the flush; with no
+  wire at all, the old layout's accidental 0.47 fF to TX was gone.
+- Fix: the PD port's bench wire runs beside TX's gate line (0.59 fF), as the earlier layout's did.
+  In an array the photodiode is the transfer gate's source and this wire does not exist. A bench
+  model that does not depend on its node would remove the need for it.
+
+## Row lines beside fd
+- Symptom: the SHS sample's settling at ss_hot grew from 1.033 to 1.214 us with the tiling pixel.
+- Cause: RST_N and TX ran next to fd (0.18 and 0.12 fF), and their edges kicked fd.
+- Fix: the row lines that switch every row run farthest from fd (0.011 and 0.013 fF); settling
+  1.028 us at ss_hot.
+
+## cg at reltol 1e-3
+- Symptom: with the new core, tt mismatch sample 7 stopped at 0.868 us with 'timestep too small'
+  in the bias block's pnp (xqa).
+- Fix: reltol back to 1e-4, as every other transient bench; 60 of 60 samples at tt and ss_hot ran,
+  at about 1.3 times the time.
+
+## The model's charge deck and the restore
+- Symptom: with the photodiode restored before each flush in the model's charge deck, the fitted
+  HCG C_FD fell from 4.363 to 4.145 fF at tt and the model read 4-5 % above the transistors.
+- Cause: the deck's dark and lit rows no longer saw the same fd fall apart from the packet; that
+  deck does not count what the photodiode moved.
+- Fix: the restore is held off in the charge deck only, where the photodiode stays depleted; the
+  model's read deck restores as the column does.
+
+## The model's output curve
+- Symptom: the model's LCG range at ss_hot was 50 ke- on the column's sweep against the column's
+  60 ke-; at ff_cold its output clamped at 3.36 V where the replica still had a gain of 24.
+- Cause: the settling error was taken as (vo - vcm)/(beta A(vo)), which overstates it near the
+  rails, and the replica's target sweep stopped at 3.6 V.
+- Fix: the replica's static transfer, target = vo - (vin(vo) - vin(vcm))/beta, and a target swept
+  from -0.4 to 4.4 V.
