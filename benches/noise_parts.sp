@@ -103,6 +103,11 @@ let g_load = onoise_n.xloadn.xmload.nsg13_hv_nmos^2 + onoise_n.xbiasn.xmref.nsg1
 let g_switch = onoise_n.xampn.xmaz.nsg13_hv_nmos^2 + onoise_n.xampn.xmshsn.nsg13_hv_nmos^2 + onoise_n.xampn.xmshsp.nsg13_hv_pmos^2 + onoise_n.xampn.xmshrn.nsg13_hv_nmos^2 + onoise_n.xampn.xmshrp.nsg13_hv_pmos^2
 let g_total = onoise_spectrum^2
 wrdata noise_groups_hcg.txt g_total g_ota g_vcm g_pixel g_load g_switch
+* With the anchors ten times larger the operating point failed at ss_cold and fell back to a
+* transient one with fd at 0.76 V. A 1e16 Ohm shunt on every node, a thousand times weaker than
+* the anchors, lets it converge.
+option rshunt=1e16
+
 * anchors ten times larger
 alter rafd 1e13
 alter ravg 1e13
