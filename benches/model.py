@@ -280,17 +280,22 @@ def fit_charge(run):
             "spans": spans}
 
 
+def mode_sweep(run, deck, name, mode):
+    """A sweep file of one mode, refused when its DCG row line ran in another mode."""
+    w = m.load_wrdata(os.path.join(run, name))
+    got = set(m.modes_from_level(w["v(xcol.dcg)"], w["v(vdda)"]))
+    if got != {mode}:
+        raise m.MeasureError(f"{deck}: the {mode} sweep ran with the DCG row line in {got}")
+    return w
+
+
 def fit_follower(run, fd_reset):
     """The source follower's transfer over fd, its level and slope at fd's HCG reset level, fd's
     lowest level at 1 V of DCG overdrive in LCG, fd's capacitance with the transfer gate off at
     one level, and the amplifier replica's saturated range and settled output over its target."""
     out = {}
     for mode in ("hcg", "lcg"):
-        w = m.load_wrdata(os.path.join(run, f"fd_sf_{mode}.txt"))
-        got = set(m.modes_from_level(w["v(xcol.dcg)"], w["v(vdda)"]))
-        if got != {mode}:
-            raise m.MeasureError(f"fd_sf: the {mode} sweep ran with the DCG row line in {got}")
-        out[f"sweep_{mode}"] = w
+        out[f"sweep_{mode}"] = mode_sweep(run, "fd_sf", f"fd_sf_{mode}.txt", mode)
         a = m.load_wrdata(os.path.join(run, f"fd_ac_{mode}.txt"))
         out[f"cfd_ac_{mode}"] = m.capacitance_from_voltage(a["frequency"], a["frequency"],
                                                            a["fd_im"], F_AC)
@@ -316,10 +321,7 @@ def fit_capacitance(run, charge):
     off, scaled so that each mode's charge deck transfer reads its own capacitance."""
     out = {}
     for mode in ("hcg", "lcg"):
-        w = m.load_wrdata(os.path.join(run, f"fd_cap_{mode}.txt"))
-        got = set(m.modes_from_level(w["v(xcol.dcg)"], w["v(vdda)"]))
-        if got != {mode}:
-            raise m.MeasureError(f"fd_cap: the {mode} ramp ran with the DCG row line in {got}")
+        w = mode_sweep(run, "fd_cap", f"fd_cap_{mode}.txt", mode)
         caps = fit.ramp_capacitance(w["time"], w["v(xcol.xcore.fd)"], w["i(vfd)"], FD_GRID)
         low, high = charge["spans"][mode]
         scale = charge["cfd"][mode] / fit.mean_capacitance(FD_GRID, caps, low, high)

@@ -13,6 +13,8 @@ import gdstk
 import numpy as np
 import pytest
 
+from test_posts import run_post
+
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "layout"
 GDS = FOLDER / "core.gds"
@@ -168,15 +170,8 @@ def cfd_run(folder, c_fd, c_s, c_f, freqs=(1e3, 1e4)):
 
 
 def run_cfd_post(folder):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "core_cfd.py")],
-                          env=dict(os.environ, SIGNOFF_DIR=str(folder)), cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        assert match, f"unparsed line {line!r}"
-        figures[match.group(1)] = float(match.group(2))
-    return done.returncode, figures
+    code, figures, _ = run_post("core_cfd.py", folder)
+    return code, {name: values[0] for name, values in figures.items()}
 
 
 def test_cfd_post_known_capacitances(tmp_path):

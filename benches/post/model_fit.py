@@ -63,6 +63,20 @@ def follower(fd, col, fd_at, half_span=0.05):
     return float(curve[2]), float(curve[1])
 
 
+def sorted_sweep(x, y, least=2, name="y"):
+    """x and y of a sweep as arrays sorted by x; MeasureError for fewer than least points, unequal
+    lengths or a repeated x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < least:
+        raise m.MeasureError(f"a sweep needs {least} or more points, one {name} a point")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if np.any(np.diff(x) <= 0):
+        raise m.MeasureError("the sweep repeats a level")
+    return x, y
+
+
 def level_where(x, y, y_at):
     """The x at which y, rising with x over the sweep, passes y_at (linear interpolation); a
     MeasureError when the sweep does not reach y_at on both sides or y does not rise."""
@@ -87,14 +101,7 @@ def saturated_range(vo, margin, inside):
     amplifier's devices) stays at or above 0: (low, high), each interpolated at its crossing.
     MeasureError when the margin is negative at inside, or the sweep ends before it falls on
     either side (truncated?)."""
-    vo = np.asarray(vo, dtype=float)
-    margin = np.asarray(margin, dtype=float)
-    if vo.ndim != 1 or vo.shape != margin.shape or len(vo) < 3:
-        raise m.MeasureError("a sweep needs three or more points, one margin a point")
-    order = np.argsort(vo)
-    vo, margin = vo[order], margin[order]
-    if np.any(np.diff(vo) <= 0):
-        raise m.MeasureError("the sweep repeats an output level")
+    vo, margin = sorted_sweep(vo, margin, 3, "margin")
     if m.value_in_sweep(vo, margin, inside) < 0:
         raise m.MeasureError(f"the amplifier is out of saturation at {inside:.4g} V")
     below = np.nonzero((vo < inside) & (margin < 0))[0]
@@ -111,15 +118,8 @@ def saturated_range(vo, margin, inside):
 def resampled(x, y, grid):
     """y of a sweep over x at each point of grid (linear interpolation), in any order of x;
     MeasureError when the sweep does not cover the grid (truncated?) or repeats an x."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
+    x, y = sorted_sweep(x, y)
     grid = np.asarray(grid, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape or len(x) < 2:
-        raise m.MeasureError("a sweep needs two or more points, one y a point")
-    order = np.argsort(x)
-    x, y = x[order], y[order]
-    if np.any(np.diff(x) <= 0):
-        raise m.MeasureError("the sweep repeats a level")
     if grid.min() < x[0] - 1e-9 or grid.max() > x[-1] + 1e-9:
         raise m.MeasureError(f"the sweep spans {x[0]:.4g}-{x[-1]:.4g}, the grid "
                              f"{grid.min():.4g}-{grid.max():.4g} (truncated?)")
