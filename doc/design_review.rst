@@ -1,15 +1,18 @@
 powdcg design review table
 ==========================
 
-Each finding of the plan's review (R1-R13), of the second review of the plan and of the review of
-the landed column (C1-C10), and the findings met while building (D1-D8), with its failing case,
-severity, the fix or the reason for none, and the test or run that shows it.
+Each finding of the plan's review (R1-R13), of the second review of the plan, of the review of
+the landed column (C1-C10), of the review of the signed-off column (V1-V10) and of the HDR plan
+(H1-H5), and the findings met while building (D1-D15), with its failing case, severity, the fix or
+the reason for none, and the test or run that shows it.
 
 Runs named below:
 
-- *CI run*: ``.ci/run`` on a clean clone of commit 324882b from an empty environment
-  (2026-12-22, 28 min 29 s); its figures are the sign-off's own (build/signoff/powdcg, core).
-  Every row of the core (cg, noise, settle, column) ran on the extracted core.
+- *CI run*: ``.ci/run`` on a clean clone of commit cf00227 from an empty environment
+  (2026-12-22, @CITIME@); its figures are the sign-off's own (build/signoff/powdcg, core).
+  Every row of the core (cg, noise, settle, column, model) ran on the extracted core.
+- *earlier CI run*: ``.ci/run`` on a clean clone of commit 324882b (2026-12-22, 28 min 29 s),
+  before the photodiode model's restore and the redrawn core.
 - *crossings run*: ``make crossings`` on commit a006882, the extracted core at seven crossings
   (table in doc/design-notes.md).
 - *mismatch run*: ``make mismatch`` on commit 96b3800, settle and column at ss_cold over ten
@@ -110,18 +113,18 @@ Runs named below:
    * - C1 photodiode model never empties
      - pd_model 1 ke- transfers 3.25 % short
      - medium (bench model)
-     - not repaired: three designs of an electron-counting model with an uncounted hold were
-       built and measured (doc/design-notes.md, "three more attempts"); each moved the error
-       rather than removing it, because the charge an empty photodiode's terminal needs to stop
-       the kit gate passes through the gate or comes from an uncounted source. Best kept.
-     - pending pd_model_transfer: sim pd_model at tt on a006882 -3.26 % at 1 ke-, -0.58 % at
-       5 ke-; crossings run -2.95 to -3.89 % and -0.18 to -0.74 %
+     - repaired by the fourth attempt (doc/attempts/pd_model_4.md, V1): an uncounted restore
+       before each flush, so that the 30 e- shortfall, the photodiode's history, goes; three
+       earlier designs had moved the error rather than removing it
+     - CI run, rows pd_model_transfer_1ke -0.224 to -0.317 % and pd_model_transfer_5ke -0.056
+       to -0.070 % (limit +-0.5 %); both left pending
    * - C2 mode order measures the photodiode's history
      - hcg_order_e 24.9 e- after unequal packets
      - medium
      - both order rows follow equal packets; the photodiode's history is its own figure
-     - CI run, column: hcg_order_e -2.86--2.28 e-, lcg_order_e 4.08-4.55 e-, history_e -300.7--210.7 e-; mismatch run
-       within 0.4 e-
+     - CI run, column: history_e -0.76 to 0.06 e- (row hcg_read_history -0.015 to 0.001 %);
+       hcg_order_e -24.4 to -19.0 e- and lcg_order_e 20.1 to 25.7 e- (D12); earlier CI run
+       -2.86 to -2.28 and 4.08 to 4.55 e-
    * - C3 OTA output cascode leaves saturation
      - LCG 60 ke- at VDDA 3.0 V
      - high
@@ -164,8 +167,10 @@ Runs named below:
    * - C9 CI time
      - 17-25 minutes before extraction
      - medium
-     - power bench 393 s instead of 1098 s with the stock ngspice; cg at reltol 1e-3
-     - CI run: wall time 28 min 29 s with the model, logic, flow and power-up benches added
+     - power bench 393 s instead of 1098 s with the stock ngspice; cg went back to reltol 1e-4
+       (D13), which costs about three minutes
+     - CI run: wall time @CITIME@, over the 30-minute aim (earlier CI run 28 min 29 s); not
+       repaired in this change
    * - C10 style
      - port and budget headers, review numbers in comments
      - low
@@ -198,15 +203,16 @@ Runs named below:
      - medium
      - the column bench releases RESET_N after the first edge and flushes the photodiode with a
        whole unlisted row; the power bench's rows start on the third edge
-     - CI run, column: flush_e 183-261 e-; row column_power met
+     - CI run, column: flush_e 14.4-22.4 e- with the photodiode restored before each flush
+       (earlier CI run 183-261 e-); row column_power met
    * - D6 the model read against the wrong transistor read
      - model 6.7 % above a 5 ke- transistor read taken after a dark read (tt)
      - high
      - C_FD from charge taken while TX is high; the transistor read follows a read of its own
        packet, the column bench's rule for comparing reads (the bench's photodiode model moves
        about 5 % less after a dark read)
-     - CI run, row model_hcg_gain_agreement 1.10-2.22 %; transistor read after a
-       dark read printed beside it
+     - superseded by V1 and V2: the model reads the transistor read's rows in both orders; CI
+       run, row model_hcg_gain_agreement 0.82-1.41 %
    * - D7 power-up run stopping as the flip-flops resolve
      - ss_cold, VDDD passing 0.5 V: timestep too small
      - medium
@@ -221,3 +227,153 @@ Runs named below:
        its operating point to the started bias by a nodeset, and its post refuses a run whose VCM
        moves by more than 1 % over the listed rows
      - CI run, column: vcm_v 0.945-0.954 V; pytest test_column_refuses_unsettled_vcm
+   * - V1 the bench photodiode's history moves the figures by 5 %
+     - column bench, tt: HCG 5 ke- 569.3 mV after a dark read, 598.8 mV after a 5 ke- read; cg
+       and the model divided by the packet set
+     - high
+     - the photodiode model is emptied, uncounted, in cycle 71 before the flush opens TX, so the
+       flush sets where every exposure starts; cg, the column and the model's transistor read
+       divide by the electrons the model counts as moved (state at the exposure's start plus what
+       was gathered, less the state after TX)
+     - CI run: row hcg_read_history -0.015 to 0.001 % (rows 16 and 17 of the column bench);
+       history_e -0.76 to 0.06 e-, lag_e -16.1 to -11.7 e-, flush_e 14.4-22.4 e-; pd_model rows
+       met (C1); pytest test_electrons_moved_* and the posts on synthetic runs that move 97 % of
+       each packet
+   * - V2 the model's gain row never reads the model
+     - a halved follower line left model.hcg_uv_per_e unchanged
+     - high
+     - the model reads the transistor read's rows (0, 5 ke-, 5 ke-, 0) in Icarus in both orders;
+       the row and the agreement take its own OUTS - OUTR; the fitted product is printed as
+       fitted_hcg_uv_per_e
+     - CI run: model_hcg_gain_agreement 0.82-1.41 %, model_hcg_conversion_gain 27.63-30.87
+       uV/e-; fault dcg_on_tx_line_model caught (3.22-5.24 uV/e-); pytest
+       test_command_reads_the_model_itself (a halved follower halves the read)
+   * - V3 the model's full well and dynamic range were a typed rule
+     - model linear to a clip at the 1 V overdrive rule
+     - medium
+     - fd's capacitance against fd and COL against fd follow tables from the block runs, the
+       follower's gain is the chord over the read, the output follows the OTA replica's static
+       transfer; the full well at 1 V of DCG overdrive, the output full well and the linear
+       range within 2 % INL are printed apart; dr_db uses the stated full well, dr_linear_db the
+       linear range
+     - CI run, model: on the column bench's 0-60 ke- sweep the model reaches the top at every
+       corner (INL 0.14-0.92 % at 60 ke-), as the column does (lcg_range_ke 59.86-59.88);
+       full well at 1 V of overdrive 31.2-45.3 ke- against the column's 30-45 ke-
+   * - V4 the first pair after a reset is flagged valid
+     - RESET_N released after a long hold: VALID at the first row's cycle 70
+     - high
+     - VALID rises only once a flush has run since the release (a flag set as the flush's TX
+       falls); a reset asserted mid-row still clears DCG at once, which the datasheet states and
+       the bench logs; the model bench checks six rules from the outputs alone
+     - CI run, sequencer_bench 0 and sequencer_reset 0; pytest tests/test_seq_mutants.py: each of
+       six mutants caught by its rule (40-150 failures)
+   * - V5 the sequencer's timing margin
+     - hold slack 0.1998 ns against a 0.2 ns margin; no clock uncertainty; check_setup unread
+     - medium
+     - 1.0 ns setup and 0.2 ns hold uncertainty, MODE's input delay and an 80 ns output budget
+       in the SDC; check_setup fails the flow bench; the worst hold path's ends printed; MODE's
+       setup and the sampling rule in the datasheet
+     - CI run: slack 0.806 ns slow and 0.218 ns fast after the uncertainty, 0 route violations;
+       pytest runs sta.tcl with and without the output delays
+   * - V6 no fill plan, capacitor plates facing up
+     - a filled chip puts fill beside the pair and under the array; TopMetal2 over vg
+     - medium
+     - no-fill over the pair, sinks, mirror load and capacitor array (D11), a VSS TopMetal2 comb
+       over vg, vp, OUTR and OUTS; the kit's antenna deck as a test, its density deck recorded
+     - pytest tests/test_layout.py: antenna deck passes; density run recorded in
+       build/layout/density.txt (maximums met; the minimums missed, as a block without fill
+       must: Metal1 4.3 %, Metal2 1.0 %); core SIGNOFF PASS in the CI run
+   * - V7 matching cancels first-order gradients only
+     - equal-name end units, no sink dummies, Cf the only enclosed unit, ng=1 in ota.spice
+     - medium
+     - two dummies at each end of the pair and the mirror load, ABBA sink rows with dummies, a
+       border of dummy capacitor strips, an n-well tie ring around the pair and a p+ ring around
+       the OTA, ng as drawn
+     - CI run, core: row cds_gain (Cs/Cf from the extraction) 3.9853-3.9877; foldd and foldo
+       junctions equal (0.76 pm^2 a finger); LVS match with the dummies
+   * - V8 the pixel is not an array pixel
+     - row lines climbing beside the pixel; C_FD a lower bound
+     - medium
+     - the pixel at a 15.12 x 8.6 um pitch, RST_N, DCG, TX, RS and VSS across it on Metal2, VRST,
+       COL and VDDA along it on Metal3, the photodiode's area open
+     - CI run, core: cfd_hcg 4.35-4.62 fF (at most 5.2); pytest: 2 x 2 pixels at their pitch pass
+       the kit's DRC, the open area is empty
+   * - V9 the plan's row table and wrapper out of date
+     - shr at cycle 20 and the wrapper's {reset_n, mode, clk}
+     - low
+     - the plan (shared) now carries both; it is the specification owner's file
+     - tests/test_seq.py checks the row timing and the wrapper's vectors
+   * - V10 a dual read of one charge does not work
+     - DCG taken low over a held HCG charge
+     - high (for the planned HDR mode)
+     - the dual read is withdrawn; the HDR read becomes a partial transfer (not built)
+     - dcg_switch bench (sim on 8f57359): at tt fd falls from 2.313 to 1.563 V with 0.248 V of
+       overdrive left, and rises to 3.495 V, 0.195 V over VDDA, after an LCG reset
+   * - H1 the knee spreads under the transfer gate's mismatch
+     - knee 3 ke- with a 0.3 x 0.5 um gate
+     - high
+     - open: the HDR read is not built in this change
+     - none yet
+   * - H2 a threshold replica does not hold the knee over temperature
+     - knee moving about 7 ke- over -20 to 85 C
+     - high
+     - open: the HDR read is not built
+     - none yet
+   * - H3 a 500 e- threshold is a visible step
+     - packets 3.0-3.5 ke- read 3.0 ke-
+     - medium
+     - open: the HDR read is not built
+     - none yet
+   * - H4 the HDR range counts on the LCG pair past its full well
+     - 40 ke- spilling past the 1 V overdrive line
+     - medium
+     - open: the HDR read is not built
+     - none yet
+   * - H5 the next stage cannot tell which pair is overwritten first
+     - a bright pixel in the last HDR row before a normal row
+     - medium
+     - open: the HDR read is not built
+     - none yet
+   * - D9 a restore after the flush to a fixed empty level
+     - cg at tt: about 2 ke- of a 5 ke- packet reached fd
+     - high
+     - the photodiode's floating terminal returns to where TX's fall puts it, so the restore
+       goes before the flush opens TX (V1)
+     - design notes; cg sim at tt on 8f57359 after the fix: 30.50-30.52 uV/e-
+   * - D10 the photodiode's node in the tiling pixel
+     - a Metal3 run beside VRST: HCG 18.9 uV/e-; no wire at all: gain ratio 2.66 over mismatch
+     - high (bench model)
+     - the PD port's bench wire beside TX's gate line (0.59 fF), as before; a bench model that
+       does not depend on its node would remove it
+     - CI run, cg: 27.98-31.24 uV/e-, ratio 3.699-3.974
+   * - D11 fill blockage read as obstructions by signoff's extraction
+     - gates cut (40 PMOS against 11), wiring capacitance lost (vg 56.6 to 24.9 fF)
+     - high
+     - Activ and GatPoly no-fill 1 um clear of drawn shapes, NoMetFiller (160/0) for the metals;
+       listed in signoff/pending as a tool row
+     - core extraction 405.94 fF of wiring in the CI run, equal to the same geometry with no
+       blockage
+   * - D12 the DCG edge reaches the bench photodiode
+     - column bench: an HCG read after an LCG row 19-24 e- lower (0.4 %), an LCG read after an
+       HCG row 20-26 e- higher
+     - low (bench model)
+     - none in this change: DCG switches at cycle 1, after the flush, and its line couples into
+       the photodiode's floating bench terminal, whose charge the read then leaves behind; the
+       order figures gate nothing and the datasheet states them
+     - CI run, column: hcg_order_e and lcg_order_e
+   * - D13 cg stopping on a mismatch sample
+     - tt sample 7: timestep too small in the bias block's pnp at reltol 1e-3
+     - high
+     - reltol 1e-4, as the other benches
+     - CI run, cg: 150 of 150 samples
+   * - D14 row lines beside fd
+     - SHS settling at ss_hot 1.214 us with the first tiling pixel
+     - medium
+     - RST_N and TX farthest from fd (0.011 and 0.013 fF)
+     - CI run, cds_settling 0.102-1.029 us
+   * - D15 the noise_parts anchor check at ss_cold
+     - with the anchors ten times larger the operating point fell back to a transient one (fd
+       3.17 V, anchor_change_pct -17.6 %)
+     - low (a printed check)
+     - a 1e16 Ohm shunt on every node for that step
+     - CI run, noise_parts: anchor_change_pct @ANCHOR@
