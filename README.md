@@ -26,65 +26,77 @@ VDDD (1.08-1.32 V). The pixel, the column load and the CDS amplifier are drawn a
 ## Results
 
 Run: `.ci/run` (`make test`: pytest, then `signoff run` of signoff/core.toml and of
-signoff/powdcg.toml) on a clean clone of commit 324882b, 2026-12-22, from an empty environment,
-28 min 29 s on 8 cores. Verdicts: **SIGNOFF PASS** for the drawn core (signoff/core.toml: zero DRC
-errors in the kit's KLayout deck, LVS match, extraction, C_FD in HCG against its 5.2 fF budget,
-the layout fault caught) and **SIGNOFF OPEN** for the column (signoff/powdcg.toml): every binding row
-of the specification is met at the five corners; what fails stands in signoff/pending (the bench
-photodiode model's two rows, out of reach after three recorded attempts). Not signed off. The
-conversion gain, ratio, noise, settling, linear range, model and power rows ran on the extracted
-core (pixel, column load and CDS amplifier as drawn) with the bias block, drivers and level
-shifters as schematics; the phase margin ran on the amplifier's schematic, since its loop-gain
-bench breaks the loop between the OTA and the node that the drawn core joins it to. signoff's own
-table (the run's spec/table.md, condensed here) words the extracted rows "on the schematic":
+signoff/powdcg.toml) on a clean clone of commit cf00227, 2026-12-22, from an empty environment with
+the shared specification beside it, @CITIME@ on 8 cores. Verdicts: **SIGNOFF PASS** for the drawn
+core (signoff/core.toml: zero DRC errors in the kit's KLayout deck, LVS match, extraction, C_FD in
+HCG 4.35-4.62 fF against its 5.2 fF budget, Cs/Cf 3.985-3.988, the layout fault caught) and
+**@VERDICT@** for the column (signoff/powdcg.toml). Every row of the specification and every project
+row is met at the five corners; what stays open stands in signoff/pending (the two stretch rows,
+the eclipse clamp, and a tool row on signoff's reading of fill blockage). Not signed off while the
+pending list holds rows. The conversion gain, ratio, noise, settling, linear range, read history,
+model and power rows ran on the extracted core (pixel, column load and CDS amplifier as drawn) with
+the bias block, drivers and level shifters as schematics; the phase margin ran on the amplifier's
+schematic, since its loop-gain bench breaks the loop between the OTA and the node that the drawn
+core joins it to. signoff's own table (the run's spec/table.md) words the extracted rows "on the
+schematic":
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| HCG conversion gain at the pixel output (the column line), from the extracted core, over mismatch | at least 20 | 26.091 | uV/e- | ss_hot sample 22 | 26.091 | 29.883 | met on the schematic |
-| HCG over LCG conversion gain (LCG over HCG floating-diffusion capacitance), untrimmed, over mismatch | at least 3, at most 5 | 3.6864 | x | ss_hot sample 28 | 3.6864 | 3.9573 | met on the schematic |
-| HCG read noise: .noise of the extracted column in the amplify phase, weighted by the CDS transfer and referred to the floating diffusion | at most 6 | 4.4452 | e- rms | ss_hot | 3.4307 | 4.4452 | met on the schematic |
-| largest LCG packet up to which the CDS output keeps within 2% integral nonlinearity, with no calibration | at least 20 | 60 | ke- | tt | 60 | 60 | met on the schematic |
-| time for each CDS sample (SHR and SHS, in HCG and LCG) to settle within 0.1% of its CDS signal, from the extracted core | at most 2 | 1.0333 | us | ss_hot | 0.1022 | 1.0333 | met on the schematic |
-| loop phase margin of the CDS OTA in its amplifier-reset phase and in its amplify phase | at least 60 | 75.067 | deg | ff_cold | 75.067 | 91.445 | met on the schematic |
-| mean power of the column from all its supplies, references and the bias pin over rows read in both modes, the sequencer simulated as standard-cell transistors | at most 200 | 173.51 | uW | tt | 173.51 | 173.51 | met on the schematic |
-| HCG conversion gain of the real-number model against the transistors, at each corner | at most 3 | 2.2248 | % | ff_cold | 1.1033 | 2.2248 | met |
-| stretch: HCG read noise | at most 3 | 4.4452 | e- rms | ss_hot | 3.4307 | 4.4452 | missed on the schematic (stretch) |
-| stretch: LCG linear full well over HCG read noise, on the model | at least 80 | 79.231 | dB | sf_cold | 79.231 | 80.99 | missed (stretch) |
+| HCG conversion gain at the pixel output (the column line), from the extracted core, over mismatch | at least 20 | 27.98 | uV/e- | ss_hot sample 28 | 27.98 | 31.238 | met on the schematic |
+| HCG over LCG conversion gain (LCG over HCG floating-diffusion capacitance), untrimmed, over mismatch | at least 3, at most 5 | 3.6989 | x | ss_hot sample 3 | 3.6989 | 3.9736 | met on the schematic |
+| HCG read noise: .noise of the extracted column in the amplify phase, weighted by the CDS transfer and referred to the floating diffusion | at most 6 | 4.5446 | e- rms | ss_hot | 3.5129 | 4.5446 | met on the schematic |
+| largest LCG packet up to which the CDS output keeps within 2% integral nonlinearity, with no calibration | at least 20 | 59.86 | ke- | ss_hot | 59.86 | 59.88 | met on the schematic |
+| time for each CDS sample (SHR and SHS, in HCG and LCG) to settle within 0.1% of its CDS signal, from the extracted core | at most 2 | 1.0293 | us | ss_hot | 0.1022 | 1.0293 | met on the schematic |
+| loop phase margin of the CDS OTA in its amplifier-reset phase and in its amplify phase | at least 60 | 75.059 | deg | ff_cold | 75.059 | 91.436 | met on the schematic |
+| mean power of the column from all its supplies, references and the bias pin over rows read in both modes, the sequencer simulated as standard-cell transistors | at most 200 | 170.52 | uW | tt | 170.52 | 170.52 | met on the schematic |
+| HCG conversion gain of the real-number model against the transistors, at each corner | at most 3 | 1.4088 | % | ss_hot | 0.8154 | 1.4088 | met |
+| hcg_read_noise_stretch | at most 3 | 4.5446 | e- rms | ss_hot | 3.5129 | 4.5446 | missed on the schematic (stretch) |
+| LCG linear full well over HCG read noise, on the model | at least 80 | 78.989 | dB | sf_cold | 78.989 | 80.817 | missed (stretch) |
 | self-checking bench of the sequencer driving the real-number model of the column, in both modes and across mode changes | at most 0 | 0 | failures | tt | 0 | 0 | met on the schematic |
 | sequencer outputs that are unknown (x or z) in Icarus at any clock edge after the reset is released | at most 0 | 0 | outputs | tt | 0 | 0 | met on the schematic |
 | violations left after detailed routing of the sequencer in the kit's stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met on the schematic |
-| worst setup or hold slack of the routed sequencer at the slow corner, with a 5% derate | at least 0 | 0.48 | ns | tt | 0.48 | 0.48 | met on the schematic |
-| worst setup or hold slack of the routed sequencer at the fast corner, with a 5% derate | at least 0 | 0.1998 | ns | tt | 0.1998 | 0.1998 | met on the schematic |
-| charge the bench's photodiode model moves onto fd through the transfer gate, 1 ke- packet | at least -0.5, at most 0.5 | -3.8148 | % | ss_hot | -3.8148 | -2.7805 | missed on the schematic, out of reach after three recorded attempts |
-| charge the bench's photodiode model moves onto fd through the transfer gate, 5 ke- packet | at least -0.5, at most 0.5 | -0.74743 | % | ss_hot | -0.74743 | -0.54844 | missed on the schematic, out of reach after three recorded attempts |
-| HCG conversion gain of the column's real-number model, built from its block runs | at least 20 | 27.846 | uV/e- | ss_hot | 27.846 | 31.802 | met |
-| HCG read noise of the column's blocks as schematics, from .noise with the CDS transfer applied, summed from each block's contribution | at most 6 | 3.6559 | e- rms | ss_hot | 2.8342 | 3.6559 | met on the schematic |
+| worst setup or hold slack of the routed sequencer at the slow corner, with a 5% derate | at least 0 | 0.8058 | ns | tt | 0.8058 | 0.8058 | met on the schematic |
+| worst setup or hold slack of the routed sequencer at the fast corner, with a 5% derate | at least 0 | 0.2184 | ns | tt | 0.2184 | 0.2184 | met on the schematic |
+| charge the bench's photodiode model moves onto fd through the transfer gate, 1 ke- packet | at least -0.5, at most 0.5 | -0.31701 | % | ss_hot | -0.31701 | -0.22414 | met on the schematic |
+| charge the bench's photodiode model moves onto fd through the transfer gate, 5 ke- packet | at least -0.5, at most 0.5 | -0.070118 | % | ss_hot | -0.070118 | -0.056174 | met on the schematic |
+| CDS output of an HCG 5 ke- read after a dark read against the same read after a 5 ke- read, extracted core | at least -0.5, at most 0.5 | -0.0146 | % | ff_cold | -0.0146 | 0.0012 | met on the schematic |
+| HCG conversion gain of the column's real-number model, its own read of the transistor read's rows in the worse order | at least 20 | 27.628 | uV/e- | ss_hot | 27.628 | 30.868 | met |
+| HCG read noise of the column's blocks as schematics, from .noise with the CDS transfer applied, summed from each block's contribution | at most 6 | 3.6534 | e- rms | ss_hot | 2.8328 | 3.6534 | met on the schematic |
 | sequencer phases off their idle level while RESET_N is held after the supplies ramp, or off their cycle in the first row after the release | at most 0 | 0 | phases | tt | 0 | 0 | met on the schematic |
 | row-driver and level-shifter outputs off the level of their phase, held and in the first row, with VDDA up before VRST | at most 0 | 0 | outputs | tt | 0 | 0 | met on the schematic |
 | row-driver and level-shifter outputs more than 10 % of their supply from a rail once their supplies are up, with VDDA up before VRST | at most 0 | 0 | outputs | tt | 0 | 0 | met on the schematic |
 
-The LCG linear range reads 60 ke- because the sweep (0-60 ke- in 5 ke- steps) never left 2 % INL.
-The stated LCG full well is smaller: 30-45 ke- over the corners, where the
-DCG device's overdrive falls through 1 V. The real-number model (rtl/powdcg_model.sv) takes its
-parameters at each corner from block runs of the extracted core, driven through the column's own
-drivers, and its HCG conversion gain (27.85-31.80 uV/e-) lies
-1.10-2.22 % above a transistor read of 5 ke- made in the same command. It gives
-the photon-transfer curve, the LCG read noise (10.4-13.0 e- rms) and the dynamic range
-(79.23-80.99 dB, the stretch row). The sequencer passes its self-checking bench around the
-model on the RTL and on the gates, its Icarus reset test, and the kit's stock OpenROAD flow (0
-route violations, worst slack 0.48 ns slow and 0.20 ns fast,
-both hold). The power-up bench ramps the supplies in both orders: with VRST first the reset
-device's p+ carries 112-123 uA forward; with VDDA first, none.
+Every conversion gain divides by the electrons the bench's photodiode model moved through the
+transfer gate, as the specification defines it. The model is emptied, uncounted, in cycle 71 of
+each row, before the flush opens TX, so every exposure starts from the same state: the same HCG
+5 ke- read after a dark read and after a 5 ke- read agree within 0.015 % (row hcg_read_history),
+and the model's own +-0.5 % transfer rows are met. The LCG linear range reads 59.9 ke- because the
+sweep (0-60 ke- in 5 ke- steps) never left 2 % INL. The stated LCG full well is smaller: 30-45
+ke- over the corners, where the DCG device's overdrive falls through 1 V.
+
+The real-number model (rtl/powdcg_model.sv) takes its curves at each corner from block runs of the
+extracted core, driven through the column's own drivers, and reads the transistor read's rows (0,
+5 ke-, 5 ke-, 0) in Icarus in both orders. Its own HCG gain (27.63-30.87 uV/e-) lies within
+0.82-1.41 % of the transistors'. It gives the photon-transfer curve, the LCG read noise (10.5-12.8
+e- rms) and the dynamic range: 78.99-80.82 dB from the stated LCG full well (the stretch row), or
+82.8-87.0 dB from its linear range within 2 % INL. The sequencer flags a pair valid only once a
+flush has started its exposure, passes its self-checking bench with six rule checks on the RTL and
+the gates, its Icarus reset test, and the kit's stock OpenROAD flow (0 route violations, worst
+slack 0.806 ns slow and 0.218 ns fast after 0.2 ns of hold uncertainty, both hold). The power-up
+bench ramps the supplies in both orders: with VRST first the reset device's p+ carries 112-123 uA
+forward; with VDDA first, none.
 
 The planted faults were all caught: last_stored_point (a measurement reading a cut record),
 dcg_on_tx_line (the DCG gate on the TX row line, caught by the read-noise row) and
-dcg_on_tx_line_model (the same slip, caught by the model's HCG conversion gain), vbp_diode_width
-(the bias block's PMOS reference ten times too wide, caught by the settling row),
+dcg_on_tx_line_model (the same slip, caught by the model's own read, 3.22-5.24 uV/e-),
+vbp_diode_width (the bias block's PMOS reference ten times too wide, caught by the settling row),
 valid_one_cycle_late (the held pair flagged valid a cycle late, caught by the sequencer's bench) in
 the column's sign-off, and cs_strap_missing (a Cf-to-Cs strap left out of the layout, caught by
-LVS) in the core's. The datasheet (doc/datasheet.md) gives the figures by mode with their curves;
-doc/design_review.rst the review findings with the run that shows each; doc/design-notes.md each
-design failure, the crossings run and the mismatch run.
+LVS) in the core's. Six mutants of the sequencer, one a rule, are each caught by pytest. The
+datasheet (doc/datasheet.md) gives the figures by mode with their curves; doc/design_review.rst
+the review findings with the run that shows each; doc/design-notes.md each design failure, the
+crossings run and the mismatch run, both made on earlier commits and not repeated on the redrawn
+core. The CI run takes longer than its 30-minute aim.
 
 ![photon transfer at tt](doc/ptc_tt.png)
 
@@ -92,8 +104,9 @@ design failure, the crossings run and the mismatch run.
 
 ![the drawn core](doc/core.png)
 
-*The core, 153.0 x 99.2 um: CDS network with its 3 x 3 capacitor array (right), OTA (left),
-pixel and column load (top). Written by layout/core.py (`make layout`).*
+*The core, 176.8 x 108.1 um: CDS network with its capacitor array inside a border of dummy strips
+under a VSS TopMetal2 comb, the OTA inside its dummies and rings, and the tiling pixel with the
+column load. Written by layout/core.py (`make layout`).*
 
 ## Set-up and use
 
@@ -135,5 +148,5 @@ not signed off.
 | signoff/ | powdcg.toml (the column), core.toml (the drawn core), powdcg.limits.toml (an equal copy of the locked rows), pending |
 | scripts/ | gm/ID tables, co-simulation build, sequencer synthesis, column stimulus, plots (plot_datasheet.py makes the datasheet's PNGs from a sign-off run) |
 | tables/ | gm/ID tables (generated by scripts/gmid_tables.py) |
-| tests/ | pytest: every measurement three ways (a ramp of known slope, both mode orders, a truncated waveform that must fail), every post script on synthetic runs, the sequencer's own bench, the kit's LVS deck on the core; faults/, the planted bugs that signoff's faults checks apply to a copy |
+| tests/ | pytest: every measurement three ways (a ramp of known slope, both mode orders, a truncated waveform that must fail), every post script on synthetic runs, the sequencer's own bench, the kit's LVS deck on the core; faults/, the planted bugs that signoff's faults checks apply to a copy; mutants/, the sequencer's rule mutants that tests/test_seq_mutants.py applies to a copy |
 | doc/ | datasheet.md, design-notes.md (each design failure: symptom, cause, fix; the crossings and mismatch runs), design_review.rst (the review table), attempts/ (the out-of-reach records), the plots |
