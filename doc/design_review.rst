@@ -9,7 +9,7 @@ the reason for none, and the test or run that shows it.
 Runs named below:
 
 - *CI run*: ``.ci/run`` on a clean clone of commit cf00227 from an empty environment
-  (2026-12-22, @CITIME@); its figures are the sign-off's own (build/signoff/powdcg, core).
+  (2026-12-22, 38 min 49 s); its figures are the sign-off's own (build/signoff/powdcg, core).
   Every row of the core (cg, noise, settle, column, model) ran on the extracted core.
 - *earlier CI run*: ``.ci/run`` on a clean clone of commit 324882b (2026-12-22, 28 min 29 s),
   before the photodiode model's restore and the redrawn core.
@@ -169,7 +169,7 @@ Runs named below:
      - medium
      - power bench 393 s instead of 1098 s with the stock ngspice; cg went back to reltol 1e-4
        (D13), which costs about three minutes
-     - CI run: wall time @CITIME@, over the 30-minute aim (earlier CI run 28 min 29 s); not
+     - CI run: wall time 38 min 49 s, over the 30-minute aim (earlier CI run 28 min 29 s); not
        repaired in this change
    * - C10 style
      - port and budget headers, review numbers in comments
@@ -376,4 +376,4 @@ Runs named below:
        3.17 V, anchor_change_pct -17.6 %)
      - low (a printed check)
      - a 1e16 Ohm shunt on every node for that step
-     - CI run, noise_parts: anchor_change_pct @ANCHOR@
+     - CI run, noise_parts: anchor_change_pct 0.0001-0.014 %

@@ -7,7 +7,7 @@ and OUTS, so that OUTS - OUTR = 4 (V_RST - V_SIG). A row sequencer in SystemVeri
 in 80 cycles of a 10 MHz clock and flags the held pair valid with the mode it was read in.
 
 Every figure below is from one run, the *CI run*: `.ci/run` on a clean clone of commit
-cf00227, 2026-12-22, from an empty environment (@CITIME@; core SIGNOFF PASS, column @VERDICT@). Each
+cf00227, 2026-12-22, from an empty environment (38 min 49 s; core SIGNOFF PASS, column SIGNOFF PASS). Each
 says where it comes from:
 - *extracted*: the drawn core (pixel, column load, CDS amplifier) as extracted, capacitance only,
   with the bias block, drivers, level shifters and kit buffers as schematics;
