@@ -42,8 +42,8 @@ Cgather gathered VSS '1000*q_e'
 Rgather gathered VSS 1e15
 
 * terminal: current into PD takes electrons out
-* The transfer gate's overlap keeps emitting from an empty photodiode in sub-threshold, about 30
-* e- per decade of TX-high time, so small packets read about 30 e- short.
+* The transfer gate keeps emitting from an empty photodiode in sub-threshold after a transfer, so
+* a read depends on how long TX ran before it unless the exposure starts from a restore.
 Vport PD pdi 0
 Fout ne VSS Vport 1
 
