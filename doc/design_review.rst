@@ -3,7 +3,7 @@ powdcg design review table
 
 Each finding of the plan's review (R1-R13), of the second review of the plan, of the review of
 the landed column (C1-C10), of the review of the signed-off column (V1-V10) and of the HDR plan
-(H1-H5), and the findings met while building (D1-D15), with its failing case, severity, the fix or
+(H1-H5), and the findings met while building (D1-D16), with its failing case, severity, the fix or
 the reason for none, and the test or run that shows it.
 
 Runs named below:
@@ -377,3 +377,8 @@ Runs named below:
      - low (a printed check)
      - a 1e16 Ohm shunt on every node for that step
      - CI run, noise_parts: anchor_change_pct 0.0001-0.014 %
+   * - D16 the pin table gave OUTR and OUTS up to VDDA - 0.3 V
+     - the OTA's saturated top is below it at every corner
+     - medium (datasheet)
+     - the range ends at the saturated top
+     - CI run, column: vo_max_v 2.495-3.195 V

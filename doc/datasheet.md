@@ -30,7 +30,7 @@ estimate from .noise (ngspice has no periodic noise analysis) with the CDS trans
 | CLK | VDDD, 10 MHz | row clock, 80 cycles a row |
 | MODE | VDDD | 1 = HCG, 0 = LCG, sampled at the edge that starts cycle 0; stable from 50 ns before that edge to 5 ns after it |
 | RESET_N | VDDD, active low | holds the sequencer at its row start with every phase idle; released through two flip-flops |
-| OUTR, OUTS | VCM to VDDA - 0.3 V | held reset and signal samples, each for a 1 pF next stage |
+| OUTR, OUTS | VCM to the OTA's highest saturated output (2.49-3.19 V over the corners); the CDS gain falls above it | held reset and signal samples, each for a 1 pF next stage |
 | VALID | VDDD | high from the SHS sample (cycle 70) until the next row's SHR window opens (cycle 19), once a flush has run since RESET_N's release; low from reset until the second row's SHS sample |
 | HELD_MODE | VDDD | the mode the held pair was read in (1 = HCG), taken at the SHS sample |
 
