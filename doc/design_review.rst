@@ -3,7 +3,7 @@ powdcg design review table
 
 Each finding of the plan's review (R1-R13), of the second review of the plan, of the review of
 the landed column (C1-C10), of the review of the signed-off column (V1-V10) and of the HDR plan
-(H1-H5), and the findings met while building (D1-D16), with its failing case, severity, the fix or
+(H1-H5), and the findings met while building (D1-D17), with its failing case, severity, the fix or
 the reason for none, and the test or run that shows it.
 
 Runs named below:
@@ -278,7 +278,7 @@ Runs named below:
    * - V6 no fill plan, capacitor plates facing up
      - a filled chip puts fill beside the pair and under the array; TopMetal2 over vg
      - medium
-     - no-fill over the pair, sinks, mirror load and capacitor array (D11), a VSS TopMetal2 comb
+     - no-fill over the pair, sinks, mirror load and capacitor array (D11), a slotted VSS TopMetal2 shield
        over vg, vp, OUTR and OUTS; the kit's antenna deck as a test, its density deck recorded
      - pytest tests/test_layout.py: antenna deck passes; density run recorded in
        build/layout/density.txt (maximums met; the minimums missed, as a block without fill
@@ -382,3 +382,11 @@ Runs named below:
      - medium (datasheet)
      - the range ends at the saturated top
      - CI run, column: vo_max_v 2.495-3.195 V
+   * - D17 TopMetal2 spaces beside wide strips
+     - a 2 um gap of the shield running 88 um between strips wider than 5 um, against the kit's
+       recommended rule TM2.bR (5 um beside TopMetal2 wider than 5 um over a run of more than
+       50 um), which the kit deck's own TM2.bR does not report
+     - medium (kit rule)
+     - a 3 um bridge across each of the four gaps, leaving slots of 42.5 um
+     - pytest tests/test_layout.py: no such space on the core; of eight drawn cases, the 88 um
+       slot, the plates 2 um apart over 88 and 51 um and a wide plate beside a 2 um line are found

@@ -26,6 +26,7 @@ AY = 31.2 + BAND
 AXIS = AY + PITCH + FOOT / 2 - 4.5
 
 HOLD_GAP = 1.9  # C_R and C_S from the axis, room for a shield between their plates
+BRIDGE = 3.0  # across each gap of the TopMetal2 shield
 
 
 def plate(child):
@@ -306,12 +307,16 @@ def cds_network():
     kit.label(cell, 3, "AZ_N", az_x - 0.9, bottom + 0.2)
     kit.label(cell, 1, "VSS", left + 0.25, bottom + 0.25)
     # VSS shield on TopMetal2 over vg, vp, OUTR and OUTS, held by the dummy ties, parted around
-    # the vg jumper. It is a comb
+    # the vg jumper. It is slotted
     # because TopMetal2 wider than 30 um needs slits: its gaps lie over the gaps between units,
     # between the array and the hold gates, and down the middle of the hold capacitors.
+    # A bridge halves each gap: a 2 um space beside a strip wider than 5 um may run 50 um at most.
     sheet = gdstk.rectangle((stack_x - 1.2, bottom + 0.8), (right - 0.8, top - 0.8))
-    gaps = [gdstk.rectangle((x - 1.0, bottom + 3.3), (x + 1.0, top)) for x in
-            (AX + FOOT + GAP / 2, AX + PITCH + FOOT + GAP / 2, caps_x - 1.5, caps_x + 16.4)]
+    low, high = bottom + 3.3, top - 0.8
+    middle_y = (low + high) / 2
+    gaps = [gdstk.rectangle((x - 1.0, y0), (x + 1.0, y1)) for x in
+            (AX + FOOT + GAP / 2, AX + PITCH + FOOT + GAP / 2, caps_x - 1.5, caps_x + 16.4)
+            for y0, y1 in ((low, middle_y - BRIDGE / 2), (middle_y + BRIDGE / 2, top))]
     gaps.append(gdstk.rectangle((stack_x - 3.0, vg_y - 3.0), (jumper + 3.0, vg_y + 3.0)))
     cell.add(*gdstk.boolean(sheet, gaps, "not", layer=kit.METAL[7][0], datatype=kit.METAL[7][1]))
 

@@ -88,6 +88,81 @@ def kit_drc(gds, folder, *options):
     return run.stdout + run.stderr
 
 
+def wide_spaces(gds, layer=(134, 0), wide=5.0, space=5.0, run=50.0):
+    """Edge pairs, in um, where LAYER lies less than SPACE from a part of itself wider than WIDE
+    over a run of more than RUN: the kit's recommended TM2.bR. The kit deck's own TM2.bR finds
+    none between two 10 um plates 2 um apart over 88 um, so it is measured here."""
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    dbu = layout.dbu
+    tops = layout.top_cells()
+    assert len(tops) == 1, f"{gds}: {len(tops)} top cells"
+    metal = kdb.Region(tops[0].begin_shapes_rec(layout.layer(*layer))).merged()
+    assert not metal.is_empty(), f"{gds}: nothing on {layer}"
+    half = round(wide / 2 / dbu)
+    wide_edges = metal.sized(-half).sized(half).edges()
+    pairs = metal.space_check(round(space / dbu), False, kdb.Metrics.Projection, None,
+                              round(run / dbu) + 1, None)
+    found = []
+    for pair in pairs.each():
+        for edge in (pair.first, pair.second):
+            beside = kdb.Edges([edge]) & wide_edges
+            if beside.length() > round(run / dbu):
+                box = pair.bbox()
+                found.append((box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu))
+                break
+    return found
+
+
+def write_metal(path, boxes):
+    """A one-cell GDS with the boxes (x0, y0, x1, y1) in um on TopMetal2."""
+    cell = gdstk.Cell("core")
+    for box in boxes:
+        cell.add(gdstk.rectangle(box[:2], box[2:], layer=134))
+    library = gdstk.Library()
+    library.add(cell)
+    library.write_gds(str(path))
+    return path
+
+
+def comb(slots):
+    """A 22 by 93 um plate with a 2 um slot from y0 to y1 for each (y0, y1), as boxes."""
+    boxes = [(0, 0, 10, 93), (12, 0, 22, 93)]
+    edges = [0] + [y for slot in slots for y in slot] + [93]
+    boxes += [(10, y0, 12, y1) for y0, y1 in zip(edges[::2], edges[1::2]) if y1 > y0]
+    return boxes
+
+
+@pytest.mark.parametrize("name, boxes, found", [
+    ("plates 2 um apart over 88 um", [(0, 0, 10, 88), (12, 0, 22, 88)], 1),
+    ("plates 5 um apart over 88 um", [(0, 0, 10, 88), (15, 0, 25, 88)], 0),
+    ("plates 2 um apart over 50 um", [(0, 0, 10, 50), (12, 0, 22, 50)], 0),
+    ("plates 2 um apart over 51 um", [(0, 0, 10, 51), (12, 0, 22, 51)], 1),
+    ("lines 5 um wide 2 um apart", [(0, 0, 5, 88), (7, 0, 12, 88)], 0),
+    ("a wide plate beside a 2 um line", [(0, 0, 10, 88), (12, 0, 14, 88)], 1),
+    ("a slot 88 um long", comb([(3, 91)]), 1),
+    ("a slot bridged into two of 42.5 um", comb([(3, 45.5), (48.5, 91)]), 0),
+])
+def test_wide_spaces_known_cases(tmp_path, name, boxes, found):
+    assert len(wide_spaces(write_metal(tmp_path / "metal.gds", boxes))) == found, name
+
+
+def test_wide_spaces_empty_layer_fails(tmp_path):
+    path = tmp_path / "metal.gds"
+    cell = gdstk.Cell("core")
+    cell.add(gdstk.rectangle((0, 0), (10, 10), layer=126))
+    library = gdstk.Library()
+    library.add(cell)
+    library.write_gds(str(path))
+    with pytest.raises(AssertionError):
+        wide_spaces(path)
+
+
+def test_core_topmetal2_wide_spaces(core_gds):
+    assert wide_spaces(core_gds) == []
+
+
 def test_pixel_open_area_is_empty():
     sys.path.insert(0, str(ROOT / "layout"))
     import pixel

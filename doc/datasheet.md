@@ -213,10 +213,13 @@ it drifts by up to 18.9 uV/us (ss_hot).
 
 The core is 176.8 by 108.1 um, drawn by layout/core.py: the OTA with its input pair, folding sinks
 and mirror load inside dummies, an n-well tie ring around the pair and a p+ ring around the OTA;
-the 3 x 3 capacitor array inside a border of dummy strips under a VSS TopMetal2 comb; the pixel
+the 3 x 3 capacitor array inside a border of dummy strips under a slotted VSS TopMetal2 shield; the pixel
 at a 15.12 x 8.6 um pitch that tiles, with RST_N, DCG, TX, RS and VSS across it on Metal2 and
 VRST, COL and VDDA along it on Metal3. It has zero DRC errors in the kit's KLayout deck and an LVS
 match in signoff (signoff/core.toml, CI run) and in the kit's LVS deck (tests/test_layout.py).
+TopMetal2 keeps the kit's recommended space beside strips wider than 5 um (TM2.bR, 5 um over a
+run of more than 50 um), measured by tests/test_layout.py, as the deck's own TM2.bR reports no
+such space.
 Its floating diffusion measures 4.35-4.62 fF in HCG on signoff's extraction, and Cs/Cf is
 3.985-3.988. The kit's antenna deck passes; its density deck misses the minimums, as a block
 without fill must (Metal1 4.3 %, Metal2 1.0 %), and every maximum is met. Fill is kept off the

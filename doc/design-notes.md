@@ -457,9 +457,11 @@ hold path runs from count bit 6 (X094/Q) to tx (X097/D) at both corners.
 
 ## The TopMetal2 shield
 A solid TopMetal2 sheet over the capacitor array fails the kit's slot rule (Slt.c.TM2, TopMetal2
-wider than 30 um). The shield is a VSS comb whose 2 um gaps lie over the unit gaps, where they
+wider than 30 um). The shield is a VSS sheet slotted by 2 um gaps over the unit gaps, where they
 cross the vg straps, and down the middle of C_R and C_S, each exposing a 2 um strip of plate, with a
-6 um channel around the vg jumper.
+6 um channel around the vg jumper. A 3 um bridge halves each gap into slots of 42.5 um, since a
+space under 5 um beside TopMetal2 wider than 5 um may run 50 um at most (the kit's recommended
+rule TM2.bR).
 
 ## The photodiode's node in the drawn pixel
 - Symptom: with the first tiling pixel the cg bench read 18.9 uV/e- at tt (28.3 before); with the
