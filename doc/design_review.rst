@@ -11,6 +11,9 @@ Runs named below:
 - *CI run*: ``.ci/run`` on a clean clone of commit cf00227 from an empty environment
   (2026-12-22, 38 min 49 s); its figures are the sign-off's own (build/signoff/powdcg, core).
   Every row of the core (cg, noise, settle, column, model) ran on the extracted core.
+- *CI run of 4e50a06*: the same on commit 4e50a06 (2026-12-24, 50 min 12 s), the TopMetal2
+  shield's gaps bridged: core and column SIGNOFF PASS, every row's figure as in the CI run but
+  the HCG read noise's worst, 4.5445 e- rms (4.5446), and the core's wiring, 406.22 fF (405.94).
 - *earlier CI run*: ``.ci/run`` on a clean clone of commit 324882b (2026-12-22, 28 min 29 s),
   before the photodiode model's restore and the redrawn core.
 - *crossings run*: ``make crossings`` on commit a006882, the extracted core at seven crossings
@@ -351,8 +354,8 @@ Runs named below:
      - high
      - Activ and GatPoly no-fill 1 um clear of drawn shapes, NoMetFiller (160/0) for the metals;
        listed in signoff/pending as a tool row
-     - core extraction 405.94 fF of wiring in the CI run, equal to the same geometry with no
-       blockage
+     - CI run of 4e50a06: core extraction 406.22 fF of wiring, equal to that of the same GDS
+       with NoMetFiller taken out (signoff --only pex on each)
    * - D12 the DCG edge reaches the bench photodiode
      - column bench: an HCG read after an LCG row 19-24 e- lower (0.4 %), an LCG read after an
        HCG row 20-26 e- higher
@@ -388,5 +391,6 @@ Runs named below:
        50 um), which the kit deck's own TM2.bR does not report
      - medium (kit rule)
      - a 3 um bridge across each of the four gaps, leaving slots of 42.5 um
-     - pytest tests/test_layout.py: no such space on the core; of eight drawn cases, the 88 um
-       slot, the plates 2 um apart over 88 and 51 um and a wide plate beside a 2 um line are found
+     - CI run of 4e50a06, pytest tests/test_layout.py: no such space on the core; of eight drawn
+       cases, the 88 um slot, the plates 2 um apart over 88 and 51 um and a wide plate beside a
+       2 um line are found; its check, run by hand on the core of ce24950, finds the four gaps

@@ -66,6 +66,11 @@ schematic":
 | row-driver and level-shifter outputs off the level of their phase, held and in the first row, with VDDA up before VRST | at most 0 | 0 | outputs | tt | 0 | 0 | met on the schematic |
 | row-driver and level-shifter outputs more than 10 % of their supply from a rail once their supplies are up, with VDDA up before VRST | at most 0 | 0 | outputs | tt | 0 | 0 | met on the schematic |
 
+The same command on a clean clone of commit 4e50a06, 2026-12-24, the first with the TopMetal2
+shield's gaps bridged (50 min 12 s on 8 cores): pytest 411 passed, **SIGNOFF PASS** for the core
+and for the column, every row's figure as in the table above but the HCG read noise's worst,
+4.5445 e- rms (4.5446 in the run above), and the core's wiring 406.22 fF (405.94 fF in that run).
+
 Every conversion gain divides by the electrons the bench's photodiode model moved through the
 transfer gate, as the specification defines it. The model is emptied, uncounted, in cycle 71 of
 each row, before the flush opens TX, so every exposure starts from the same state: the same HCG

@@ -217,14 +217,18 @@ the 3 x 3 capacitor array inside a border of dummy strips under a slotted VSS To
 at a 15.12 x 8.6 um pitch that tiles, with RST_N, DCG, TX, RS and VSS across it on Metal2 and
 VRST, COL and VDDA along it on Metal3. It has zero DRC errors in the kit's KLayout deck and an LVS
 match in signoff (signoff/core.toml, CI run) and in the kit's LVS deck (tests/test_layout.py).
-TopMetal2 keeps the kit's recommended space beside strips wider than 5 um (TM2.bR, 5 um over a
-run of more than 50 um), measured by tests/test_layout.py, as the deck's own TM2.bR reports no
-such space.
 Its floating diffusion measures 4.35-4.62 fF in HCG on signoff's extraction, and Cs/Cf is
 3.985-3.988. The kit's antenna deck passes; its density deck misses the minimums, as a block
 without fill must (Metal1 4.3 %, Metal2 1.0 %), and every maximum is met. Fill is kept off the
 pair, sinks, mirror load and capacitor array. The photodiode port's short wire beside TX's gate
 line serves the bench's photodiode model and is not part of an array pixel.
+
+TopMetal2 keeps the kit's recommended space beside strips wider than 5 um (TM2.bR: 5 um over a
+run of more than 50 um), measured by tests/test_layout.py, as the deck's own TM2.bR reports no
+such space. The shield's gaps are bridged to meet it; the CI run of commit 4e50a06 (2026-12-24),
+the first with the bridges, gave the same C_FD and Cs/Cf to the digits above, and every row's
+figure as this sheet's but the HCG read noise's worst, 4.5445 e- rms (4.5446). The bench figures
+beside the rows were not compared.
 
 ## Not in this release
 
