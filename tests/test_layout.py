@@ -115,14 +115,14 @@ def wide_spaces(gds, layer=(134, 0), wide=5.0, space=5.0, run=50.0):
     return found
 
 
-def write_metal(path, boxes):
-    """A one-cell GDS with the boxes (x0, y0, x1, y1) in um on TopMetal2."""
+def write_metal(path, boxes, layer=134):
+    """A one-cell GDS with the boxes (x0, y0, x1, y1) in um on LAYER, TopMetal2 unless given."""
+    sys.path.insert(0, str(ROOT / "layout"))
+    import kit
     cell = gdstk.Cell("core")
     for box in boxes:
-        cell.add(gdstk.rectangle(box[:2], box[2:], layer=134))
-    library = gdstk.Library()
-    library.add(cell)
-    library.write_gds(str(path))
+        cell.add(gdstk.rectangle(box[:2], box[2:], layer=layer))
+    kit.write(cell, str(path))
     return path
 
 
@@ -149,12 +149,7 @@ def test_wide_spaces_known_cases(tmp_path, name, boxes, found):
 
 
 def test_wide_spaces_empty_layer_fails(tmp_path):
-    path = tmp_path / "metal.gds"
-    cell = gdstk.Cell("core")
-    cell.add(gdstk.rectangle((0, 0), (10, 10), layer=126))
-    library = gdstk.Library()
-    library.add(cell)
-    library.write_gds(str(path))
+    path = write_metal(tmp_path / "metal.gds", [(0, 0, 10, 10)], layer=126)
     with pytest.raises(AssertionError):
         wide_spaces(path)
 
